@@ -1,0 +1,36 @@
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+export PDK := ihp-sg13g2
+PYTHON ?= python3
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+
+CELLS := $(basename $(notdir $(wildcard cells/*.spice)))
+SCHEMATICS := $(CELLS:%=cells/%.sch)
+NETLISTS := $(CELLS:%=build/cells/%.spice)
+
+.PHONY: all cells test signoff clean
+.PRECIOUS: $(SCHEMATICS)
+all: cells
+
+cells: $(NETLISTS)
+
+# schematics are typed out from the hand-written subcircuits
+cells/%.sch: cells/%.spice tools/spice2sch.py
+	$(PYTHON) tools/spice2sch.py $< $@
+
+# xschem needs a ~/.xschem and a private undo store when several run at once
+build/cells/%.spice: cells/%.sch
+	@mkdir -p build/cells $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o build/cells -N $*.raw.spice $< >/dev/null
+	sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' build/cells/$*.raw.spice > $@
+	@rm -f build/cells/$*.raw.spice
+	@grep -q '^\.subckt $*' $@ || { echo "no .subckt $* in $@"; rm -f $@; exit 1; }
+
+test: cells
+	$(PYTHON) -m pytest -q tests
+
+signoff: cells
+	for config in signoff/*.toml; do case $$config in *.limits.toml) ;; *) signoff run $$config || exit 1;; esac; done
+
+clean:
+	rm -rf build

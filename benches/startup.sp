@@ -1,0 +1,88 @@
+* startup: bias from all nodes at 0 V, supply ramps of 0.1 us, 10 us and 10 ms
+.subckt rig vdd agnd
+xdut vdd 0 agnd vhp vlp vln vhn nb pb nc pc bias
+xsp1 vhp vlp 0 rppd w=0.5u l=252u b=0 m=1
+xsp2 vhp vlp 0 rppd w=0.5u l=252u b=0 m=1
+xsn1 vln vhn 0 rppd w=0.5u l=252u b=0 m=1
+xsn2 vln vhn 0 rppd w=0.5u l=252u b=0 m=1
+cnb nb 0 2p
+cpb pb 0 2p
+cnc nc 0 0.5p
+cpc pc 0 0.5p
+.ends
+
+* reference, at the designed state
+vref vdd0 0 {vdd}
+vagnd0 ag0 0 {vdd/2}
+ragnd0 ag0 agnd0 50
+xref vdd0 agnd0 rig
+
+* ramps
+vfast vdd1 0 pwl(0 0 0.1u {vdd})
+vagnd1 ag1 0 pwl(0 0 0.1u {vdd/2})
+ragnd1 ag1 agnd1 50
+xfast vdd1 agnd1 rig
+vmid vdd2 0 pwl(0 0 10u {vdd})
+vagnd2 ag2 0 pwl(0 0 10u {vdd/2})
+ragnd2 ag2 agnd2 50
+xmid vdd2 agnd2 rig
+vslow vdd3 0 pwl(0 0 10m {vdd})
+vagnd3 ag3 0 pwl(0 0 10m {vdd/2})
+ragnd3 ag3 agnd3 50
+xslow vdd3 agnd3 rig
+
+.nodeset v(xref.xdut.pg)={vdd-1} v(xref.nb)=0.9
+.control
+op
+let iref = @n.xref.xdut.xn1.nsg13_hv_nmos[ids]
+let refsu = @n.xref.xdut.xs3.nsg13_hv_nmos[ids]
+
+save @n.xfast.xdut.xn1.nsg13_hv_nmos[ids] @n.xfast.xdut.xs3.nsg13_hv_nmos[ids]
+save @n.xmid.xdut.xn1.nsg13_hv_nmos[ids] @n.xmid.xdut.xs3.nsg13_hv_nmos[ids]
+save @n.xslow.xdut.xn1.nsg13_hv_nmos[ids] @n.xslow.xdut.xs3.nsg13_hv_nmos[ids]
+tran 10n 100u 0 20n uic
+let ifast = @n.xfast.xdut.xn1.nsg13_hv_nmos[ids]
+let sfast = @n.xfast.xdut.xs3.nsg13_hv_nmos[ids]
+let imid = @n.xmid.xdut.xn1.nsg13_hv_nmos[ids]
+let smid = @n.xmid.xdut.xs3.nsg13_hv_nmos[ids]
+let last = length(time) - 1
+let ref = op1.iref
+let efast = 100*(ifast[last]/ref - 1)
+let emid = 100*(imid[last]/ref - 1)
+let okfast = (abs(efast) lt 2) and (abs(sfast[last]) lt 0.01*ref)
+let okmid = (abs(emid) lt 2) and (abs(smid[last]) lt 0.01*ref)
+
+* first time the 10 us ramp's current reaches 90% of the reference
+let late = time + 1*(imid lt 0.9*ref)
+let t90 = vecmin(late)
+
+tran 1u 11m 0 uic
+let islow = @n.xslow.xdut.xn1.nsg13_hv_nmos[ids]
+let sslow = @n.xslow.xdut.xs3.nsg13_hv_nmos[ids]
+let last = length(time) - 1
+let eslow = 100*(islow[last]/tran1.ref - 1)
+let okslow = (abs(eslow) lt 2) and (abs(sslow[last]) lt 0.01*tran1.ref)
+
+let okref = (op1.iref gt 3u) and (abs(op1.refsu) lt 0.01*op1.iref)
+if okref
+  let iref_ua = op1.iref*1e6
+  print iref_ua
+  if tran1.okfast
+    let err_fast_pct = tran1.efast
+    print err_fast_pct
+  end
+  if tran1.okmid
+    let err_mid_pct = tran1.emid
+    print err_mid_pct
+  end
+  if okslow
+    let err_slow_pct = eslow
+    print err_slow_pct
+  end
+  if tran1.okfast and tran1.okmid and okslow and (tran1.t90 lt 90u)
+    let t_us = tran1.t90*1e6
+    print t_us
+  end
+end
+.endc
+.end

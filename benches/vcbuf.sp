@@ -1,0 +1,334 @@
+* vcbuf: loop phase margin, output impedance, offset and current of vcbufp and vcbufn on eres loads
+
+* replica currents of codes 0, 16 and 31 (vov about 0.23, 0.38 and 0.60 V)
+.param ilo=4.4u imid=11.9u ihi=29.7u
+
+* supply and analog ground
+vsup vdd 0 dc {vdd} pwl(0 0 5u {vdd})
+vagnd agnd 0 dc {vdd/2} pwl(0 0 5u {vdd/2})
+
+* bias fixture, as the bias cell makes it: cascode gates from weak diodes, about 1.5 V from the rail
+ibn vdd nb dc 10u pwl(0 0 5u 10u)
+xbn nb nb 0 0 sg13_hv_nmos w=4u l=2u ng=1 m=1
+ibp pb 0 dc 10u pwl(0 0 5u 10u)
+xbp pb pb vdd vdd sg13_hv_pmos w=16u l=2u ng=1 m=1
+ibnc vdd nc dc 10u pwl(0 0 5u 10u)
+xbnc nc nc 0 0 sg13_hv_nmos w=1u l=4u ng=1 m=1
+ibpc pc 0 dc 10u pwl(0 0 5u 10u)
+xbpc pc pc vdd vdd sg13_hv_pmos w=4u l=4u ng=1 m=1
+
+* dac taps: replica diodes at agnd +- (vt + vov), 40 kohm source impedance
+itplo vdd tplo dc {ilo} pwl(0 0 5u {ilo})
+xrplo agnd agnd tplo tplo sg13_hv_pmos w=6u l=1u ng=1 m=1
+rtplo tplo inplo 40k
+itnlo tnlo 0 dc {ilo} pwl(0 0 5u {ilo})
+xrnlo tnlo tnlo agnd agnd sg13_hv_pmos w=6u l=1u ng=1 m=1
+rtnlo tnlo innlo 40k
+itpmid vdd tpmid dc {imid} pwl(0 0 5u {imid})
+xrpmid agnd agnd tpmid tpmid sg13_hv_pmos w=6u l=1u ng=1 m=1
+rtpmid tpmid inpmid 40k
+itnmid tnmid 0 dc {imid} pwl(0 0 5u {imid})
+xrnmid tnmid tnmid agnd agnd sg13_hv_pmos w=6u l=1u ng=1 m=1
+rtnmid tnmid innmid 40k
+itphi vdd tphi dc {ihi} pwl(0 0 5u {ihi})
+xrphi agnd agnd tphi tphi sg13_hv_pmos w=6u l=1u ng=1 m=1
+rtphi tphi inphi 40k
+itnhi tnhi 0 dc {ihi} pwl(0 0 5u {ihi})
+xrnhi tnhi tnhi agnd agnd sg13_hv_pmos w=6u l=1u ng=1 m=1
+rtnhi tnhi innhi 40k
+
+* buffers: one eres (r1, r2) or two in parallel (r3), loop opened at fb by a series source
+vddplo1 vdd vddplo1 0
+xplo1 vddplo1 0 inplo oplo1 fbplo1 nb pb nc pc vcbufp
+vlplo1 oplo1 fbplo1 dc 0 ac 0
+izplo1 0 oplo1 dc 0 ac 0
+vmplo1 oplo1 lplo1 0
+vddnlo1 vdd vddnlo1 0
+xnlo1 vddnlo1 0 innlo onlo1 fbnlo1 nb pb nc pc vcbufn
+vlnlo1 onlo1 fbnlo1 dc 0 ac 0
+iznlo1 0 onlo1 dc 0 ac 0
+vmnlo1 lnlo1 onlo1 0
+xrlo11 agnd lplo1 lnlo1 eres
+cwlo1p lplo1 0 20f
+cwlo1n lnlo1 0 20f
+vddplo2 vdd vddplo2 0
+xplo2 vddplo2 0 inplo oplo2 fbplo2 nb pb nc pc vcbufp
+vlplo2 oplo2 fbplo2 dc 0 ac 0
+izplo2 0 oplo2 dc 0 ac 0
+vmplo2 oplo2 lplo2 0
+vddnlo2 vdd vddnlo2 0
+xnlo2 vddnlo2 0 innlo onlo2 fbnlo2 nb pb nc pc vcbufn
+vlnlo2 onlo2 fbnlo2 dc 0 ac 0
+iznlo2 0 onlo2 dc 0 ac 0
+vmnlo2 lnlo2 onlo2 0
+xrlo21 agnd lplo2 lnlo2 eres
+xrlo22 agnd lplo2 lnlo2 eres
+cwlo2p lplo2 0 20f
+cwlo2n lnlo2 0 20f
+vddpmid1 vdd vddpmid1 0
+xpmid1 vddpmid1 0 inpmid opmid1 fbpmid1 nb pb nc pc vcbufp
+vlpmid1 opmid1 fbpmid1 dc 0 ac 0
+izpmid1 0 opmid1 dc 0 ac 0
+vmpmid1 opmid1 lpmid1 0
+vddnmid1 vdd vddnmid1 0
+xnmid1 vddnmid1 0 innmid onmid1 fbnmid1 nb pb nc pc vcbufn
+vlnmid1 onmid1 fbnmid1 dc 0 ac 0
+iznmid1 0 onmid1 dc 0 ac 0
+vmnmid1 lnmid1 onmid1 0
+xrmid11 agnd lpmid1 lnmid1 eres
+cwmid1p lpmid1 0 20f
+cwmid1n lnmid1 0 20f
+vddpmid2 vdd vddpmid2 0
+xpmid2 vddpmid2 0 inpmid opmid2 fbpmid2 nb pb nc pc vcbufp
+vlpmid2 opmid2 fbpmid2 dc 0 ac 0
+izpmid2 0 opmid2 dc 0 ac 0
+vmpmid2 opmid2 lpmid2 0
+vddnmid2 vdd vddnmid2 0
+xnmid2 vddnmid2 0 innmid onmid2 fbnmid2 nb pb nc pc vcbufn
+vlnmid2 onmid2 fbnmid2 dc 0 ac 0
+iznmid2 0 onmid2 dc 0 ac 0
+vmnmid2 lnmid2 onmid2 0
+xrmid21 agnd lpmid2 lnmid2 eres
+xrmid22 agnd lpmid2 lnmid2 eres
+cwmid2p lpmid2 0 20f
+cwmid2n lnmid2 0 20f
+vddphi1 vdd vddphi1 0
+xphi1 vddphi1 0 inphi ophi1 fbphi1 nb pb nc pc vcbufp
+vlphi1 ophi1 fbphi1 dc 0 ac 0
+izphi1 0 ophi1 dc 0 ac 0
+vmphi1 ophi1 lphi1 0
+vddnhi1 vdd vddnhi1 0
+xnhi1 vddnhi1 0 innhi onhi1 fbnhi1 nb pb nc pc vcbufn
+vlnhi1 onhi1 fbnhi1 dc 0 ac 0
+iznhi1 0 onhi1 dc 0 ac 0
+vmnhi1 lnhi1 onhi1 0
+xrhi11 agnd lphi1 lnhi1 eres
+cwhi1p lphi1 0 20f
+cwhi1n lnhi1 0 20f
+vddphi2 vdd vddphi2 0
+xphi2 vddphi2 0 inphi ophi2 fbphi2 nb pb nc pc vcbufp
+vlphi2 ophi2 fbphi2 dc 0 ac 0
+izphi2 0 ophi2 dc 0 ac 0
+vmphi2 ophi2 lphi2 0
+vddnhi2 vdd vddnhi2 0
+xnhi2 vddnhi2 0 innhi onhi2 fbnhi2 nb pb nc pc vcbufn
+vlnhi2 onhi2 fbnhi2 dc 0 ac 0
+iznhi2 0 onhi2 dc 0 ac 0
+vmnhi2 lnhi2 onhi2 0
+xrhi21 agnd lphi2 lnhi2 eres
+xrhi22 agnd lphi2 lnhi2 eres
+cwhi2p lphi2 0 20f
+cwhi2n lnhi2 0 20f
+
+.control
+* from the supply ramp, every output must settle onto its tap
+tran 20n 15u
+foreach c lo mid hi
+  foreach n 1 2
+    let startp = abs(v(op$c$n) - v(inp$c))
+    let startn = abs(v(on$c$n) - v(inn$c))
+    if startp[length(startp) - 1] > 0.01
+      set bad
+      echo "not settled: vcbufp $c$n"
+    end
+    if startn[length(startn) - 1] > 0.01
+      set bad
+      echo "not settled: vcbufn $c$n"
+    end
+  end
+end
+
+* operating point: offset, own current, device margins
+op
+let offset_mv = 0
+let idd_ua = 0
+foreach c lo mid hi
+  foreach n 1 2
+    let dp = 1000 * abs(v(op$c$n) - v(inp$c))
+    let dn = 1000 * abs(v(on$c$n) - v(inn$c))
+    if dp > offset_mv
+      let offset_mv = dp
+    end
+    if dn > offset_mv
+      let offset_mv = dn
+    end
+    let ip = 1e6 * (i(vddp$c$n) - i(vmp$c$n))
+    let in = 1e6 * i(vddn$c$n)
+    if ip > idd_ua
+      let idd_ua = ip
+    end
+    if in > idd_ua
+      let idd_ua = in
+    end
+    let vp = v(op$c$n)
+    let vn = v(on$c$n)
+    echo "$c$n: vcp $&vp vcn $&vn, offset $&dp $&dn mV, own $&ip $&in uA"
+
+    * least saturation margin of each buffer's devices
+    let margin = 10
+    let x = v(xp{$c}{$n}.tail)
+    if x < margin
+      let margin = x
+    end
+    let x = v(vdd) - v(xp{$c}{$n}.d1)
+    if x < margin
+      let margin = x
+    end
+    let x = v(xp{$c}{$n}.d1) - v(xp{$c}{$n}.tail)
+    if x < margin
+      let margin = x
+    end
+    let x = v(xp{$c}{$n}.g)
+    if x < margin
+      let margin = x
+    end
+    let x = v(xp{$c}{$n}.d2) - v(xp{$c}{$n}.g)
+    if x < margin
+      let margin = x
+    end
+    let x = v(xp{$c}{$n}.d)
+    if x < margin
+      let margin = x
+    end
+    let x = v(vdd) - v(xp{$c}{$n}.a)
+    if x < margin
+      let margin = x
+    end
+    let x = v(op$c$n) - v(xp{$c}{$n}.d)
+    if x < margin
+      let margin = x
+    end
+    echo "  vcbufp: least device margin $&margin V"
+    if margin < 0.15
+      set bad
+    end
+    let margin = 10
+    let x = v(vdd) - v(xn{$c}{$n}.tail)
+    if x < margin
+      let margin = x
+    end
+    let x = v(xn{$c}{$n}.d1)
+    if x < margin
+      let margin = x
+    end
+    let x = v(xn{$c}{$n}.tail) - v(xn{$c}{$n}.d1)
+    if x < margin
+      let margin = x
+    end
+    let x = v(vdd) - v(xn{$c}{$n}.g)
+    if x < margin
+      let margin = x
+    end
+    let x = v(xn{$c}{$n}.g) - v(xn{$c}{$n}.d2)
+    if x < margin
+      let margin = x
+    end
+    let x = v(vdd) - v(xn{$c}{$n}.d)
+    if x < margin
+      let margin = x
+    end
+    let x = v(xn{$c}{$n}.a)
+    if x < margin
+      let margin = x
+    end
+    let x = v(xn{$c}{$n}.d) - v(on$c$n)
+    if x < margin
+      let margin = x
+    end
+    echo "  vcbufn: least device margin $&margin V"
+    if margin < 0.15
+      set bad
+    end
+  end
+end
+if offset_mv > 10
+  set bad
+end
+set offv = "$&offset_mv"
+set iddv = "$&idd_ua"
+
+foreach c lo mid hi
+  foreach n 1 2
+    alter vlp$c$n acmag = 1
+    alter vln$c$n acmag = 1
+  end
+end
+* loop gain -v(out)/v(fb) of every buffer at once: the loads share only ideal agnd
+ac dec 40 1k 1g
+let pm_deg = 360
+foreach c lo mid hi
+  foreach n 1 2
+    foreach side p n
+      let t = -v(o$side$c$n) / v(fb$side$c$n)
+      let tdb = db(t)
+      let tph = 180 / pi * cph(t)
+      let k = 0
+      let crossings = 0
+      let pm = 360
+      let fcross = 0
+      while k < length(tdb) - 1
+        if tdb[k] > 0
+          if tdb[k + 1] <= 0
+            let crossings = crossings + 1
+            let x = tdb[k] / (tdb[k] - tdb[k + 1])
+            let pm = 180 + tph[k] + x * (tph[k + 1] - tph[k])
+            let fcross = real(frequency[k])
+          end
+        end
+        let k = k + 1
+      end
+      let t0 = tdb[0]
+      echo "loop $side$c$n: dc gain $&t0 dB, crossings $&crossings, pm $&pm, fc $&fcross"
+      if crossings <> 1
+        set bad
+      end
+      if pm < pm_deg
+        let pm_deg = pm
+      end
+    end
+  end
+end
+set pmv = "$&pm_deg"
+
+foreach c lo mid hi
+  foreach n 1 2
+    alter vlp$c$n acmag = 0
+    alter vln$c$n acmag = 0
+    alter izp$c$n acmag = 1
+    alter izn$c$n acmag = 1
+  end
+end
+* output impedance at 4 mhz, loops closed
+ac lin 1 4meg 4meg
+let zout_ohm = 0
+let zout_deg = 0
+foreach c lo mid hi
+  foreach n 1 2
+    foreach side p n
+      let z = v(o$side$c$n)
+      let zm = abs(z)
+      let zp = 180 / pi * ph(z)
+      echo "zout $side$c$n: $&zm ohm, $&zp deg"
+      if zm > zout_ohm
+        let zout_ohm = zm
+      end
+      if abs(zp) > abs(zout_deg)
+        let zout_deg = zp
+      end
+    end
+  end
+end
+
+set zv = "$&zout_ohm"
+set zdv = "$&zout_deg"
+if $?bad
+  echo "operating point or loop not as assumed: no figures"
+else
+  echo "pm_deg = $pmv"
+  echo "zout_ohm = $zv"
+  echo "zout_deg = $zdv"
+  echo "offset_mv = $offv"
+  echo "idd_ua = $iddv"
+end
+.endc
+.end

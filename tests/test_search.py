@@ -1,0 +1,69 @@
+import math
+
+import numpy as np
+import pytest
+
+from trim.measure import Sweep
+from trim.search import Trim
+
+
+class SectionTester:
+    """An ideal tester on a second-order section whose f0 and q follow the codes as the dacs set them."""
+
+    def __init__(self, f_scale=1.0, q_scale=1.0, gain=-0.99, delay=2e-9, peak_shift=0.0):
+        self.f_scale, self.q_scale, self.gain, self.delay, self.peak_shift = f_scale, q_scale, gain, delay, peak_shift
+        self.codes = None
+        self.sweeps = 0
+
+    @staticmethod
+    def overdrive(code):
+        # the dac's law: 5.3% steps below code 5, 2.2% to 27, 5.8% above
+        value = 0.23
+        for k in range(code):
+            value *= 1.053 if k < 5 else (1.022 if k < 27 else 1.058)
+        return value
+
+    def set_codes(self, f_code, q_code):
+        self.codes = (f_code, q_code)
+
+    def truth(self):
+        f_code, q_code = self.codes
+        f0 = 4.0e6 * self.overdrive(f_code) / 0.38 * self.f_scale
+        q = 2.0 * self.overdrive(q_code) / self.overdrive(f_code) * self.q_scale
+        return f0, q
+
+    def sweep(self, start, stop, points):
+        self.sweeps += 1
+        f0, q = self.truth()
+        freq = np.geomspace(start, stop, points)
+        pole, zero = 1j * freq / (f0 * (1 + self.peak_shift)), 1j * freq / f0
+        response = self.gain * np.exp(-2j * np.pi * freq * self.delay) * (zero**2 + 1) / (pole**2 + pole / q + 1)
+        return Sweep(freq, response, start, stop)
+
+
+@pytest.mark.parametrize("f_scale", [0.835, 1.0, 1.21])
+def test_trim_lands_within_limits_at_the_corners(f_scale):
+    tester = SectionTester(f_scale=f_scale)
+    result = Trim(tester).run()
+    tester.set_codes(result.f_code, result.q_code)
+    f0, q = tester.truth()
+    assert result.converged
+    assert abs(f0 / 4.0e6 - 1) < 0.02
+    assert abs(q / 2.0 - 1) < 0.10
+    assert tester.sweeps < 40
+
+
+def test_trim_corrects_a_peak_above_the_notch():
+    # bandpass peak 1.5% above the notch: the trim must aim the peak, not the notch
+    tester = SectionTester(peak_shift=0.015)
+    result = Trim(tester).run()
+    tester.set_codes(result.f_code, result.q_code)
+    f0, _ = tester.truth()
+    assert abs(f0 * 1.015 / 4.0e6 - 1) < 0.02
+    assert result.reading.gap == pytest.approx(0.015, abs=0.003)
+
+
+def test_trim_out_of_range_reports_no_convergence():
+    result = Trim(SectionTester(f_scale=3.0)).run()
+    assert not result.converged
+    assert result.f_code == 0
