@@ -17,7 +17,6 @@ rq2 vq2 q2 1k
 rq3 vq3 q3 1k
 rq4 vq4 q4 1k
 
-xdut vdd 0 iin ibp ibr ihp agnd f0 f1 f2 f3 f4 q0 q1 q2 q3 q4 winquad
 
 * each output read in a 0 v source, then into the next stage's input
 vibp ibp ibp_l 0
@@ -37,9 +36,3 @@ xs vsup 0 in o2 o4 nb pb nc pc isplit
 ro2 o2 ag 1k
 ro4 o4 ag 1k
 .ends nextstage
-
-* starting guesses at the designed state: the op's homotopy alone can end in a nan
-.nodeset v(agnd)={vdd/2} v(xdut.x1)={vdd/2} v(xdut.x2)={vdd/2} v(xdut.xmacro.xcore.n1)={vdd/2} v(xdut.xmacro.xcore.n2)={vdd/2}
-+ v(xdut.xmacro.i2)={vdd/2} v(xdut.xmacro.nb)=0.92 v(xdut.xmacro.pb)={vdd-0.94} v(xdut.xmacro.nc)=1.42 v(xdut.xmacro.pc)={vdd-1.42}
-+ v(iin)=0.92 v(ibp_l)=0.92 v(ibr_l)=0.92 v(ihp_l)=0.92
-+ v(xdut.vcp1)={vdd/2+1} v(xdut.vcp2)={vdd/2+1} v(xdut.vcp3)={vdd/2+1} v(xdut.vcn1)={vdd/2-1} v(xdut.vcn2)={vdd/2-1} v(xdut.vcn3)={vdd/2-1}

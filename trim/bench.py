@@ -1,11 +1,9 @@
-"""Command benches around the production trim. Each prints 'name = number' lines for signoff.
+"""Command benches of the macro. Each prints 'name = number' lines for signoff.
 
-    python3 -m trim.bench trim      trim, then an independent fine AC of ibp
-    python3 -m trim.bench thd       trim, then a 20 uA p-p transient at the measured f0
-    python3 -m trim.bench tempco    trim at this corner, codes held, f0 at -40 and 125 C
+    python3 -m trim.bench JOB     JOB is one of trim thd tempco macro power span agnd xloop noise
 
-A figure is printed only when the circuit did what it assumes. A simulation
-error exits non-zero.
+A figure is printed only when the circuit did what it assumes; otherwise a note
+on stderr says why. A simulation error exits non-zero.
 """
 import math
 import os
@@ -14,14 +12,22 @@ from pathlib import Path
 
 import numpy as np
 
-from . import measure
-from .search import Trim
+from . import measure, waveform
+from .loop import LoopError, phase_margin
+from .search import Result, Trim
 from .spice import SimulationError
-from .tester import OperatingPointError, SimulatedTester
+from .tester import ROOT, OperatingPointError, SimulatedTester
 
 F0, Q = 4.0e6, 2.0
 F0_LIMITS, Q_LIMITS = (3.92e6, 4.08e6), (1.8, 2.2)
 CHECK = (2.0e6, 8.0e6, 601)
+CARRIER = 4.0e6
+CARRIER_AMPLITUDE = 10e-6  # 20 uA p-p
+CODE_CORNERS = (0, 16, 31)
+
+# bias, analog ground and the six control voltages: the state that power-up must reach
+STATE = ["xdut.xmacro.nb", "xdut.xmacro.pb", "xdut.xmacro.nc", "xdut.xmacro.pc", "agnd",
+         "xdut.vcp1", "xdut.vcn1", "xdut.vcp2", "xdut.vcn2", "xdut.vcp3", "xdut.vcn3"]
 
 
 def say(name, value):
@@ -32,9 +38,17 @@ def note(text):
     print(f"note: {text}", file=sys.stderr, flush=True)
 
 
-def bandpass(tester):
+def worst(values, key=lambda value: value):
+    """The entry of values that key ranks lowest; an empty list has no worst."""
+    values = list(values)
+    if not values:
+        raise ValueError("no values to rank")
+    return min(values, key=key)
+
+
+def bandpass(tester, window=CHECK):
     """f0, Q and whether the phase falls through the peak, from a fine AC of ibp (bench-only, not a tester pin)."""
-    sweep = tester.sweep(*CHECK, output="vibp")
+    sweep = tester.sweep(*window, output="vibp")
     f0, _ = measure.peak(sweep)
     return f0, f0 / measure.peak_width(sweep), measure.phase_falls_through_peak(sweep)
 
@@ -48,9 +62,17 @@ def run_trim(tester):
         if not trim.trace:
             return None
         best = min(trim.trace, key=lambda reading: abs(math.log(reading.peak_hz / F0)))
-        from .search import Result
         result = Result(best.f_code, best.q_code, best, False, str(error), trim.trace)
     tester.set_codes(result.f_code, result.q_code)
+    return result
+
+
+def trimmed(tester):
+    """Trimmed codes with the macro loaded at them, or None when the trim did not converge."""
+    result = run_trim(tester)
+    if result is None or not result.converged:
+        note("the trim did not converge, so no figure")
+        return None
     return result
 
 
@@ -77,75 +99,236 @@ def main_trim(tester):
     say("pass", 1 if ok else 0)
 
 
-def harmonics(time, signal, frequency, periods=8, count=9):
-    """Amplitudes of the first `count` harmonics over the last `periods` whole periods."""
-    end = time[-1]
-    start = end - periods / frequency
-    if start < time[0]:
-        raise measure.SweepError("the transient is shorter than the periods asked for")
-    samples = 64 * count * periods
-    uniform = np.linspace(start, end, samples, endpoint=False)
-    values = np.interp(uniform, time, signal)
-    values = values - values.mean()
-    amplitudes = []
-    for k in range(1, count + 1):
-        phasor = np.exp(-2j * np.pi * k * frequency * (uniform - start))
-        amplitudes.append(2 * abs(np.mean(values * phasor)))
-    return np.array(amplitudes)
-
-
-def thd_dbc(amplitudes):
-    return 20 * math.log10(math.sqrt(float(np.sum(amplitudes[1:] ** 2))) / amplitudes[0])
-
-
 def main_thd(tester):
-    result = run_trim(tester)
-    if result is None or not result.converged:
-        note("no trimmed codes, so no thd")
+    if trimmed(tester) is None:
         return
     f0, _, falls = bandpass(tester)
     if not falls:
+        note("the phase of ibp does not fall through its peak")
         return
     period = 1 / f0
-    tester.spice.command(f"alter @iin[sin] = [ 0 10u {f0:.8g} 0 0 0 ]")
+    tester.spice.command(f"alter @iin[sin] = [ 0 {CARRIER_AMPLITUDE:g} {f0:.8g} 0 0 0 ]")
+    tester.spice.command("save vibp#branch")
     tester.spice.command(f"tran {period / 200:.6g} {24 * period:.6g} 0 {period / 200:.6g}")
     time = np.real(tester.spice.vector("time"))
     current = np.real(tester.spice.vector("vibp#branch"))
-    amplitudes = harmonics(time, current, f0)
-    say("thd_dbc", thd_dbc(amplitudes))
-    say("fundamental_ua", 1e6 * amplitudes[0])
+    say("thd_dbc", waveform.thd_dbc(time, current, f0))
+    say("fundamental_ua", 1e6 * abs(waveform.phasors(time, current, f0)[0]))
 
 
 def main_tempco(tester):
-    result = run_trim(tester)
-    if result is None or not result.converged:
-        note("no trimmed codes, so no drift")
+    result = trimmed(tester)
+    if result is None:
         return
     reference, _, _ = bandpass(tester)
     drifts = []
     for temp in (-40, 125):
-        tester.spice.command(f"option temp = {temp}")
+        tester.temp = temp
+        tester.set_codes(result.f_code, result.q_code)
         f0, _, falls = bandpass(tester)
         if not falls:
+            note(f"at {temp} C the phase of ibp does not fall through its peak")
             return
         drifts.append(abs(f0 / reference - 1))
         say(f"f0_{'cold' if temp < 0 else 'hot'}_mhz", f0 / 1e6)
     say("f0_drift_pct", 100 * max(drifts))
 
 
+def state(tester):
+    return {node: tester.spice.printed(f"v({node})") for node in STATE}
+
+
+def power_up(tester, stop, step, carrier_start=None):
+    """A transient from all nodes at 0 V with the supplies ramping; returns the saved vectors."""
+    tester.load_for_power_up()
+    if carrier_start is not None:
+        tester.spice.command(f"alter @iin[sin] = [ 0 {CARRIER_AMPLITUDE:g} {CARRIER:.8g} {carrier_start:g} 0 0 ]")
+    names = ["vdd#branch", "vibp#branch", "vibr#branch"] + [f"v({node})" for node in STATE]
+    tester.spice.command("save " + " ".join(names))
+    tester.spice.command(f"tran {step:g} {stop:g} 0 {step:g} uic")
+    return {name: np.real(tester.spice.vector(name)) for name in ["time"] + names}
+
+
+def settled(reference, run, start, stop):
+    """Nodes whose mean over start..stop misses the operating point by more than 1%."""
+    misses = []
+    for node, value in reference.items():
+        end = waveform.mean_over(run["time"], run[f"v({node})"], start, stop)
+        if abs(end / value - 1) > 0.01:
+            misses.append(f"{node} {end:.4f} V against {value:.4f} V")
+    return misses
+
+
+def main_power(tester):
+    tester.set_codes(16, 16)
+    reference = state(tester)
+    idd_op = -tester.spice.printed("vdd#branch")
+    run = power_up(tester, 40e-6, 20e-9)
+    misses = settled(reference, run, 35e-6, 40e-6)
+    idd = -waveform.mean_over(run["time"], run["vdd#branch"], 35e-6, 40e-6)
+    say("idd_ma", 1e3 * idd)
+    say("idd_op_ma", 1e3 * idd_op)
+    if misses or abs(idd / idd_op - 1) > 0.02:
+        note("power-up did not reach the operating point: " + "; ".join(misses or [f"idd {idd:.4g} A"]))
+        return
+    say("p_mw", 1e3 * idd * 3.3)
+
+
+def main_macro(tester):
+    result = trimmed(tester)
+    if result is None:
+        return
+    reference = state(tester)
+    agnd = reference["agnd"]
+    say("x1_mv", 1e3 * (tester.spice.printed("v(xdut.x1)") - agnd))
+    say("x2_mv", 1e3 * (tester.spice.printed("v(xdut.x2)") - agnd))
+    start, settle, periods = 20e-6, 3e-6, 8
+    stop = start + settle + periods / CARRIER
+    run = power_up(tester, stop, 4e-9, carrier_start=start)
+    misses = settled(reference, run, stop - periods / CARRIER, stop)
+    time = run["time"]
+    window = time >= start
+    source = CARRIER_AMPLITUDE * np.sin(2 * np.pi * CARRIER * (time[window] - start))
+    iin = waveform.phasors(time[window], source, CARRIER, periods)[0]
+    ibp = waveform.phasors(time[window], run["vibp#branch"][window], CARRIER, periods)[0]
+    ibr = waveform.phasors(time[window], run["vibr#branch"][window], CARRIER, periods)[0]
+    gain_db = 20 * math.log10(abs(ibp / iin))
+    phase = math.degrees(np.angle(ibp / iin))
+    reject_db = 20 * math.log10(abs(ibr / iin))
+    say("carrier_phase_deg", phase)
+    say("carrier_ibr_db", reject_db)
+    # the splitter's copies are inverted, so the bandpass is in phase from pin to pin at f0
+    checks = {"ibr at the carrier 20 dB below iin": reject_db <= -20,
+              "ibp in phase with iin within 10 deg": abs(phase) <= 10,
+              "bias, agnd and control voltages back at the operating point": not misses}
+    failed = [name for name, ok in checks.items() if not ok]
+    if failed:
+        note("no carrier gain: " + "; ".join(failed + misses))
+        return
+    say("carrier_gain_db", gain_db)
+
+
+def main_span(tester):
+    peaks, failures = [], []
+    guess = 2.4e6
+    for code in range(32):
+        tester.set_codes(code, 16)
+        window = (guess / 1.8, guess * 2.2, 161)
+        try:
+            f0, q, falls = bandpass(tester, window)
+        except measure.NotchAtEdge:
+            f0, q, falls = bandpass(tester, (1.0e6, 12e6, 401))
+        if not falls:
+            failures.append(f"code {code}: the phase does not fall through the peak")
+        peaks.append(f0)
+        guess = f0
+        note(f"f code {code:2d}: bandpass peak {f0 / 1e6:.4f} MHz, q {q:.3f}")
+    if any(later <= earlier for earlier, later in zip(peaks, peaks[1:])):
+        failures.append("f0 does not rise with the code")
+    ratios = []
+    for f_code, q_code in ((0, 31), (31, 0), (0, 0), (31, 31)):
+        tester.set_codes(f_code, q_code)
+        ratio = ring_down(tester, peaks[f_code])
+        ratios.append(ratio)
+        note(f"ring-down at codes ({f_code}, {q_code}): late over early envelope {ratio:.3g}")
+        if not ratio < 0.5:
+            failures.append(f"codes ({f_code}, {q_code}) do not ring down")
+    say("ring_ratio_worst", max(ratios))
+    if failures:
+        note("no span figures: " + "; ".join(failures))
+        return
+    say("f0_min_mhz", min(peaks) / 1e6)
+    say("f0_max_mhz", max(peaks) / 1e6)
+
+
+def ring_down(tester, f0):
+    """Envelope of ibp over two periods late in a ring-down against two periods early, after a 50 ns pulse."""
+    tester.spice.command(f"alter @iring[pulse] = [ 0 {CARRIER_AMPLITUDE:g} 10n 2n 2n 50n 1 ]")
+    period = 1 / f0
+    stop = 60 * period
+    tester.spice.command("save vibp#branch")
+    tester.spice.command(f"tran {period / 40:.6g} {stop:.6g} 0 {period / 40:.6g}")
+    time = np.real(tester.spice.vector("time"))
+    current = np.real(tester.spice.vector("vibp#branch"))
+    early = (time > 4 * period) & (time <= 8 * period)
+    late = time > stop - 4 * period
+    rest = current[late].mean()
+    return float(np.max(np.abs(current[late] - rest)) / np.max(np.abs(current[early] - rest)))
+
+
+def loop_sweep(tester, out, sense, start=1e3, stop=2e9):
+    tester.spice.command(f"ac dec 40 {start:g} {stop:g}")
+    freq = np.real(tester.spice.vector("frequency"))
+    return freq, -tester.spice.vector(f"v({out})") / tester.spice.vector(f"v({sense})")
+
+
+def main_agnd(tester):
+    tester.top = "winquad_agnd"
+    tester.extra = f".include {ROOT / 'benches/probes.inc'}"
+    tester.set_codes(16, 16)
+    tester.spice.command("alter @iin[acmag] = 0")
+    freq, gain = loop_sweep(tester, "agnd", "xdut.agndfb", start=10)
+    pm, crossing = phase_margin(freq, gain)
+    say("crossing_mhz", crossing / 1e6)
+    say("pm_deg", pm)
+
+
+def main_xloop(tester):
+    tester.top = "winquad_xloop"
+    tester.extra = f".include {ROOT / 'benches/probes.inc'}\n.param xloop1=0 xloop2=0"
+    margins, phases = {1: [], 2: []}, {1: [], 2: []}
+    for code in CODE_CORNERS:
+        tester.set_codes(code, 16)
+
+        # port phase in place: ihp copies i(x1), ibp copies i(x2); ideally both are v(y) / r, real
+        tester.spice.command("ac lin 1 4meg 4meg")
+        y1 = tester.spice.vector("v(xdut.xmacro.xcore.n2)") - tester.spice.vector("v(xdut.xmacro.i2)")
+        y2 = tester.spice.vector("v(xdut.xmacro.xcore.n1)") - tester.spice.vector("v(agnd)")
+        phases[1].append(math.degrees(np.angle(tester.spice.vector("vihp#branch")[0] / y1[0])))
+        phases[2].append(math.degrees(np.angle(tester.spice.vector("vibp#branch")[0] / y2[0])))
+
+        # x loops: swept from 50 MHz, where the filter loop through y (falling as (f0/f)^2) no longer holds x
+        tester.spice.command("alter @iin[acmag] = 0")
+        for port in (1, 2):
+            other = 3 - port
+            tester.spice.command(f"alter @v.xdut.vbreak{port}[acmag] = 1")
+            tester.spice.command(f"alter @v.xdut.vbreak{other}[acmag] = 0")
+            freq, gain = loop_sweep(tester, f"xdut.x{port}", f"xdut.xfb{port}", start=50e6, stop=5e9)
+            pm, crossing = phase_margin(freq, gain, start_phase=(-135, 10))
+            margins[port].append(pm)
+            note(f"f code {code}: x loop {port} crosses at {crossing / 1e6:.1f} MHz with {pm:.1f} deg, "
+                 f"port phase {phases[port][-1]:.3f} deg")
+    for port in (1, 2):
+        say(f"pm{port}_deg", worst(margins[port]))
+        say(f"phase{port}_deg", worst(phases[port], key=lambda value: -abs(value)))
+
+
+def main_noise(tester):
+    tester.extra = "hsense nsense 0 vibp 1\nrsense nsense 0 1meg"
+    tester.set_codes(16, 16)
+    tester.spice.command("noise v(nsense) iin dec 20 10k 100meg")
+    total = tester.spice.printed("onoise_total")  # volts rms of a 1 V/A sense: amperes rms
+    signal = CARRIER_AMPLITUDE / math.sqrt(2)
+    say("noise_na", 1e9 * total)
+    say("dr_db", 20 * math.log10(signal / total))
+
+
+JOBS = {"trim": main_trim, "thd": main_thd, "tempco": main_tempco, "macro": main_macro, "power": main_power,
+        "span": main_span, "agnd": main_agnd, "xloop": main_xloop, "noise": main_noise}
+
+
 def main(argv=None):
     argv = argv or sys.argv[1:]
-    jobs = {"trim": main_trim, "thd": main_thd, "tempco": main_tempco}
-    if len(argv) != 1 or argv[0] not in jobs:
-        sys.exit(f"usage: python3 -m trim.bench {{{'|'.join(jobs)}}}")
+    if len(argv) != 1 or argv[0] not in JOBS:
+        sys.exit(f"usage: python3 -m trim.bench {{{'|'.join(JOBS)}}}")
     workdir = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
         tester = SimulatedTester(workdir)
-        jobs[argv[0]](tester)
+        JOBS[argv[0]](tester)
     except OperatingPointError as error:
         note(f"the macro is not in its designed state, so no figures: {error}")
-    except SimulationError as error:
-        sys.exit(f"simulation failed: {error}")
+    except (SimulationError, LoopError, waveform.WaveformError, measure.SweepError) as error:
+        sys.exit(f"{argv[0]} failed: {error}")
 
 
 if __name__ == "__main__":

@@ -11,6 +11,12 @@ from .measure import NotchAtEdge, SweepError, read_notch
 CODES = range(32)
 COARSE = (1.0e6, 10.0e6, 161)
 FINE_SPAN, FINE_POINTS = 2.2, 121  # fine sweep: notch / span to notch * span
+PREDICTIONS = 4
+
+# the dac's nominal overdrive steps (tools/dacgen.py): 5.3% below code 5, 2.2% to 27, 5.8% above
+NOMINAL = [1.0]
+for _code in range(31):
+    NOMINAL.append(NOMINAL[-1] * (1.053 if _code < 5 else 1.022 if _code < 27 else 1.058))
 
 
 @dataclasses.dataclass
@@ -39,10 +45,17 @@ class Trim:
         self.tester, self.f0, self.q = tester, f0, q
         self.log = log or (lambda text: None)
         self.trace = []
+        self.readings = {}
         self.guess = f0
 
     def read(self, f_code, q_code):
-        """One reading: a fine sweep around the expected notch, widened once if the notch lies outside it."""
+        """One reading at these codes, taken once."""
+        if (f_code, q_code) not in self.readings:
+            self.readings[f_code, q_code] = self._read(f_code, q_code)
+        return self.readings[f_code, q_code]
+
+    def _read(self, f_code, q_code):
+        """A fine sweep around the expected notch, widened once if the notch lies outside it."""
         self.tester.set_codes(f_code, q_code)
         window = (self.guess / FINE_SPAN, self.guess * FINE_SPAN, FINE_POINTS)
         for attempt in range(3):
@@ -58,7 +71,7 @@ class Trim:
             raise SweepError("no notch found")
         if window == COARSE:  # a coarse reading only places the fine one
             self.guess = got.notch_hz
-            return self.read(f_code, q_code)
+            return self._read(f_code, q_code)
         self.guess = got.notch_hz
         reading = Reading(f_code, q_code, got.notch_hz, got.peak_hz, got.q, got.depth_db, got.gap)
         self.trace.append(reading)
@@ -66,28 +79,42 @@ class Trim:
                  f"q {got.q:.3f}, depth {got.depth_db:.1f} dB")
         return reading
 
-    def _bisect(self, measure, target):
-        """The code whose figure lies nearest the target, for a figure that rises with the code."""
-        low, high = CODES[0], CODES[-1]
+    def _search(self, measure, target, start, predict=True):
+        """The code whose figure lies nearest the target, for a figure that rises with the code.
+
+        The next code is predicted from the dac's nominal steps until a prediction repeats,
+        then the search walks one code at a time until two neighbours bracket the target.
+        Returns the code, its reading and whether the target lay inside the code range.
+        """
         readings = {}
 
         def at(code):
             if code not in readings:
                 readings[code] = measure(code)
-            return readings[code]
+            return readings[code][0]
 
-        if at(low)[0] >= target:
-            return low, at(low)[1], False
-        if at(high)[0] <= target:
-            return high, at(high)[1], False
-        while high - low > 1:
-            middle = (low + high) // 2
-            if at(middle)[0] < target:
-                low = middle
-            else:
-                high = middle
-        best = min((low, high), key=lambda code: abs(math.log(at(code)[0] / target)))
-        return best, at(best)[1], True
+        code = start
+        for _ in range(PREDICTIONS if predict else 0):
+            value = at(code)
+            guess = min(CODES, key=lambda k: abs(math.log(value * NOMINAL[k] / NOMINAL[code] / target)))
+            if guess in readings:
+                break
+            code = guess
+        code = min(readings or [start], key=lambda k: abs(math.log(at(k) / target)))
+
+        inside = True
+        while True:
+            step = 1 if at(code) < target else -1
+            neighbour = code + step
+            if neighbour not in CODES:
+                inside = False
+                break
+            if (at(neighbour) < target) == (step > 0):
+                code = neighbour
+                continue
+            code = min((code, neighbour), key=lambda k: abs(math.log(at(k) / target)))
+            break
+        return code, readings[code][1], inside
 
     def run(self):
         q_code = 16
@@ -97,12 +124,12 @@ class Trim:
             self.guess = coarse.notch_hz
         except NotchAtEdge as edge:
             self.guess = edge.frequency
-        f_code, _, f_inside = self._bisect(lambda code: (self.read(code, q_code).peak_hz, self.trace[-1]), self.f0)
-        q_code, _, q_inside = self._bisect(lambda code: (self.read(f_code, code).q, self.trace[-1]), self.q)
+        f_code, _, f_inside = self._search(lambda code: (self.read(code, q_code).peak_hz, self.read(code, q_code)), self.f0, 16)
+        q_code, _, q_inside = self._search(lambda code: (self.read(f_code, code).q, self.read(f_code, code)), self.q, f_code)
 
-        # the q code moves the peak a little: recheck the neighbours of the f code
-        candidates = [self.read(code, q_code) for code in (f_code - 1, f_code, f_code + 1) if code in CODES]
-        best = min(candidates, key=lambda reading: abs(math.log(reading.peak_hz / self.f0)))
+        # the q code moves the peak a little: walk the f code again at the new q code
+        f_code, best, f_inside = self._search(lambda code: (self.read(code, q_code).peak_hz, self.read(code, q_code)), self.f0,
+                                              f_code, predict=False)
         converged = f_inside and q_inside
         why = "" if converged else "the target lies beyond the code range"
         return Result(best.f_code, q_code, best, converged, why, list(self.trace))

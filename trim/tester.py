@@ -8,20 +8,27 @@ from .measure import Sweep
 from .spice import Ngspice, SimulationError
 
 ROOT = Path(__file__).resolve().parent.parent
+# the project-wide reltol=1e-4 (for transients) stalls Newton in the macro's op at some codes
+OP_OPTIONS = ".option reltol=1e-3"
+RAMP = "10u"  # supplies and code pins rise over this in a transient from power-up; dc and ac see the final value
 
 
-def deck_text(header, netlist, extra=""):
+def deck_text(header, netlist, f_code=16, q_code=16, guesses=None, extra="", top="winquad"):
     return "\n".join([
         "* winquad on the tester",
         f".include {header}",
         f".include {netlist}",
         f".include {ROOT / 'netlist/winquad.spice'}",
         f".include {ROOT / 'benches/harness.inc'}",
-        "vdd vdd 0 {vdd}",
-        "vddl vddl 0 {vdd}",
+        f"xdut vdd 0 iin ibp ibr ihp agnd f0 f1 f2 f3 f4 q0 q1 q2 q3 q4 {top}",
+        f".include {guesses or ROOT / 'benches/nodeset.inc'}",
+        f"vdd vdd 0 dc {{vdd}} pwl(0 0 {RAMP} {{vdd}})",
+        f"vddl vddl 0 dc {{vdd}} pwl(0 0 {RAMP} {{vdd}})",
         "iin 0 iin dc 0 ac 1 sin(0 0 4meg)",
-        ".param fcode=16 qcode=16",
-        *(f"v{pin}{bit} v{pin}{bit} 0 {{vdd*(floor({pin}code/{2**bit})-2*floor({pin}code/{2**(bit + 1)}))}}"
+        "iring 0 iin dc 0 pulse(0 0 10n 2n 2n 50n 1)",
+        f".param fcode={int(f_code)} qcode={int(q_code)}",
+        *(f".param code_{pin}{bit}={{vdd*(floor({pin}code/{2**bit})-2*floor({pin}code/{2**(bit + 1)}))}}\n"
+          f"v{pin}{bit} v{pin}{bit} 0 dc {{code_{pin}{bit}}} pwl(0 0 {RAMP} {{code_{pin}{bit}}})"
           for pin in "fq" for bit in range(5)),
         extra,
         ".end",
@@ -29,29 +36,82 @@ def deck_text(header, netlist, extra=""):
     ])
 
 
+def guesses_from(written, path):
+    """.nodeset lines from wrnodev's .ic lines, code pins left out."""
+    lines = []
+    for line in Path(written).read_text().splitlines():
+        if line.startswith(".ic ") and not line.startswith((".ic v(vf", ".ic v(vq")):
+            lines.append(".nodeset " + line[4:])
+    if not lines:
+        raise SimulationError(f"{written} holds no node voltages")
+    Path(path).write_text("* the last converged operating point of this run, written by trim/tester.py\n" + "\n".join(lines) + "\n")
+
+
 class OperatingPointError(SimulationError):
     """The macro is not in its designed state at these codes."""
 
 
 class SimulatedTester:
-    def __init__(self, workdir, header=None, netlist=None, vdd=None, extra=""):
+    def __init__(self, workdir, header=None, netlist=None, vdd=None, extra="", top="winquad"):
         self.workdir = Path(workdir)
-        header = header or os.environ["SIGNOFF_HEADER"]
-        netlist = netlist or os.environ["SIGNOFF_NETLIST"]
+        self.header = header or os.environ["SIGNOFF_HEADER"]
+        self.netlist = netlist or os.environ["SIGNOFF_NETLIST"]
         self.vdd = float(vdd if vdd is not None else os.environ["SIGNOFF_VDD"])
-        deck = self.workdir / "tester.sp"
-        deck.write_text(deck_text(header, netlist, extra))
+        self.extra = extra
+        self.deck = self.workdir / "tester.sp"
+        self.guesses = None
+        self.top = top
+        self.temp = None
         self.spice = Ngspice(self.workdir / "tester.log")
-        self.spice.load(deck)
         self.codes = None
+        self.loaded = False
 
     def set_codes(self, f_code, q_code):
-        # a fresh circuit at every code: an op that starts from the last one's state can end in nan
-        self.spice.command(f"alterparam fcode = {int(f_code)}")
-        self.spice.command(f"alterparam qcode = {int(q_code)}")
-        self.spice.command("reset")
+        """Load the macro at these codes and find its operating point.
+
+        Every code pair is a fresh load (the models' mismatch draw repeats with the seed),
+        started from the last converged operating point of this run. From the designed-state
+        guesses alone, Newton can end in a nan or the transient op in the zero state, so a
+        failed start is retried with gmin stepping first (noopiter).
+        """
         self.codes = (f_code, q_code)
-        self.check_operating_point()
+        attempts = ["", ".option noopiter"] if self.guesses else [".option noopiter", ""]
+        failures = []
+        for option in attempts:
+            self._load(f_code, q_code, option)
+            try:
+                self.check_operating_point()
+                break
+            except SimulationError as error:
+                failures.append(f"{option or 'newton first'}: {error}")
+        else:
+            raise OperatingPointError(f"codes {self.codes}: " + " | ".join(failures))
+        written = self.workdir / "solution.ic"
+        self.spice.command(f"wrnodev {written}")
+        self.guesses = self.workdir / "guesses.inc"
+        guesses_from(written, self.guesses)
+
+    def load_for_power_up(self):
+        """Reload at the present codes without node guesses, for a transient from 0 V.
+
+        ngspice applies .nodeset lines to a uic transient too, which then fails at its first step.
+        """
+        empty = self.workdir / "no_guesses.inc"
+        empty.write_text("* no guesses: a transient with uic starts from 0 V\n")
+        kept, self.guesses = self.guesses, empty
+        try:
+            self._load(*self.codes, "")
+        finally:
+            self.guesses = kept
+
+    def _load(self, f_code, q_code, option):
+        lines = [OP_OPTIONS, self.extra, option] + ([f".option temp={self.temp}"] if self.temp is not None else [])
+        self.deck.write_text(deck_text(self.header, self.netlist, f_code, q_code, self.guesses, "\n".join(lines), self.top))
+        if self.loaded:
+            self.spice.command("destroy all")
+            self.spice.command("remcirc")
+        self.spice.load(self.deck)
+        self.loaded = True
 
     def check_operating_point(self):
         """agnd at mid-rail and both x terminals at agnd: the macro is in its designed state."""
@@ -59,7 +119,8 @@ class SimulatedTester:
         agnd = self.spice.printed("v(agnd)")
         x1 = self.spice.printed("v(xdut.x1)")
         x2 = self.spice.printed("v(xdut.x2)")
-        if not (abs(agnd / (self.vdd / 2) - 1) < 0.02 and abs(x1 - agnd) < 0.02 and abs(x2 - agnd) < 0.02):
+        # a state check only: the offset of x against agnd is the macro bench's figure
+        if not (abs(agnd / (self.vdd / 2) - 1) < 0.02 and abs(x1 - agnd) < 0.2 and abs(x2 - agnd) < 0.2):
             raise OperatingPointError(f"codes {self.codes}: agnd {agnd:.4f} V, x1 {x1:.4f} V, x2 {x2:.4f} V")
 
     def sweep(self, start, stop, points, output="vibr"):
