@@ -85,7 +85,7 @@ class Ngspice:
 
     def printed(self, expression):
         """The value of a scalar expression, through ngspice's own print."""
-        self.lines.clear()
+        del self.lines[:]
         self.command(f"print {expression}")
         for line in self.lines:
             match = re.search(r"=\s*(\S+)", line)

@@ -1,5 +1,6 @@
 """The simulated tester: the macro on its fixture in ngspice, seen through iin, ibr and the code pins."""
 import os
+import re
 from pathlib import Path
 
 import numpy as np
@@ -10,6 +11,7 @@ from .spice import Ngspice, SimulationError
 ROOT = Path(__file__).resolve().parent.parent
 # the project-wide reltol=1e-4 (for transients) stalls Newton in the macro's op at some codes
 OP_OPTIONS = ".option reltol=1e-3"
+POWER_UP = "30u"
 RAMP = "10u"  # supplies and code pins rise over this in a transient from power-up; dc and ac see the final value
 
 
@@ -36,11 +38,16 @@ def deck_text(header, netlist, f_code=16, q_code=16, guesses=None, extra="", top
     ])
 
 
+# nodes that move with the codes: pins, dac bits, trees and taps, control buffers and lines.
+# A guess left at the last code's logic levels sends Newton and gmin stepping into a nan.
+CODE_NODES = re.compile(r"^v\((v?[fq][0-4]|.*\.xdac[fq]\..*|.*\.t[pn][fq]|.*\.xb[pn][123]\..*|.*\.(vc|fb)[pn][123])\)")
+
+
 def guesses_from(written, path):
-    """.nodeset lines from wrnodev's .ic lines, code pins left out."""
+    """.nodeset lines from wrnodev's .ic lines, for every node that the codes do not move."""
     lines = []
     for line in Path(written).read_text().splitlines():
-        if line.startswith(".ic ") and not line.startswith((".ic v(vf", ".ic v(vq")):
+        if line.startswith(".ic ") and not CODE_NODES.match(line[4:].strip()):
             lines.append(".nodeset " + line[4:])
     if not lines:
         raise SimulationError(f"{written} holds no node voltages")
@@ -70,22 +77,28 @@ class SimulatedTester:
         """Load the macro at these codes and find its operating point.
 
         Every code pair is a fresh load (the models' mismatch draw repeats with the seed),
-        started from the last converged operating point of this run. From the designed-state
-        guesses alone, Newton can end in a nan or the transient op in the zero state, so a
-        failed start is retried with gmin stepping first (noopiter).
+        started from the last converged operating point of this run. Newton straight from
+        the guesses often fails here, and its failed state then spoils gmin stepping, so gmin
+        stepping starts from the guesses (noopiter). Where that fails too, the macro is powered
+        up in a transient from 0 V and the op starts again from where the transient ended.
         """
         self.codes = (f_code, q_code)
-        attempts = ["", ".option noopiter"] if self.guesses else [".option noopiter", ""]
-        failures = []
-        for option in attempts:
-            self._load(f_code, q_code, option)
+        try:
+            self._load(f_code, q_code, ".option noopiter")
+            self.check_operating_point()
+        except SimulationError as error:
+            self.load_for_power_up()
+            self.spice.command(f"tran 50n {POWER_UP} 0 50n uic")
+            self._keep_state()
+            self._load(f_code, q_code, ".option noopiter")
             try:
                 self.check_operating_point()
-                break
-            except SimulationError as error:
-                failures.append(f"{option or 'newton first'}: {error}")
-        else:
-            raise OperatingPointError(f"codes {self.codes}: " + " | ".join(failures))
+            except SimulationError as second:
+                raise OperatingPointError(f"from the last op: {error}; after a power-up: {second}") from second
+        self._keep_state()
+
+    def _keep_state(self):
+        """The present solution (an op, or a transient's last point) as the guesses of the next load."""
         written = self.workdir / "solution.ic"
         self.spice.command(f"wrnodev {written}")
         self.guesses = self.workdir / "guesses.inc"
