@@ -14,6 +14,10 @@ all: cells
 
 cells: $(NETLISTS)
 
+# the dac is typed out by its generator
+cells/dac.spice: tools/dacgen.py
+	$(PYTHON) tools/dacgen.py > $@
+
 # schematics are typed out from the hand-written subcircuits
 cells/%.sch: cells/%.spice tools/spice2sch.py
 	$(PYTHON) tools/spice2sch.py $< $@
@@ -30,7 +34,7 @@ test: cells
 	$(PYTHON) -m pytest -q tests
 
 signoff: cells
-	for config in signoff/*.toml; do case $$config in *.limits.toml) ;; *) signoff run $$config || exit 1;; esac; done
+	status=0; for config in signoff/*.toml; do case $$config in *.limits.toml) ;; *) signoff run $$config || status=1;; esac; done; exit $$status
 
 clean:
 	rm -rf build
