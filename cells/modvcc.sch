@@ -87,10 +87,10 @@ C {lab_pin.sym} 1680 220 0 1 {name=l46 sig_type=std_logic lab=nc}
 C {lab_pin.sym} 1720 250 0 0 {name=l47 sig_type=std_logic lab=mg}
 C {lab_pin.sym} 1720 220 0 0 {name=l48 sig_type=std_logic lab=vss}
 T {cascode, first-stage gain for beta} 1740 260 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 0 440 0 0 {name=CC w=2u l=2u m=1 model=cap_cmim spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 440 0 0 {name=CC w=3u l=3u m=1 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 0 410 0 0 {name=l49 sig_type=std_logic lab=g}
 C {lab_pin.sym} 0 470 0 0 {name=l50 sig_type=std_logic lab=dz}
-T {small on purpose: its current leaves the sensed current, so it trims the copied load-capacitance lead} 40 480 0 0 0.15 0.15 {}
+T {small on purpose (its current leaves the sensed current); 3 um sets 45+ deg at code 0, where the light load leaves most loop gain} 40 480 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 340 440 0 0 {name=PS1 w=16u l=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 360 470 0 0 {name=l51 sig_type=std_logic lab=sx}
 C {lab_pin.sym} 320 440 0 1 {name=l52 sig_type=std_logic lab=pb}

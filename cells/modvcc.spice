@@ -11,7 +11,7 @@ XNL1 ma na vss vss sg13_hv_nmos w=4u l=0.5u ng=1 m=1 ; mirror load, unit density
 XNL1K na nc ma vss sg13_hv_nmos w=8u l=1u ng=1 m=1 ; low-voltage cascode
 XNL2 mg na vss vss sg13_hv_nmos w=4u l=0.5u ng=1 m=1
 XNL2K g nc mg vss sg13_hv_nmos w=8u l=1u ng=1 m=1 ; cascode, first-stage gain for beta
-XCC g dz cap_cmim w=2u l=2u m=1 ; small on purpose: its current leaves the sensed current, so it trims the copied load-capacitance lead
+XCC g dz cap_cmim w=3u l=3u m=1 ; small on purpose (its current leaves the sensed current); 3 um sets 45+ deg at code 0, where the light load leaves most loop gain
 XPS1 sx pb vdd vdd sg13_hv_pmos w=16u l=2u ng=1 m=1 ; x branch source, 3 x iu
 XPS2 sx pb vdd vdd sg13_hv_pmos w=16u l=2u ng=1 m=1
 XPS3 sx pb vdd vdd sg13_hv_pmos w=16u l=2u ng=1 m=1

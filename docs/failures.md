@@ -1,0 +1,77 @@
+# Design failures
+
+Each entry gives what was seen, its cause and the fix. Figures are from transistor-level
+simulation of the schematics at the typical corner unless another corner is named.
+
+## Circuits
+
+**vcbuf could not reach code 0 at 3.0 V.** The output stage ran out of headroom near vlp.
+Cause: the shunt device's gate could not fall far enough below its source. Fix: a PMOS
+level-shift follower (M13, M14) in front of the shunt device.
+
+**vcbufn had a low phase margin.** Cause: the NMOS version of the outer loop had its second
+pole too close to crossing. Fix: the dominant-pole capacitor and the damping capacitor on the
+shunt loop were resized.
+
+**vcbuf output impedance is inductive.** About 120 ohm at roughly 96 deg at 4 MHz
+(cell bench, replica loads of codes 0, 16 and 31), against 40 ohm and nearly resistive. Cause:
+a follower whose loop gain falls with frequency has Zout = Zo / (1 + T), which rises as jw.
+Not fixed: the lag it adds in series with each electronic resistor grows as 1/R^2 and shows
+as a notch that shallows towards code 31 (see the cpair entry). Listed in signoff/pending.
+
+**bias span mirror ran out of headroom.** Cause: the mirrors that carry I_lo and I_hi to the
+replica diodes sat at a high overdrive. Fix: low-overdrive diodes (pw, nw) for those mirrors and
+a longer mirror length.
+
+**bias nb diode had too little VDS at 3.0 V.** Fix: the diode was resized and the unused dummy
+removed from modvcc, which only loaded nb.
+
+**modvcc x loop gain was low.** Cause: the cascode load of the first stage was starved.
+Fix: larger first-stage current and a resized pair. The loop was then slow; the pair was made
+smaller again to move its pole, which is where the present margin comes from.
+
+**modvcc zn1 output carried an offset.** Cause: the sink that cancels the bias in zn1 copied an
+nb unit, not the x branch source. Fix: a replica of the x branch source (XPRA..XPRK, XNR) sets
+the zn1 sink.
+
+**isplit copies lagged by about 6.5 deg at 4 MHz.** Cause: the input pole of the mirror with
+the fixture's 0.5 pF at iin. Both copies lag alike, so the notch does not see it, but the trim
+saw it as a shift of f0. Fix: the trim fits a common gain and delay to ibr / iin before it
+reads the notch and the peak (trim/measure.py, tested with a delayed response).
+
+**agnd_buf feedback had the wrong polarity on the first cut.** Cause: fb was wired to the
+inverting side of the diode-loaded pair. Fix: fb on the diode side; phase margin 72 deg in
+place (agnd bench, typical).
+
+**The notch was 21 dB after trim.** The excess lag of the two integrator loops (follower,
+z mirrors, wells and the control lines) leaves about Q times the total lag at the notch.
+Fix: a 720 ohm rppd in series with each 1.25 pF cap_cmim unit (180 ohm a capacitor) gives a
+lead of about 1.3 deg at 4 MHz. At typical, f code = q code, the notch is then 29.7 dB at
+code 5, 46 dB at code 16 and 30.1 dB at code 27 (150 ohm gave 33.3, 40.4 and 25.9 dB). The lag
+still varies with the code because of the vcbuf output impedance.
+
+## Simulation
+
+**The macro's operating point failed at some codes.** Newton, gmin stepping and source
+stepping all failed, and the transient op then ended in a nan or in the zero state of the
+self-biased bias cells. Causes, found one by one: the project-wide reltol of 1e-4 (kept for
+transients) stalls Newton in this circuit; guesses of the dac's logic and tree nodes from the
+last code send Newton into a nan when a bit flips. Fix: the simulated tester loads each code
+pair with reltol 1e-3, starts gmin stepping at once from the last converged state of every node
+that the codes do not move, and as a last resort powers the macro up in a transient from 0 V
+and starts the op again from there.
+
+**A transient from 0 V with uic failed at its first step.** Cause: ngspice applies .nodeset
+lines to a uic transient too. Fix: the tester reloads without node guesses before a power-up.
+
+**The shared ngspice library ignores .spiceinit.** The kit's models were then not loaded.
+Fix: trim/spice.py runs the start-up lines of $SPICE_USERINIT_DIR/.spiceinit itself.
+
+**ngspice control-language pitfalls.** `<` and `>` in a .control expression are redirections
+(use lt and gt); a failed meas keeps its old value; `let` vectors belong to the plot that was
+current. The decks test each figure before they print it.
+
+**The x loop cannot be read in place from low frequencies.** Below about 20 MHz the filter's
+own loop through y holds x, so -v(x)/v(xfb) is not the follower's loop gain there. The xloop
+bench sweeps from 50 MHz, where the two-integrator loop has fallen as (f0/f)^2, and accepts a
+starting phase near -90 deg.
