@@ -11,11 +11,14 @@ from .spice import Ngspice, SimulationError
 ROOT = Path(__file__).resolve().parent.parent
 # the project-wide reltol=1e-4 (for transients) stalls Newton in the macro's op at some codes
 OP_OPTIONS = ".option reltol=1e-3"
+TRANSIENT_RELTOL = "1e-4"
 POWER_UP = "30u"
 RAMP = "10u"  # supplies and code pins rise over this in a transient from power-up; dc and ac see the final value
 
 
-def deck_text(header, netlist, f_code=16, q_code=16, guesses=None, extra="", top="winquad"):
+def deck_text(header, netlist, f_code=16, q_code=16, guesses=None, extra="", top="winquad", ramp=False):
+    # a ramp is for a transient from 0 V only: a transient from the op would see the supplies drop to 0 at its start
+    rise = f" pwl(0 0 {RAMP} {{value}})" if ramp else ""
     return "\n".join([
         "* winquad on the tester",
         f".include {header}",
@@ -24,13 +27,13 @@ def deck_text(header, netlist, f_code=16, q_code=16, guesses=None, extra="", top
         f".include {ROOT / 'benches/harness.inc'}",
         f"xdut vdd 0 iin ibp ibr ihp agnd f0 f1 f2 f3 f4 q0 q1 q2 q3 q4 {top}",
         f".include {guesses or ROOT / 'benches/nodeset.inc'}",
-        f"vdd vdd 0 dc {{vdd}} pwl(0 0 {RAMP} {{vdd}})",
-        f"vddl vddl 0 dc {{vdd}} pwl(0 0 {RAMP} {{vdd}})",
+        "vdd vdd 0 dc {vdd}" + rise.format(value="{vdd}"),
+        "vddl vddl 0 dc {vdd}" + rise.format(value="{vdd}"),
         "iin 0 iin dc 0 ac 1 sin(0 0 4meg)",
         "iring 0 iin dc 0 pulse(0 0 10n 2n 2n 50n 1)",
         f".param fcode={int(f_code)} qcode={int(q_code)}",
         *(f".param code_{pin}{bit}={{vdd*(floor({pin}code/{2**bit})-2*floor({pin}code/{2**(bit + 1)}))}}\n"
-          f"v{pin}{bit} v{pin}{bit} 0 dc {{code_{pin}{bit}}} pwl(0 0 {RAMP} {{code_{pin}{bit}}})"
+          f"v{pin}{bit} v{pin}{bit} 0 dc {{code_{pin}{bit}}}" + rise.format(value=f"{{code_{pin}{bit}}}")
           for pin in "fq" for bit in range(5)),
         extra,
         ".end",
@@ -108,18 +111,21 @@ class SimulatedTester:
         """Reload at the present codes without node guesses, for a transient from 0 V.
 
         ngspice applies .nodeset lines to a uic transient too, which then fails at its first step.
+        The op's reltol of 1e-3 stops a power-up at about 4 us at the slow corner
+        (timestep too small), so the transient runs at the project-wide 1e-4.
         """
         empty = self.workdir / "no_guesses.inc"
         empty.write_text("* no guesses: a transient with uic starts from 0 V\n")
         kept, self.guesses = self.guesses, empty
         try:
-            self._load(*self.codes, "")
+            self._load(*self.codes, "", ramp=True)
         finally:
             self.guesses = kept
+        self.spice.command(f"option reltol={TRANSIENT_RELTOL}")
 
-    def _load(self, f_code, q_code, option):
+    def _load(self, f_code, q_code, option, ramp=False):
         lines = [OP_OPTIONS, self.extra, option] + ([f".option temp={self.temp}"] if self.temp is not None else [])
-        self.deck.write_text(deck_text(self.header, self.netlist, f_code, q_code, self.guesses, "\n".join(lines), self.top))
+        self.deck.write_text(deck_text(self.header, self.netlist, f_code, q_code, self.guesses, "\n".join(lines), self.top, ramp))
         if self.loaded:
             self.spice.command("destroy all")
             self.spice.command("remcirc")
