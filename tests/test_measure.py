@@ -137,3 +137,20 @@ def test_phase_falls_through_a_real_peak_only():
     s = 1j * freq / F0
     rising = (s / Q) / (s**2 - s / Q + 1)
     assert not measure.phase_falls_through_peak(Sweep(freq, rising))
+
+
+def cases():
+    path = __import__("pathlib").Path(__file__).parent / "cases/sections.csv"
+    for line in path.read_text().splitlines():
+        if line.strip() and not line.startswith("#"):
+            name, *numbers = line.split(",")
+            yield pytest.param(*map(float, numbers), id=name)
+
+
+@pytest.mark.parametrize("f0, q, gain, delay, low, high", list(cases()))
+def test_sections_of_the_case_file(f0, q, gain, delay, low, high):
+    sweep = sweep_of(notch_response, low=low, high=high, points=161, f0=f0, q=q, gain=gain, delay=delay)
+    reading = measure.read_notch(sweep)
+    assert reading.notch_hz == pytest.approx(f0, rel=1e-3)
+    assert reading.peak_hz == pytest.approx(f0, rel=2e-3)
+    assert reading.q == pytest.approx(q, rel=0.02)
