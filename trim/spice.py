@@ -3,6 +3,7 @@ import ctypes
 import ctypes.util
 import os
 import re
+import time
 
 import numpy as np
 
@@ -64,6 +65,8 @@ class Ngspice:
         return 0
 
     def command(self, text):
+        if self.log:
+            self.log.write(f"command {time.strftime('%H:%M:%S')} {text}\n")
         self.errors.clear()
         if self.lib.ngSpice_Command(text.encode()) != 0:
             raise SimulationError(f"ngspice refused '{text}'")

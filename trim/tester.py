@@ -11,7 +11,7 @@ from .spice import Ngspice, SimulationError
 ROOT = Path(__file__).resolve().parent.parent
 # the project-wide reltol=1e-4 (for transients) stalls Newton in the macro's op at some codes
 OP_OPTIONS = ".option reltol=1e-3"
-TRANSIENT_RELTOL = "1e-4"
+TRANSIENT_RELTOL = "1e-5"
 POWER_UP = "30u"
 RAMP = "10u"  # supplies and code pins rise over this in a transient from power-up; dc and ac see the final value
 
@@ -46,11 +46,11 @@ def deck_text(header, netlist, f_code=16, q_code=16, guesses=None, extra="", top
 CODE_NODES = re.compile(r"^v\((v?[fq][0-4]|.*\.xdac[fq]\..*|.*\.t[pn][fq]|.*\.xb[pn][123]\..*|.*\.(vc|fb)[pn][123])\)")
 
 
-def guesses_from(written, path):
-    """.nodeset lines from wrnodev's .ic lines, for every node that the codes do not move."""
+def guesses_from(written, path, every_node=False):
+    """.nodeset lines from wrnodev's .ic lines, for every node that the codes do not move (or every node)."""
     lines = []
     for line in Path(written).read_text().splitlines():
-        if line.startswith(".ic ") and not CODE_NODES.match(line[4:].strip()):
+        if line.startswith(".ic ") and (every_node or not CODE_NODES.match(line[4:].strip())):
             lines.append(".nodeset " + line[4:])
     if not lines:
         raise SimulationError(f"{written} holds no node voltages")
@@ -70,6 +70,7 @@ class SimulatedTester:
         self.extra = extra
         self.deck = self.workdir / "tester.sp"
         self.guesses = None
+        self.state = None
         self.top = top
         self.temp = None
         self.spice = Ngspice(self.workdir / "tester.log")
@@ -79,58 +80,69 @@ class SimulatedTester:
     def set_codes(self, f_code, q_code):
         """Load the macro at these codes and find its operating point.
 
-        Every code pair is a fresh load (the models' mismatch draw repeats with the seed),
-        started from the last converged operating point of this run. Newton straight from
-        the guesses often fails here, and its failed state then spoils gmin stepping, so gmin
-        stepping starts from the guesses (noopiter). Where that fails too, the macro is powered
-        up in a transient from 0 V and the op starts again from where the transient ended.
+        Every code pair is a fresh load (the models' mismatch draw repeats with the seed).
+        gmin stepping starts from the last operating point of this run (noopiter: Newton's
+        failed state would spoil it), for the nodes that the codes do not move; guesses of the
+        dac's logic levels at the last codes send it into a nan. Where that fails, the macro is
+        powered up from 0 V in a transient and the op starts again from where it ended.
         """
         self.codes = (f_code, q_code)
-        try:
-            self._load(f_code, q_code, ".option noopiter")
-            self.check_operating_point()
-        except SimulationError as error:
-            self.load_for_power_up()
-            self.spice.command(f"tran 50n {POWER_UP} 0 50n uic")
-            self._keep_state()
-            self._load(f_code, q_code, ".option noopiter")
+        failures = []
+        for name, move in [("guesses", None), ("power-up", self._power_up)]:
             try:
+                if move:
+                    move()
+                self._load(f_code, q_code, ".option noopiter")
                 self.check_operating_point()
-            except SimulationError as second:
-                raise OperatingPointError(f"from the last op: {error}; after a power-up: {second}") from second
+                break
+            except SimulationError as error:
+                failures.append(f"{name}: {error}")
+        else:
+            raise OperatingPointError(" | ".join(failures))
         self._keep_state()
 
-    def _keep_state(self):
-        """The present solution (an op, or a transient's last point) as the guesses of the next load."""
-        written = self.workdir / "solution.ic"
+    def _power_up(self):
+        """A transient from 0 V with the supplies ramping; its end becomes the guesses."""
+        self.load_for_power_up()
+        self.spice.command(f"tran 50n {POWER_UP} 0 50n uic")
+        self._keep_state(final=False)
+
+    def _keep_state(self, final=True):
+        """The present solution as guesses: every node after a transient at these codes, and after
+        an op (which the next codes will not share) only the nodes that the codes do not move."""
+        written = self.workdir / ("solution.ic" if final else "transient.ic")
         self.spice.command(f"wrnodev {written}")
         self.guesses = self.workdir / "guesses.inc"
-        guesses_from(written, self.guesses)
+        guesses_from(written, self.guesses, every_node=not final)
+        if final:
+            self.state = written
+
+    def _no_guesses(self):
+        empty = self.workdir / "no_guesses.inc"
+        empty.write_text("* no guesses: ngspice applies .nodeset lines to a uic transient, which then fails at once\n")
+        return empty
 
     def load_for_power_up(self):
-        """Reload at the present codes without node guesses, for a transient from 0 V.
+        """Reload at the present codes without node guesses and with ramped supplies, for a transient from 0 V.
 
-        ngspice applies .nodeset lines to a uic transient too, which then fails at its first step.
-        The op's reltol of 1e-3 stops a power-up at about 4 us at the slow corner
-        (timestep too small), so the transient runs at the project-wide 1e-4.
+        The op's reltol of 1e-3, and the project-wide 1e-4 at some codes, stop a power-up
+        at 4 to 10 us at the slow corner (timestep too small); 1e-5 carries it through.
         """
-        empty = self.workdir / "no_guesses.inc"
-        empty.write_text("* no guesses: a transient with uic starts from 0 V\n")
-        kept, self.guesses = self.guesses, empty
-        try:
-            self._load(*self.codes, "", ramp=True)
-        finally:
-            self.guesses = kept
+        self._load(*self.codes, "", ramp=True, guesses=self._no_guesses())
         self.spice.command(f"option reltol={TRANSIENT_RELTOL}")
 
-    def _load(self, f_code, q_code, option, ramp=False):
-        lines = [OP_OPTIONS, self.extra, option] + ([f".option temp={self.temp}"] if self.temp is not None else [])
-        self.deck.write_text(deck_text(self.header, self.netlist, f_code, q_code, self.guesses, "\n".join(lines), self.top, ramp))
+    def _load(self, f_code, q_code, option, ramp=False, guesses=None, extra=""):
+        lines = [OP_OPTIONS, self.extra, extra, option] + ([f".option temp={self.temp}"] if self.temp is not None else [])
+        self.deck.write_text(deck_text(self.header, self.netlist, f_code, q_code, guesses or self.guesses,
+                                       "\n".join(lines), self.top, ramp))
         if self.loaded:
             self.spice.command("destroy all")
             self.spice.command("remcirc")
         self.spice.load(self.deck)
         self.loaded = True
+        # ngspice's own last resort, a transient op without a supply ramp, ends in the bias cells'
+        # zero state; it is cut to 1 ns so that a failed op fails at once
+        self.spice.command("optran 0 1 1 1n 1n 0")
 
     def check_operating_point(self):
         """agnd at mid-rail and both x terminals at agnd: the macro is in its designed state."""
