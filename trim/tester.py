@@ -1,6 +1,5 @@
 """The simulated tester: the macro on its fixture in ngspice, seen through iin, ibr and the code pins."""
 import os
-import re
 from pathlib import Path
 
 import numpy as np
@@ -12,8 +11,8 @@ ROOT = Path(__file__).resolve().parent.parent
 # the project-wide reltol=1e-4 (for transients) stalls Newton in the macro's op at some codes
 OP_OPTIONS = ".option reltol=1e-3"
 TRANSIENT_RELTOL = "1e-5"
-POWER_UP = "30u"
-RAMP = "10u"  # supplies and code pins rise over this in a transient from power-up; dc and ac see the final value
+POWER_UP = "12u"
+RAMP = "5u"  # supplies and code pins rise over this in a transient from power-up; dc and ac see the final value
 
 
 def deck_text(header, netlist, f_code=16, q_code=16, guesses=None, extra="", top="winquad", ramp=False):
@@ -41,20 +40,15 @@ def deck_text(header, netlist, f_code=16, q_code=16, guesses=None, extra="", top
     ])
 
 
-# nodes that move with the codes: pins, dac bits, trees and taps, control buffers and lines.
-# A guess left at the last code's logic levels sends Newton and gmin stepping into a nan.
-CODE_NODES = re.compile(r"^v\((v?[fq][0-4]|.*\.xdac[fq]\..*|.*\.t[pn][fq]|.*\.xb[pn][123]\..*|.*\.(vc|fb)[pn][123])\)")
-
-
-def guesses_from(written, path, every_node=False):
-    """.nodeset lines from wrnodev's .ic lines, for every node that the codes do not move (or every node)."""
+def guesses_from(written, path):
+    """.nodeset lines from wrnodev's .ic lines."""
     lines = []
     for line in Path(written).read_text().splitlines():
-        if line.startswith(".ic ") and (every_node or not CODE_NODES.match(line[4:].strip())):
+        if line.startswith(".ic "):
             lines.append(".nodeset " + line[4:])
     if not lines:
         raise SimulationError(f"{written} holds no node voltages")
-    Path(path).write_text("* the last converged operating point of this run, written by trim/tester.py\n" + "\n".join(lines) + "\n")
+    Path(path).write_text("* the last point of a power-up at these codes, written by trim/tester.py\n" + "\n".join(lines) + "\n")
 
 
 class OperatingPointError(SimulationError):
@@ -70,7 +64,6 @@ class SimulatedTester:
         self.extra = extra
         self.deck = self.workdir / "tester.sp"
         self.guesses = None
-        self.state = None
         self.top = top
         self.temp = None
         self.spice = Ngspice(self.workdir / "tester.log")
@@ -80,42 +73,28 @@ class SimulatedTester:
     def set_codes(self, f_code, q_code):
         """Load the macro at these codes and find its operating point.
 
-        Every code pair is a fresh load (the models' mismatch draw repeats with the seed).
-        gmin stepping starts from the last operating point of this run (noopiter: Newton's
-        failed state would spoil it), for the nodes that the codes do not move; guesses of the
-        dac's logic levels at the last codes send it into a nan. Where that fails, the macro is
-        powered up from 0 V in a transient and the op starts again from where it ended.
+        Every code pair is a fresh load (the models' mismatch draw repeats with the seed). The
+        macro is powered up from 0 V in a transient, and the op starts from every node of its
+        last point. An op from the last code's state alone fails at some codes and corners,
+        and ngspice's fallback after a failed op, its transient op, can run without end.
         """
         self.codes = (f_code, q_code)
-        failures = []
-        for name, move in [("guesses", None), ("power-up", self._power_up)]:
-            try:
-                if move:
-                    move()
-                self._load(f_code, q_code, ".option noopiter")
-                self.check_operating_point()
-                break
-            except SimulationError as error:
-                failures.append(f"{name}: {error}")
-        else:
-            raise OperatingPointError(" | ".join(failures))
-        self._keep_state()
+        self._power_up()
+        self._load(f_code, q_code, ".option noopiter")
+        self.check_operating_point()
 
     def _power_up(self):
         """A transient from 0 V with the supplies ramping; its end becomes the guesses."""
         self.load_for_power_up()
         self.spice.command(f"tran 50n {POWER_UP} 0 50n uic")
-        self._keep_state(final=False)
+        self._keep_state()
 
-    def _keep_state(self, final=True):
-        """The present solution as guesses: every node after a transient at these codes, and after
-        an op (which the next codes will not share) only the nodes that the codes do not move."""
-        written = self.workdir / ("solution.ic" if final else "transient.ic")
+    def _keep_state(self):
+        """Every node of the transient's last point as the guesses of the next load at these codes."""
+        written = self.workdir / "power_up.ic"
         self.spice.command(f"wrnodev {written}")
         self.guesses = self.workdir / "guesses.inc"
-        guesses_from(written, self.guesses, every_node=not final)
-        if final:
-            self.state = written
+        guesses_from(written, self.guesses)
 
     def _no_guesses(self):
         empty = self.workdir / "no_guesses.inc"
@@ -140,8 +119,8 @@ class SimulatedTester:
             self.spice.command("remcirc")
         self.spice.load(self.deck)
         self.loaded = True
-        # ngspice's own last resort, a transient op without a supply ramp, ends in the bias cells'
-        # zero state; it is cut to 1 ns so that a failed op fails at once
+        # ngspice's own last resort after a failed op, a transient op without a supply ramp,
+        # ends in the bias cells' zero state; it is cut to 1 ns (it has still been seen to hang)
         self.spice.command("optran 0 1 1 1n 1n 0")
 
     def check_operating_point(self):

@@ -53,13 +53,27 @@ still varies with the code because of the vcbuf output impedance.
 ## Simulation
 
 **The macro's operating point failed at some codes.** Newton, gmin stepping and source
-stepping all failed, and the transient op then ended in a nan or in the zero state of the
+stepping all failed, and ngspice's transient op then ended in a nan or in the zero state of the
 self-biased bias cells. Causes, found one by one: the project-wide reltol of 1e-4 (kept for
 transients) stalls Newton in this circuit; guesses of the dac's logic and tree nodes from the
-last code send Newton into a nan when a bit flips. Fix: the simulated tester loads each code
-pair with reltol 1e-3, starts gmin stepping at once from the last converged state of every node
-that the codes do not move, and as a last resort powers the macro up in a transient from 0 V
-and starts the op again from there.
+last code send Newton into a nan when a bit flips; Newton's failed state then spoils gmin
+stepping. Fix: the simulated tester loads each code pair with reltol 1e-3 and starts gmin
+stepping at once (noopiter) from the last converged state of every node that the codes do not
+move. ngspice's own transient op is cut to 1 ns, since it never starts the bias cells and at
+the slow corner ran for many minutes. Where gmin stepping fails, the macro is powered up from
+0 V in a transient and the op starts again from every node of its last point.
+
+**A transient from the op saw the supplies drop to 0 V.** The supplies and code pins had a
+PWL ramp for power-up transients, with a dc value for the op; a transient that starts from the
+op then starts at the PWL's value of 0 V. The THD bench read -3 dBc from the falling macro.
+Fix: the tester adds ramps only to the deck of a transient from 0 V.
+
+**A power-up transient stopped at 4 to 10 us at the slow corner.** Timestep too small at
+reltol 1e-3 and at 1e-4 at some codes. Fix: power-up transients run at reltol 1e-5.
+
+**A transient from .ic lines at new codes failed at its first step.** An attempt to move the
+macro from the last op to new codes in a short transient with uic and every node's .ic failed
+at 2e-19 s at every code tried. It was dropped in favour of the power-up.
 
 **A transient from 0 V with uic failed at its first step.** Cause: ngspice applies .nodeset
 lines to a uic transient too. Fix: the tester reloads without node guesses before a power-up.
