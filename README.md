@@ -81,7 +81,24 @@ that must trim first or need a robust operating point are command benches in tri
 
 ## Results
 
-RESULTS_TABLE
+All figures below come from transistor-level simulation of the schematics (not an extracted
+layout, not a model), from the signoff run of `.ci/run` on a clean clone of the project on
+2026-12-24, unless a row says otherwise. The run's own table is build/signoff/winquad/spec/table.md.
+
+| Row | Limit | Typical | Slow | Fast |
+|---|---|---|---|---|
+| f0 after trim (MHz) | 3.92 to 4.08 | 4.000 | 4.002 | 3.988 |
+| Q after trim | 1.8 to 2.2 | 1.966 | 1.995 | 1.987 |
+| trimmed codes (f, q) | | 16, 15 | 24, 23 | 8, 7 |
+| notch after trim (dB) | >= 30 | 51.0 | 35.3 | 75.2 |
+| bandpass THD, 20 uA p-p (dBc) | <= -40 | -43.1 | -36.1 | -43.9 |
+| untrimmed span, codes 0 to 31 (MHz) | <= 3.2 and >= 5.0 | | see signoff/pending | 2.84 to 7.77 |
+| power at 3.3 V (mW) | <= 4.0 | 3.18 (schematic, signoff sim, typical) | | |
+
+The notch of the slow mismatch samples ranges from 24.2 to 70.0 dB over the samples read when
+this table was written, and every sample read so far meets the f0 and Q rows. The notch under
+mismatch, the THD at the slow corner and the other open figures are listed in signoff/pending
+with their best values.
 
 ## Status
 
