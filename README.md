@@ -92,7 +92,11 @@ layout, not a model), from the signoff run of `.ci/run` on a clean clone of the 
 | trimmed codes (f, q) | | 16, 15 | 24, 23 | 8, 7 |
 | notch after trim (dB) | >= 30 | 51.0 | 35.3 | 75.2 |
 | bandpass THD, 20 uA p-p (dBc) | <= -40 | -43.1 | -36.1 | -43.9 |
-| untrimmed span, codes 0 to 31 (MHz) | <= 3.2 and >= 5.0 | | see signoff/pending | 2.84 to 7.77 |
+| untrimmed span, codes 0 to 31 (MHz) | <= 3.2 and >= 5.0 | | 1.95 to 5.55 | 2.84 to 7.77 |
+| agnd loop phase margin (deg) | >= 45 | 72.4 | 72.6 | 71.6 |
+| x loop phase margin, dvcc 1 / 2, worst of f codes 0, 16, 31 (deg) | >= 45 | 53.5 / 51.9 | 53.8 / 52.4 | 51.9 / 50.5 |
+| port phase at 4 MHz, dvcc 1 / 2, worst (deg) | budget +-0.35 | -2.15 / -2.65 | -2.46 / -2.98 | -2.41 / -2.79 |
+| dynamic range, stretch (dB) | >= 60 | 36.2 | 38.3 | 33.9 |
 | power at 3.3 V (mW) | <= 4.0 | 3.18 (schematic, signoff sim, typical) | | |
 
 The notch of the slow mismatch samples ranges from 24.2 to 70.0 dB over the samples read when
