@@ -96,6 +96,10 @@ layout, not a model), from the signoff run of `.ci/run` on a clean clone of the 
 | agnd loop phase margin (deg) | >= 45 | 72.4 | 72.6 | 71.6 |
 | x loop phase margin, dvcc 1 / 2, worst of f codes 0, 16, 31 (deg) | >= 45 | 53.5 / 51.9 | 53.8 / 52.4 | 51.9 / 50.5 |
 | port phase at 4 MHz, dvcc 1 / 2, worst (deg) | budget +-0.35 | -2.15 / -2.65 | -2.46 / -2.98 | -2.41 / -2.79 |
+| control buffers: worst phase margin (deg) | >= 45 | 59.5 | 61.9 | 57.1 |
+| control buffers: worst Zout at 4 MHz (ohm, deg) | budget < 40 | 123, 96 | 97, 94 | 217, 101 |
+| bias start-up, 10 us ramp (us) | <= 20 | 4.85 | 5.49 | 4.32 |
+| eres HD2 at +-80 mV, 20 mV control asymmetry (dBc) | budget < -50 | -107 | -70 | -87 |
 | dynamic range, stretch (dB) | >= 60 | 36.2 | 38.3 | 33.9 |
 | power at 3.3 V (mW) | <= 4.0 | 3.18 (schematic, signoff sim, typical) | | |
 
