@@ -50,3 +50,9 @@ def test_mean_over_a_window():
     assert mean_over(time, ramp, 0.5e-6, 1e-6) == pytest.approx(0.75, abs=1e-3)
     with pytest.raises(WaveformError):
         mean_over(time, ramp, 0.5e-6, 2e-6)
+
+
+def test_mean_over_a_window_that_ends_at_the_stop_time():
+    time = np.linspace(0, 2.5e-5, 101)
+    time[-1] = 2.4999999999999998e-05
+    assert mean_over(time, np.ones_like(time), 2.3e-5, 20e-6 + 3e-6 + 2e-6) == pytest.approx(1.0)

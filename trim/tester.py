@@ -111,7 +111,7 @@ class SimulatedTester:
         self.spice.command(f"option reltol={TRANSIENT_RELTOL}")
 
     def _load(self, f_code, q_code, option, ramp=False, guesses=None, extra=""):
-        lines = [OP_OPTIONS, self.extra, extra, option] + ([f".option temp={self.temp}"] if self.temp is not None else [])
+        lines = [OP_OPTIONS, self.extra, extra, option] + ([f".temp {self.temp}"] if self.temp is not None else [])  # a later .temp overrides the header's; .option temp does not
         self.deck.write_text(deck_text(self.header, self.netlist, f_code, q_code, guesses or self.guesses,
                                        "\n".join(lines), self.top, ramp))
         if self.loaded:

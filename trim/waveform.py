@@ -48,7 +48,9 @@ def thd_dbc(time, signal, frequency, periods=8, count=9):
 def mean_over(time, signal, start, stop):
     """The mean of a signal between two times, both inside the transient."""
     time, signal = _checked(time, signal)
-    if not time[0] <= start < stop <= time[-1]:
+    # a window that ends at the transient's stop time may miss its last point by a rounding
+    slack = 1e-9 * (time[-1] - time[0])
+    if not time[0] - slack <= start < stop <= time[-1] + slack:
         raise WaveformError(f"{start:g} to {stop:g} s lies outside the transient")
-    uniform = np.linspace(start, stop, 512)
+    uniform = np.linspace(max(start, time[0]), min(stop, time[-1]), 512)
     return float(np.mean(np.interp(uniform, time, signal)))

@@ -83,7 +83,7 @@ that must trim first or need a robust operating point are command benches in tri
 
 All figures below come from transistor-level simulation of the schematics (not an extracted
 layout, not a model), from the signoff run of `.ci/run` on a clean clone of the project on
-2026-12-24, unless a row says otherwise. The run's own table is build/signoff/winquad/spec/table.md.
+2026-12-24 (84 min 53 s; verdict SIGNOFF FAIL, the rows it failed are now in signoff/pending), unless a row says otherwise. The run's own table is build/signoff/winquad/spec/table.md.
 
 | Row | Limit | Typical | Slow | Fast |
 |---|---|---|---|---|
@@ -103,8 +103,10 @@ layout, not a model), from the signoff run of `.ci/run` on a clean clone of the 
 | dynamic range, stretch (dB) | >= 60 | 36.2 | 38.3 | 33.9 |
 | power at 3.3 V (mW) | <= 4.0 | 3.18 (schematic, signoff sim, typical) | | |
 
-The notch of the slow mismatch samples ranges from 24.2 to 70.0 dB over the samples read when
-this table was written, and every sample read so far meets the f0 and Q rows. The notch under
+The notch of the slow mismatch samples that completed ranges from 24.2 to 70.0 dB, and all 11
+of them meet the f0 and Q rows; the other 9 ended in a failed operating point. The macro bench
+(whole macro from power-up with the carrier) printed no figure in that run, and the temperature
+drift figure of that run is not a measurement (signoff/pending says why). The notch under
 mismatch, the THD at the slow corner and the other open figures are listed in signoff/pending
 with their best values.
 

@@ -89,3 +89,16 @@ current. The decks test each figure before they print it.
 own loop through y holds x, so -v(x)/v(xfb) is not the follower's loop gain there. The xloop
 bench sweeps from 50 MHz, where the two-integrator loop has fallen as (f0/f)^2, and accepts a
 starting phase near -90 deg.
+
+**The macro bench printed no carrier gain in the clean-clone run.** Its settling window ended at
+the transient's stop time, which the last time point missed by a rounding, and the window
+check refused it. Fix: trim/waveform.py allows a slack of 1e-9 of the transient's length, with
+a test. Not rerun in the signoff run yet.
+
+**The temperature sweep of the tempco bench did not change the temperature.** A later
+`.option temp` does not override the header's `.temp`, so both ends ran at 27 C and the bench
+printed 0 % drift. Fix: the tester writes a `.temp` line, which does override it. Not rerun yet.
+
+**9 of 20 slow mismatch samples ended in a failed op.** After the power-up, the op still
+failed at some code with the transient op's 'timestep too small' at vddl#branch. Not fixed;
+listed in signoff/pending.
