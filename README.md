@@ -101,11 +101,13 @@ layout, not a model), from the signoff run of `.ci/run` on a clean clone of the 
 | bias start-up, 10 us ramp (us) | <= 20 | 4.85 | 5.49 | 4.32 |
 | eres HD2 at +-80 mV, 20 mV control asymmetry (dBc) | budget < -50 | -107 | -70 | -87 |
 | dynamic range, stretch (dB) | >= 60 | 36.2 | 38.3 | 33.9 |
+| carrier gain at 4.0 MHz from power-up (dB) | -1 to +1 | -0.10 (rerun of the macro bench alone after the fix, phase -9.1 deg, ibr -28.2 dB) | | |
 | power at 3.3 V (mW) | <= 4.0 | 3.18 (schematic, signoff sim, typical) | | |
 
 The notch of the slow mismatch samples that completed ranges from 24.2 to 70.0 dB, and all 11
 of them meet the f0 and Q rows; the other 9 ended in a failed operating point. The macro bench
-(whole macro from power-up with the carrier) printed no figure in that run, and the temperature
+(whole macro from power-up with the carrier) printed no figure in that run, because of a
+window check since fixed; its typical figure above is from a rerun of that bench alone, and the temperature
 drift figure of that run is not a measurement (signoff/pending says why). The notch under
 mismatch, the THD at the slow corner and the other open figures are listed in signoff/pending
 with their best values.
