@@ -129,8 +129,7 @@ class SimulatedTester:
         agnd = self.spice.printed("v(agnd)")
         x1 = self.spice.printed("v(xdut.x1)")
         x2 = self.spice.printed("v(xdut.x2)")
-        # a state check only: the offset of x against agnd is the macro bench's figure
-        if not (abs(agnd / (self.vdd / 2) - 1) < 0.02 and abs(x1 - agnd) < 0.2 and abs(x2 - agnd) < 0.2):
+        if not (abs(agnd / (self.vdd / 2) - 1) < 0.02 and abs(x1 - agnd) < 0.02 and abs(x2 - agnd) < 0.02):
             raise OperatingPointError(f"codes {self.codes}: agnd {agnd:.4f} V, x1 {x1:.4f} V, x2 {x2:.4f} V")
 
     def sweep(self, start, stop, points, output="vibr"):
