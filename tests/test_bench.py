@@ -1,7 +1,8 @@
 import numpy as np
 import pytest
 
-from trim.bench import settled, worst
+from simtester.bench import settled
+from simtester.post import worst
 
 
 def test_worst_margin_in_both_orders():

@@ -1,8 +1,8 @@
 import numpy as np
 import pytest
 
-from trim.post import eres_hd2, read_wrdata
-from trim.waveform import WaveformError
+from simtester.post import eres_hd2, read_wrdata
+from simtester.waveform import WaveformError
 
 
 def write(folder, second):

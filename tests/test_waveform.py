@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from trim.waveform import WaveformError, mean_over, phasors, thd_dbc
+from simtester.waveform import WaveformError, mean_over, phasors, thd_dbc
 
 F = 4e6
 

@@ -1,11 +1,13 @@
 """The production trim: f code from the notch, corrected by the notch-to-peak gap, then q code from the width.
 
-A tester gives two things: set_codes(f_code, q_code) and sweep(start, stop, points),
-the complex ibr / iin at those frequencies. Nothing else of the macro is seen.
+The tester (trim.interface.Tester) gives two things: set_codes(f_code, q_code) and
+sweep(start, stop, points), the complex ibr / iin at those frequencies. Nothing else of
+the macro is seen.
 """
 import dataclasses
 import math
 
+from .interface import Tester
 from .measure import NotchAtEdge, SweepError, read_notch
 
 CODES = range(32)
@@ -41,7 +43,7 @@ class Result:
 
 
 class Trim:
-    def __init__(self, tester, f0=4.0e6, q=2.0, log=None):
+    def __init__(self, tester: Tester, f0=4.0e6, q=2.0, log=None):
         self.tester, self.f0, self.q = tester, f0, q
         self.log = log or (lambda text: None)
         self.trace = []

@@ -1,6 +1,6 @@
-"""Command benches of the macro. Each prints 'name = number' lines for signoff.
+"""Command benches of the macro: those that trim first or walk the codes. Each prints 'name = number' lines.
 
-    python3 -m trim.bench JOB     JOB is one of trim thd tempco macro power span agnd xloop noise
+    python3 -m simtester.bench JOB     JOB is one of trim thd tempco macro span
 
 A figure is printed only when the circuit did what it assumes; otherwise a note
 on stderr says why. A simulation error exits non-zero.
@@ -12,18 +12,18 @@ from pathlib import Path
 
 import numpy as np
 
-from . import measure, waveform
-from .loop import LoopError, phase_margin
-from .search import Result, Trim
+from trim import measure
+from trim.search import Result, Trim
+
+from . import waveform
 from .spice import SimulationError
-from .tester import ROOT, OperatingPointError, SimulatedTester
+from .tester import OperatingPointError, SimulatedTester
 
 F0, Q = 4.0e6, 2.0
 F0_LIMITS, Q_LIMITS = (3.92e6, 4.08e6), (1.8, 2.2)
 CHECK = (2.0e6, 8.0e6, 601)
 CARRIER = 4.0e6
 CARRIER_AMPLITUDE = 10e-6  # 20 uA p-p
-CODE_CORNERS = (0, 16, 31)
 
 # bias, analog ground and the six control voltages: the state that power-up must reach
 STATE = ["xdut.xmacro.nb", "xdut.xmacro.pb", "xdut.xmacro.nc", "xdut.xmacro.pc", "agnd",
@@ -36,14 +36,6 @@ def say(name, value):
 
 def note(text):
     print(f"note: {text}", file=sys.stderr, flush=True)
-
-
-def worst(values, key=lambda value: value):
-    """The entry of values that key ranks lowest; an empty list has no worst."""
-    values = list(values)
-    if not values:
-        raise ValueError("no values to rank")
-    return min(values, key=key)
 
 
 def bandpass(tester, window=CHECK):
@@ -108,8 +100,9 @@ def main_thd(tester):
         return
     period = 1 / f0
     tester.spice.command(f"alter @iin[sin] = [ 0 {CARRIER_AMPLITUDE:g} {f0:.8g} 0 0 0 ]")
+    # 16 periods: 8 to settle from the op, 8 read
     tester.spice.command("save vibp#branch")
-    tester.spice.command(f"tran {period / 200:.6g} {24 * period:.6g} 0 {period / 200:.6g}")
+    tester.spice.command(f"tran {period / 200:.6g} {16 * period:.6g} 0 {period / 200:.6g}")
     time = np.real(tester.spice.vector("time"))
     current = np.real(tester.spice.vector("vibp#branch"))
     say("thd_dbc", waveform.thd_dbc(time, current, f0))
@@ -124,7 +117,7 @@ def main_tempco(tester):
     drifts = []
     for temp in (-40, 125):
         tester.temp = temp
-        tester.set_codes(result.f_code, result.q_code)
+        tester.reload()
         f0, _, falls = bandpass(tester)
         if not falls:
             note(f"at {temp} C the phase of ibp does not fall through its peak")
@@ -135,7 +128,7 @@ def main_tempco(tester):
 
 
 def state(tester):
-    return {node: tester.spice.printed(f"v({node})") for node in STATE}
+    return {node: tester.value(node) for node in STATE}
 
 
 def power_up(tester, stop, step, carrier_start=None):
@@ -159,29 +152,14 @@ def settled(reference, run, start, stop):
     return misses
 
 
-def main_power(tester):
-    tester.set_codes(16, 16)
-    reference = state(tester)
-    idd_op = -tester.spice.printed("vdd#branch")
-    run = power_up(tester, 40e-6, 20e-9)
-    misses = settled(reference, run, 35e-6, 40e-6)
-    idd = -waveform.mean_over(run["time"], run["vdd#branch"], 35e-6, 40e-6)
-    say("idd_ma", 1e3 * idd)
-    say("idd_op_ma", 1e3 * idd_op)
-    if misses or abs(idd / idd_op - 1) > 0.02:
-        note("power-up did not reach the operating point: " + "; ".join(misses or [f"idd {idd:.4g} A"]))
-        return
-    say("p_mw", 1e3 * idd * 3.3)
-
-
 def main_macro(tester):
     result = trimmed(tester)
     if result is None:
         return
     reference = state(tester)
     agnd = reference["agnd"]
-    say("x1_mv", 1e3 * (tester.spice.printed("v(xdut.x1)") - agnd))
-    say("x2_mv", 1e3 * (tester.spice.printed("v(xdut.x2)") - agnd))
+    say("x1_mv", 1e3 * (tester.value("xdut.x1") - agnd))
+    say("x2_mv", 1e3 * (tester.value("xdut.x2") - agnd))
     start, settle, periods = 20e-6, 3e-6, 8
     stop = start + settle + periods / CARRIER
     run = power_up(tester, stop, 4e-9, carrier_start=start)
@@ -256,78 +234,21 @@ def ring_down(tester, f0):
     return float(np.max(np.abs(current[late] - rest)) / np.max(np.abs(current[early] - rest)))
 
 
-def loop_sweep(tester, out, sense, start=1e3, stop=2e9):
-    tester.spice.command(f"ac dec 40 {start:g} {stop:g}")
-    freq = np.real(tester.spice.vector("frequency"))
-    return freq, -tester.spice.vector(f"v({out})") / tester.spice.vector(f"v({sense})")
-
-
-def main_agnd(tester):
-    tester.top = "winquad_agnd"
-    tester.extra = f".include {ROOT / 'benches/probes.inc'}"
-    tester.set_codes(16, 16)
-    tester.spice.command("alter @iin[acmag] = 0")
-    freq, gain = loop_sweep(tester, "agnd", "xdut.agndfb", start=10)
-    pm, crossing = phase_margin(freq, gain)
-    say("crossing_mhz", crossing / 1e6)
-    say("pm_deg", pm)
-
-
-def main_xloop(tester):
-    tester.top = "winquad_xloop"
-    tester.extra = f".include {ROOT / 'benches/probes.inc'}\n.param xloop1=0 xloop2=0"
-    margins, phases = {1: [], 2: []}, {1: [], 2: []}
-    for code in CODE_CORNERS:
-        tester.set_codes(code, 16)
-
-        # port phase in place: ihp copies i(x1), ibp copies i(x2); ideally both are v(y) / r, real
-        tester.spice.command("ac lin 1 4meg 4meg")
-        y1 = tester.spice.vector("v(xdut.xmacro.xcore.n2)") - tester.spice.vector("v(xdut.xmacro.i2)")
-        y2 = tester.spice.vector("v(xdut.xmacro.xcore.n1)") - tester.spice.vector("v(agnd)")
-        phases[1].append(math.degrees(np.angle(tester.spice.vector("vihp#branch")[0] / y1[0])))
-        phases[2].append(math.degrees(np.angle(tester.spice.vector("vibp#branch")[0] / y2[0])))
-
-        # x loops: swept from 50 MHz, where the filter loop through y (falling as (f0/f)^2) no longer holds x
-        tester.spice.command("alter @iin[acmag] = 0")
-        for port in (1, 2):
-            other = 3 - port
-            tester.spice.command(f"alter @v.xdut.vbreak{port}[acmag] = 1")
-            tester.spice.command(f"alter @v.xdut.vbreak{other}[acmag] = 0")
-            freq, gain = loop_sweep(tester, f"xdut.x{port}", f"xdut.xfb{port}", start=50e6, stop=5e9)
-            pm, crossing = phase_margin(freq, gain, start_phase=(-135, 10))
-            margins[port].append(pm)
-            note(f"f code {code}: x loop {port} crosses at {crossing / 1e6:.1f} MHz with {pm:.1f} deg, "
-                 f"port phase {phases[port][-1]:.3f} deg")
-    for port in (1, 2):
-        say(f"pm{port}_deg", worst(margins[port]))
-        say(f"phase{port}_deg", worst(phases[port], key=lambda value: -abs(value)))
-
-
-def main_noise(tester):
-    tester.extra = "hsense nsense 0 vibp 1\nrsense nsense 0 1meg"
-    tester.set_codes(16, 16)
-    tester.spice.command("noise v(nsense) iin dec 20 10k 100meg")
-    total = tester.spice.printed("onoise_total")  # volts rms of a 1 V/A sense: amperes rms
-    signal = CARRIER_AMPLITUDE / math.sqrt(2)
-    say("noise_na", 1e9 * total)
-    say("dr_db", 20 * math.log10(signal / total))
-
-
-JOBS = {"trim": main_trim, "thd": main_thd, "tempco": main_tempco, "macro": main_macro, "power": main_power,
-        "span": main_span, "agnd": main_agnd, "xloop": main_xloop, "noise": main_noise}
+JOBS = {"trim": main_trim, "thd": main_thd, "tempco": main_tempco, "macro": main_macro, "span": main_span}
 
 
 def main(argv=None):
     argv = argv or sys.argv[1:]
     if len(argv) != 1 or argv[0] not in JOBS:
-        sys.exit(f"usage: python3 -m trim.bench {{{'|'.join(JOBS)}}}")
+        sys.exit(f"usage: python3 -m simtester.bench {{{'|'.join(JOBS)}}}")
     workdir = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
         tester = SimulatedTester(workdir)
         JOBS[argv[0]](tester)
+        note(f"{argv[0]}: {tester.summary()}")
     except OperatingPointError as error:
         note(f"the macro is not in its designed state, so no figures: {error}")
-    except (SimulationError, LoopError, waveform.WaveformError, measure.SweepError) as error:
+    except (SimulationError, waveform.WaveformError, measure.SweepError) as error:
         sys.exit(f"{argv[0]} failed: {error}")
 
 

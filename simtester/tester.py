@@ -1,0 +1,212 @@
+"""The simulated tester: the macro on its fixture in ngspice, seen through iin, ibr and the code pins."""
+import os
+import re
+from pathlib import Path
+
+import numpy as np
+
+from trim.measure import Sweep
+
+from .spice import Ngspice, SimulationError
+
+ROOT = Path(__file__).resolve().parent.parent
+POWER_UP = "12u"
+RAMP = "5u"  # supplies and code pins rise over this in a transient from power-up; dc and ac see the final value
+DACS = ("f", "xdacf"), ("q", "xdacq")
+BITS = 5
+
+# ngspice's own last resort after a failed op and gmin and source stepping, a transient op without
+# a supply ramp, ends in the bias cells' zero state and has been seen to hang: it is cut to 1 ns
+OPTRAN = "optran 1 1 1 1n 1n 0"
+
+
+def deck_text(header, netlist, f_code=16, q_code=16, guesses=None, extra="", top="winquad", ramp=False):
+    # a ramp is for a transient from 0 V only: a transient from the op would see the supplies drop to 0 at its start
+    rise = f" pwl(0 0 {RAMP} {{value}})" if ramp else ""
+    return "\n".join([
+        "* winquad on the tester",
+        f".include {header}",
+        f".include {netlist}",
+        f".include {ROOT / 'netlist/winquad.spice'}",
+        f".include {ROOT / 'benches/harness.inc'}",
+        f"xdut vdd 0 iin ibp ibr ihp agnd f0 f1 f2 f3 f4 q0 q1 q2 q3 q4 {top}",
+        f".include {guesses}" if guesses else "",
+        "vdd vdd 0 dc {vdd}" + rise.format(value="{vdd}"),
+        "vddl vddl 0 dc {vdd}" + rise.format(value="{vdd}"),
+        "iin 0 iin dc 0 ac 1 sin(0 0 4meg)",
+        "iring 0 iin dc 0 pulse(0 0 10n 2n 2n 50n 1)",
+        f".param fcode={int(f_code)} qcode={int(q_code)}",
+        *(f".param code_{pin}{bit}={{vdd*(floor({pin}code/{2**bit})-2*floor({pin}code/{2**(bit + 1)}))}}\n"
+          f"v{pin}{bit} v{pin}{bit} 0 dc {{code_{pin}{bit}}}" + rise.format(value=f"{{code_{pin}{bit}}}")
+          for pin in "fq" for bit in range(BITS)),
+        extra,
+        ".end",
+        "",
+    ])
+
+
+def read_state(path):
+    """Node voltages of an ngspice wrnodev file, by node name."""
+    state = {}
+    for line in Path(path).read_text().splitlines():
+        match = re.match(r"\.ic v\((\S+)\)\s*=\s*(\S+)", line)
+        if match:
+            state[match[1]] = float(match[2])
+    if not state:
+        raise SimulationError(f"{path} holds no node voltages")
+    return state
+
+
+def guesses_for(state, f_code, q_code, vdd):
+    """.nodeset lines for an op at new codes, from the node voltages of the last op.
+
+    The dacs' bit lines and the code pins move by a whole supply when a bit flips, and Newton
+    from their old values diverges (its first iterate is NaN). They are set from the codes
+    instead; every other node, the switch-tree nodes too, keeps its last value.
+    """
+    guesses = dict(state)
+    for name in [node for node in guesses if node.startswith(("vf", "vq")) or node in ("vdd", "vddl")]:
+        del guesses[name]  # nodes that a source drives
+    for (pin, dac), code in zip(DACS, (f_code, q_code)):
+        found = [node for node in guesses if re.fullmatch(rf"xdut\.xmacro\.{dac}\.b[np][0-{BITS - 1}]", node)]
+        if len(found) != 2 * BITS:
+            raise SimulationError(f"the last op names {len(found)} bit lines of {dac}, not {2 * BITS}")
+        for bit in range(BITS):
+            high = (code >> bit) & 1
+            guesses[f"{pin}{bit}"] = vdd * high
+            guesses[f"xdut.xmacro.{dac}.bp{bit}"] = vdd * high
+            guesses[f"xdut.xmacro.{dac}.bn{bit}"] = vdd * (1 - high)
+    return "".join(f".nodeset v({node})={value:.9g}\n" for node, value in guesses.items())
+
+
+class OperatingPointError(SimulationError):
+    """The macro is not in its designed state at these codes."""
+
+
+class SimulatedTester:
+    """One ngspice process for a whole trim: one load an op, each op Newton first from the last one's state."""
+
+    def __init__(self, workdir, header=None, netlist=None, vdd=None, extra="", top="winquad"):
+        self.workdir = Path(workdir)
+        self.header = header or os.environ["SIGNOFF_HEADER"]
+        self.netlist = netlist or os.environ["SIGNOFF_NETLIST"]
+        self.vdd = float(vdd if vdd is not None else os.environ["SIGNOFF_VDD"])
+        self.extra = extra
+        self.top = top
+        self.temp = None
+        self.spice = Ngspice(self.workdir / "tester.log")
+        self.deck = self.workdir / "tester.sp"
+        self.state = None  # node voltages of the last op
+        self.codes = None
+        self.loaded = False
+        self.counts = {"power-ups": 0, "ops": 0, "ops by gmin stepping": 0, "ac points": 0}
+
+    def set_codes(self, f_code, q_code, again=False):
+        """Load the macro at these codes and find its operating point from the last one."""
+        if (f_code, q_code) == self.codes and self.state is not None and not again:
+            return
+        self.codes = (f_code, q_code)
+        guesses = None
+        if self.state is not None:
+            guesses = self.workdir / "guesses.inc"
+            guesses.write_text(guesses_for(self.state, f_code, q_code, self.vdd))
+        self._load(guesses=guesses)
+        try:
+            self._op()
+            self.check_operating_point()
+        except SimulationError as error:
+            self.spice.note(f"op at codes {self.codes} failed ({error}); powering up")
+            self._power_up()
+            self._load(guesses=self._guesses_from_power_up())
+            self._op()
+            self.check_operating_point()
+
+    def reload(self):
+        """The present codes again, after a change of temperature or of the deck's extra lines."""
+        self.set_codes(*self.codes, again=True)
+
+    def _op(self):
+        self.counts["ops"] += 1
+        self.spice.command("op")
+        if self.spice.saw("gmin stepping"):
+            self.counts["ops by gmin stepping"] += 1
+        self.state = None
+        written = self.workdir / "state.ic"
+        self.spice.command(f"wrnodev {written}")
+        self.state = read_state(written)
+
+    def _power_up(self):
+        """A transient from 0 V with the supplies ramping, at the present codes."""
+        self.load_for_power_up()
+        self.spice.command(f"tran 50n {POWER_UP} 0 50n uic")
+
+    def _guesses_from_power_up(self):
+        written = self.workdir / "power_up.ic"
+        self.spice.command(f"wrnodev {written}")
+        guesses = self.workdir / "guesses.inc"
+        guesses.write_text(guesses_for(read_state(written), *self.codes, self.vdd))
+        return guesses
+
+    def load_for_power_up(self):
+        """Reload at the present codes without node guesses and with ramped supplies, for a transient from 0 V.
+
+        ngspice applies .nodeset lines to a uic transient too, which then fails at once. The
+        project-wide reltol of 1e-4 stops a power-up at 4 to 10 us at the slow corner (timestep
+        too small) at some codes; 1e-5 carries it through.
+        """
+        self.counts["power-ups"] += 1
+        self._load(ramp=True, extra="\n.option reltol=1e-5")
+
+    def _load(self, guesses=None, ramp=False, extra=""):
+        temp = f".temp {self.temp}" if self.temp is not None else ""  # a later .temp overrides the header's
+        lines = "\n".join([self.extra, temp, extra])
+        self.deck.write_text(deck_text(self.header, self.netlist, *self.codes, guesses, lines, self.top, ramp))
+        if self.loaded:
+            self.spice.command("destroy all")
+            self.spice.command("remcirc")
+        self.spice.load(self.deck)
+        self.loaded = True
+        self.spice.command(OPTRAN)
+
+    def check_operating_point(self):
+        """The states that mark a wrong op: agnd off mid-rail, the bias off, an x terminal far from agnd.
+
+        x sits at R times the copies' offset current at n1 and n2 plus half the control
+        pairs' asymmetry, tens of mV under mismatch; 80 mV is a third of the class-A bias in R.
+        """
+        agnd = self.state["agnd"]
+        nb, pb = self.state["xdut.xmacro.nb"], self.state["xdut.xmacro.pb"]
+        x1, x2 = self.state["xdut.x1"], self.state["xdut.x2"]
+        faults = []
+        if abs(agnd / (self.vdd / 2) - 1) > 0.02:
+            faults.append(f"agnd {agnd:.4f} V")
+        if not 0.5 < nb < 1.5 or not 0.5 < self.vdd - pb < 1.5:
+            faults.append(f"bias nb {nb:.3f} V, pb {pb:.3f} V")
+        if abs(x1 - agnd) > 0.08 or abs(x2 - agnd) > 0.08:
+            faults.append(f"x1 {1e3 * (x1 - agnd):.1f} mV, x2 {1e3 * (x2 - agnd):.1f} mV from agnd")
+        if faults:
+            raise OperatingPointError(f"codes {self.codes}: " + ", ".join(faults))
+
+    def value(self, node):
+        """A node voltage of the last op."""
+        if self.state is None or node not in self.state:
+            raise SimulationError(f"no operating point value of {node}")
+        return self.state[node]
+
+    def sweep(self, start, stop, points, output="vibr"):
+        """ibr / iin (or another output's) at points evenly spaced from start to stop."""
+        self.ac(f"ac lin {points} {start:.10g} {stop:.10g}", points)
+        freq = np.real(self.spice.vector("frequency"))
+        response = self.spice.vector(f"{output}#branch")
+        if len(response) != len(freq):
+            raise SimulationError("frequency and response vectors differ in length")
+        return Sweep(freq, response, start, stop)
+
+    def ac(self, command, points):
+        """An ac analysis; ngspice repeats the op first, Newton from the deck's guesses."""
+        self.counts["ops"] += 1
+        self.counts["ac points"] += points
+        self.spice.command(command)
+
+    def summary(self):
+        return ", ".join(f"{count} {name}" for name, count in self.counts.items())
