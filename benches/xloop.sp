@@ -24,20 +24,20 @@ foreach code 0 16 31
     ac lin 1 4meg 4meg
     let port1 = i(vihp) / (v(xdut.xmacro.xcore.n2) - v(xdut.xmacro.i2))
     let port2 = i(vibp) / (v(xdut.xmacro.xcore.n1) - v(agnd))
-    wrdata port1_$code.txt port1
-    wrdata port2_$code.txt port2
+    wrdata port1_$code port1
+    wrdata port2_$code port2
 
     * x loops from 50 MHz up, where the filter's own loop through y no longer holds x
     alter @iin[acmag] = 0
     alter @v.xdut.vbreak1[acmag] = 1
     ac dec 40 50meg 5g
     let loop1 = -v(xdut.x1) / v(xdut.xfb1)
-    wrdata loop1_$code.txt loop1
+    wrdata loop1_$code loop1
     alter @v.xdut.vbreak1[acmag] = 0
     alter @v.xdut.vbreak2[acmag] = 1
     ac dec 40 50meg 5g
     let loop2 = -v(xdut.x2) / v(xdut.xfb2)
-    wrdata loop2_$code.txt loop2
+    wrdata loop2_$code loop2
   else
     echo "f code $code: the macro is not at its designed state, no figures"
   end

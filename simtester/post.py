@@ -61,10 +61,10 @@ def xloop_margins(folder):
     for port in (1, 2):
         margins, phases = [], []
         for code in CODES:
-            freq, loop = read_complex(folder / f"loop{port}_{code}.txt")
+            freq, loop = read_complex(folder / f"loop{port}_{code}")
             # swept from above the loop's dominant pole, so it starts near -90 deg
             margin, crossing = phase_margin(freq, loop, start_phase=(-135, 10))
-            _, value = read_complex(folder / f"port{port}_{code}.txt")
+            _, value = read_complex(folder / f"port{port}_{code}")
             phase = math.degrees(np.angle(value[0]))
             print(f"note: f code {code}: x loop {port} crosses at {crossing / 1e6:.1f} MHz with {margin:.1f} deg, "
                   f"port phase {phase:.3f} deg", file=sys.stderr)

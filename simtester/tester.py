@@ -57,12 +57,20 @@ def read_state(path):
     return state
 
 
+def taps(state, dac, side):
+    """Node names of the 32 taps of one string of a dac, lowest code first."""
+    ends = {"p": ("vlp", "vhp", "u"), "n": ("vln", "vhn", "d")}[side]
+    return [f"xdut.xmacro.{ends[0]}"] + [f"xdut.xmacro.{dac}.{ends[2]}{k}" for k in range(1, 2**BITS - 1)] + \
+        [f"xdut.xmacro.{ends[1]}"]
+
+
 def guesses_for(state, f_code, q_code, vdd):
     """.nodeset lines for an op at new codes, from the node voltages of the last op.
 
     The dacs' bit lines and the code pins move by a whole supply when a bit flips, and Newton
     from their old values diverges (its first iterate is NaN). They are set from the codes
-    instead; every other node, the switch-tree nodes too, keeps its last value.
+    instead, and so is each switch-tree node, at the tap that its subtree selects (the strings
+    do not depend on the code). Every other node keeps its last value.
     """
     guesses = dict(state)
     for name in [node for node in guesses if node.startswith(("vf", "vq")) or node in ("vdd", "vddl")]:
@@ -76,6 +84,16 @@ def guesses_for(state, f_code, q_code, vdd):
             guesses[f"{pin}{bit}"] = vdd * high
             guesses[f"xdut.xmacro.{dac}.bp{bit}"] = vdd * high
             guesses[f"xdut.xmacro.{dac}.bn{bit}"] = vdd * (1 - high)
+        for side in "pn":
+            string = taps(state, dac, side)
+            missing = [node for node in string if node not in state]
+            if missing:
+                raise SimulationError(f"the last op has no tap {missing[0]}")
+            for level in range(1, BITS):
+                for group in range(2 ** (BITS - level)):
+                    tap = group * 2**level + code % 2**level
+                    guesses[f"xdut.xmacro.{dac}.{side}{level}_{group}"] = state[string[tap]]
+            guesses[f"xdut.xmacro.t{side}{pin}"] = state[string[code]]
     return "".join(f".nodeset v({node})={value:.9g}\n" for node, value in guesses.items())
 
 
@@ -102,24 +120,42 @@ class SimulatedTester:
         self.counts = {"power-ups": 0, "ops": 0, "ops by gmin stepping": 0, "ac points": 0}
 
     def set_codes(self, f_code, q_code, again=False):
-        """Load the macro at these codes and find its operating point from the last one."""
+        """Load the macro at these codes and find its operating point.
+
+        Newton starts from the last op's state with the dacs' nodes set from the codes. Where
+        that fails, or there is no last state, the op starts from nothing (Newton, then gmin and
+        source stepping); where that fails too, the macro is powered up from 0 V and the op
+        starts from the transient's last point. A state found without guesses is loaded again
+        with itself as the guesses, so that the op that each ac repeats is Newton's.
+        """
         if (f_code, q_code) == self.codes and self.state is not None and not again:
             return
         self.codes = (f_code, q_code)
-        guesses = None
         if self.state is not None:
-            guesses = self.workdir / "guesses.inc"
-            guesses.write_text(guesses_for(self.state, f_code, q_code, self.vdd))
-        self._load(guesses=guesses)
+            try:
+                self._load(guesses=self._guesses(self.state))
+                self._op()
+                self.check_operating_point()
+                return
+            except SimulationError as error:
+                self.spice.note(f"op at codes {self.codes} from the last state failed ({error})")
         try:
+            self._load()
             self._op()
             self.check_operating_point()
         except SimulationError as error:
-            self.spice.note(f"op at codes {self.codes} failed ({error}); powering up")
+            self.spice.note(f"op at codes {self.codes} from nothing failed ({error}); powering up")
             self._power_up()
-            self._load(guesses=self._guesses_from_power_up())
-            self._op()
-            self.check_operating_point()
+            self.spice.command(f"wrnodev {self.workdir / 'power_up.ic'}")
+            self.state = read_state(self.workdir / "power_up.ic")
+        self._load(guesses=self._guesses(self.state))
+        self._op()
+        self.check_operating_point()
+
+    def _guesses(self, state):
+        path = self.workdir / "guesses.inc"
+        path.write_text(guesses_for(state, *self.codes, self.vdd))
+        return path
 
     def reload(self):
         """The present codes again, after a change of temperature or of the deck's extra lines."""
@@ -130,7 +166,6 @@ class SimulatedTester:
         self.spice.command("op")
         if self.spice.saw("gmin stepping"):
             self.counts["ops by gmin stepping"] += 1
-        self.state = None
         written = self.workdir / "state.ic"
         self.spice.command(f"wrnodev {written}")
         self.state = read_state(written)
@@ -139,13 +174,6 @@ class SimulatedTester:
         """A transient from 0 V with the supplies ramping, at the present codes."""
         self.load_for_power_up()
         self.spice.command(f"tran 50n {POWER_UP} 0 50n uic")
-
-    def _guesses_from_power_up(self):
-        written = self.workdir / "power_up.ic"
-        self.spice.command(f"wrnodev {written}")
-        guesses = self.workdir / "guesses.inc"
-        guesses.write_text(guesses_for(read_state(written), *self.codes, self.vdd))
-        return guesses
 
     def load_for_power_up(self):
         """Reload at the present codes without node guesses and with ramped supplies, for a transient from 0 V.
@@ -207,6 +235,8 @@ class SimulatedTester:
         self.counts["ops"] += 1
         self.counts["ac points"] += points
         self.spice.command(command)
+        if self.spice.saw("gmin stepping"):
+            self.counts["ops by gmin stepping"] += 1
 
     def summary(self):
         return ", ".join(f"{count} {name}" for name, count in self.counts.items())

@@ -6,8 +6,14 @@ from simtester.tester import guesses_for, read_state
 
 def state_file(tmp_path, f_bits, q_bits):
     lines = ["* written by wrnodev", ".ic v(vdd) = 3.3", ".ic v(vf0) = 3.3", ".ic v(agnd) = 1.65",
-             ".ic v(xdut.xmacro.xdacf.p1_0) = 2.41"]
+             ".ic v(xdut.xmacro.xbp1.g) = 2.41"]
+    # taps: upper string 2.0 V + 10 mV a code, lower 1.0 V - 10 mV a code
+    lines += [".ic v(xdut.xmacro.vlp) = 2.0", ".ic v(xdut.xmacro.vhp) = 2.31",
+              ".ic v(xdut.xmacro.vln) = 1.0", ".ic v(xdut.xmacro.vhn) = 0.69"]
     for dac, bits in (("xdacf", f_bits), ("xdacq", q_bits)):
+        for k in range(1, 31):
+            lines.append(f".ic v(xdut.xmacro.{dac}.u{k}) = {2.0 + 0.01 * k:.2f}")
+            lines.append(f".ic v(xdut.xmacro.{dac}.d{k}) = {1.0 - 0.01 * k:.2f}")
         for bit in range(5):
             high = (bits >> bit) & 1
             lines.append(f".ic v(xdut.xmacro.{dac}.bp{bit}) = {3.3 * high}")
@@ -34,7 +40,23 @@ def test_bit_lines_follow_the_new_codes_and_the_rest_keeps_its_value(tmp_path):
     assert guesses["f0"] == pytest.approx(3.3) and guesses["f4"] == pytest.approx(0.0)
     assert guesses["q0"] == pytest.approx(3.3) and guesses["q1"] == pytest.approx(0.0)
     assert guesses["agnd"] == pytest.approx(1.65)
-    assert guesses["xdut.xmacro.xdacf.p1_0"] == pytest.approx(2.41)
+    assert guesses["xdut.xmacro.xbp1.g"] == pytest.approx(2.41)
+
+
+def test_tree_nodes_sit_at_the_taps_their_subtrees_select(tmp_path):
+    state = read_state(state_file(tmp_path, 16, 16))
+    guesses = nodesets(guesses_for(state, 5, 26, 3.3))
+    # f code 5: level 1 picks tap 2j + 1, level 2 tap 4j + 1, level 4 tap 16j + 5
+    assert guesses["xdut.xmacro.xdacf.p1_3"] == pytest.approx(2.07)
+    assert guesses["xdut.xmacro.xdacf.p2_1"] == pytest.approx(2.05)
+    assert guesses["xdut.xmacro.xdacf.p4_1"] == pytest.approx(2.21)
+    assert guesses["xdut.xmacro.tpf"] == pytest.approx(2.05)
+    assert guesses["xdut.xmacro.tnf"] == pytest.approx(0.95)
+    # q code 26 has bit 0 low, so the last level-1 node picks tap 30, not vhn
+    assert guesses["xdut.xmacro.tpq"] == pytest.approx(2.26)
+    assert guesses["xdut.xmacro.xdacq.n1_15"] == pytest.approx(0.70)
+    assert guesses["xdut.xmacro.tnq"] == pytest.approx(0.74)
+    assert guesses["xdut.xmacro.xdacq.n4_0"] == pytest.approx(1.0 - 0.10)
 
 
 def test_source_nodes_get_no_guess(tmp_path):
