@@ -26,7 +26,7 @@ vts ts 0 2.5
 vtg tg 0 1.4
 xrt tg tg ts ts sg13_hv_pmos w=6u l=1u ng=1 m=1
 
-.nodeset v(xdut.pg)={vdd-1} v(nb)=0.9
+.nodeset v(xdut.pg)={vdd-1} v(xdut.nt)=0.9 v(pb)={vdd-1} v(nb)=0.9
 .control
 * threshold of the eres device, from sqrt(id) at vsg = 1.1 V (point 100)
 dc vtg 1.9 1.0 -0.005
@@ -36,15 +36,21 @@ let vt = 1.1 - sq[100]/slope[100]
 
 op
 let ib = @n.xdut.xn1.nsg13_hv_nmos[ids]
+let it = @n.xdut.xnt.nsg13_hv_nmos[ids]
 let isu = @n.xdut.xs3.nsg13_hv_nmos[ids]
+let isv = @n.xdut.xs6.nsg13_hv_nmos[ids]
 let hp = v(vhp) - v(agnd)
 let lp = v(vlp) - v(agnd)
 let ln = v(agnd) - v(vln)
 let hn = v(agnd) - v(vhn)
-let ok = (ib gt 3u) and (ib lt 30u) and (abs(isu) lt 0.01*ib) and (hp gt lp) and (ln gt 0.3) and (hn gt ln)
+let ok = (ib gt 3u) and (ib lt 30u) and (it gt 3u) and (it lt 30u) and (abs(isu) lt 0.01*it) and (abs(isv) lt 0.01*ib) and (hp gt lp) and (ln gt 0.3) and (hn gt ln)
 
 if ok
   let ibias_ua = ib*1e6
+  let itrack_ua = it*1e6
+* asymmetry of the span about agnd, (vhp - agnd) - (agnd - vhn) and (vlp - agnd) - (agnd - vln)
+  let asym_hi_mv = (hp - hn)*1e3
+  let asym_lo_mv = (lp - ln)*1e3
   let vhp_mv = hp*1e3
   let vlp_mv = lp*1e3
   let vln_mv = -ln*1e3
@@ -56,6 +62,9 @@ if ok
   let ipb_ua = -i(vdp)*1e6
   let ivdd_ua = -i(vdut)*1e6
   print ibias_ua
+  print itrack_ua
+  print asym_hi_mv
+  print asym_lo_mv
   print vov_lo_mv
   print vov_hi_mv
   print vhp_mv
