@@ -3,19 +3,22 @@
 * replica currents of codes 0, 16 and 31 (vov about 0.23, 0.38 and 0.60 V)
 .param ilo=4.4u imid=11.9u ihi=29.7u
 
-* supply and analog ground
+* supply, and analog ground for the taps and the eres loads (ideal, so the loads share nothing)
 vsup vdd 0 dc {vdd} pwl(0 0 5u {vdd})
 vagnd agnd 0 dc {vdd/2} pwl(0 0 5u {vdd/2})
 
-* bias fixture, as the bias cell makes it: cascode gates from weak diodes, about 1.5 V from the rail
-ibn vdd nb dc 10u pwl(0 0 5u 10u)
-xbn nb nb 0 0 sg13_hv_nmos w=4u l=2u ng=1 m=1
-ibp pb 0 dc 10u pwl(0 0 5u 10u)
-xbp pb pb vdd vdd sg13_hv_pmos w=16u l=2u ng=1 m=1
-ibnc vdd nc dc 10u pwl(0 0 5u 10u)
-xbnc nc nc 0 0 sg13_hv_nmos w=1u l=4u ng=1 m=1
-ibpc pc 0 dc 10u pwl(0 0 5u 10u)
-xbpc pc pc vdd vdd sg13_hv_pmos w=4u l=4u ng=1 m=1
+* bias from the bias cell, with its real load: the dac strings, 128 kohm each, two per side
+vagb agb 0 dc {vdd/2} pwl(0 0 5u {vdd/2})
+ragb agb agndb 50
+xbias vdd 0 agndb vhp vlp vln vhn nb pb nc pc bias
+xsp1 vhp vlp 0 rppd w=0.5u l=252u b=0 m=1
+xsp2 vhp vlp 0 rppd w=0.5u l=252u b=0 m=1
+xsn1 vln vhn 0 rppd w=0.5u l=252u b=0 m=1
+xsn2 vln vhn 0 rppd w=0.5u l=252u b=0 m=1
+* gate load of the other blocks on the bias lines
+cnb nb 0 2p
+cpb pb 0 2p
+.nodeset v(xbias.pg)={vdd-1} v(nb)=0.9
 
 * dac taps: replica diodes at agnd +- (vt + vov), 40 kohm source impedance
 itplo vdd tplo dc {ilo} pwl(0 0 5u {ilo})
@@ -122,7 +125,7 @@ cwhi2n lnhi2 0 20f
 
 .control
 * from the supply ramp, every output must settle onto its tap
-tran 20n 15u
+tran 20n 30u
 foreach c lo mid hi
   foreach n 1 2
     let startp = abs(v(op$c$n) - v(inp$c))
@@ -140,6 +143,18 @@ end
 
 * operating point: offset, own current, device margins
 op
+* the bias cell must be in its on state: its unit sink and source gates away from the rails
+let vnb = v(nb)
+let vpb = v(vdd) - v(pb)
+echo "bias: nb $&vnb V, vdd - pb $&vpb V"
+if vnb < 0.5
+  set bad
+  echo "bias cell off in the operating point"
+end
+if vpb < 0.5
+  set bad
+  echo "bias cell off in the operating point"
+end
 let offset_mv = 0
 let idd_ua = 0
 foreach c lo mid hi

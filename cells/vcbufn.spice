@@ -1,20 +1,20 @@
 .subckt vcbufn vdd vss in out fb nb pb nc pc
-XM1 d1 in tail vdd sg13_hv_pmos w=8u l=8u ng=1 m=1 ; error pair, long for low gm and small offset
-XM2 d2 fb tail vdd sg13_hv_pmos w=8u l=8u ng=1 m=1 ; error pair, sense side
+XM1 d1 in tail vdd sg13_hv_pmos w=16u l=2u ng=1 m=1 ; error pair, short for ft; half the old gate area keeps fb's load below out's
+XM2 d2 fb tail vdd sg13_hv_pmos w=16u l=2u ng=1 m=1 ; error pair, sense side
 XM3 tail pb vdd vdd sg13_hv_pmos w=8u l=2u ng=1 m=1 ; tail, half unit, 5 uA
 XM4 d1 nb vss vss sg13_hv_nmos w=2u l=2u ng=1 m=1 ; fold sink, half unit, 5 uA
 XM5 d2 nb vss vss sg13_hv_nmos w=2u l=2u ng=1 m=1 ; fold sink, half unit, 5 uA
 XM6 m nc d1 vss sg13_hv_nmos w=2u l=1u ng=1 m=1 ; fold cascode, 2.5 uA
 XM7 g nc d2 vss sg13_hv_nmos w=2u l=1u ng=1 m=1 ; fold cascode, 2.5 uA
-XM8 m m vdd vdd sg13_hv_pmos w=4u l=2u ng=1 m=1 ; mirror diode, short for a high mirror pole
-XM9 g m vdd vdd sg13_hv_pmos w=4u l=2u ng=1 m=1 ; mirror output
-XC1 g vss cap_cmim w=12u l=12u m=1 ; dominant pole, outer loop near 5 MHz
+XM8 m m vdd vdd sg13_hv_pmos w=4u l=1u ng=1 m=1 ; mirror diode, short for a mirror pole near 100 MHz
+XM9 g m vdd vdd sg13_hv_pmos w=4u l=1u ng=1 m=1 ; mirror output
+XC1 g vss cap_cmim w=8u l=8u m=1 ; dominant pole, outer loop near 20 MHz: its gain at 4 MHz divides the follower's zout
 XM10 d g out vss sg13_hv_nmos w=8u l=0.5u ng=1 m=1 ; follower, fixed current so fixed vgs
-XM11 d pb vdd vdd sg13_hv_pmos w=16u l=2u ng=1 m=1 ; follower source, unit, 10 uA
+XM11 d pb vdd vdd sg13_hv_pmos w=32u l=2u ng=1 m=1 ; follower source, two units, 20 uA: gm10 and the shunt's floor current set zout
 XM13 vdd d a vss sg13_hv_nmos w=2u l=1u ng=1 m=1 ; level shift, lets out rise to vgs of the shunt + 0.8 V
 XM14 a nb vss vss sg13_hv_nmos w=2u l=2u ng=1 m=1 ; level shift sink, half unit, 5 uA
-XM12 out a vss vss sg13_hv_nmos w=8u l=0.5u ng=1 m=1 ; shunt sink, carries load plus 10 uA, near triode at 3.0 V
-XC2 d vss cap_cmim w=6u l=6u m=1 ; damps the shunt loop, more costs inductive zout
+XM12 out a vss vss sg13_hv_nmos w=8u l=0.5u ng=1 m=1 ; shunt sink, carries load plus 20 uA, near triode at 3.0 V
+XC2 d vss cap_cmim w=6u l=6u m=1 ; dominant pole of the shunt loop, set against the out-node pole; more costs inductive zout
 XC3 out vss cparasitic C=10f ; estimated wire load
 XC4 a vss cparasitic C=5f ; estimated wire load
 XC6 d vss cparasitic C=5f ; estimated wire load

@@ -14,13 +14,13 @@ C {iopin.sym} -300 150 0 0 {name=p5 lab=nb}
 C {iopin.sym} -300 180 0 0 {name=p6 lab=pb}
 C {iopin.sym} -300 210 0 0 {name=p7 lab=nc}
 C {iopin.sym} -300 240 0 0 {name=p8 lab=pc}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=M1 w=2u l=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=M1 w=8u l=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 sig_type=std_logic lab=d1}
 C {lab_pin.sym} -20 0 0 1 {name=l2 sig_type=std_logic lab=in}
 C {lab_pin.sym} 20 30 0 0 {name=l3 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=vss}
-T {error pair, long for low gm and small offset} 40 40 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 340 0 0 0 {name=M2 w=2u l=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {error pair, 16 um2 as before for the offset, short for ft: keeps the outer loop's second pole above 50 MHz} 40 40 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 340 0 0 0 {name=M2 w=8u l=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 360 -30 0 0 {name=l5 sig_type=std_logic lab=d2}
 C {lab_pin.sym} 320 0 0 1 {name=l6 sig_type=std_logic lab=fb}
 C {lab_pin.sym} 360 30 0 0 {name=l7 sig_type=std_logic lab=tail}
@@ -56,34 +56,34 @@ C {lab_pin.sym} -20 220 0 1 {name=l26 sig_type=std_logic lab=pc}
 C {lab_pin.sym} 20 190 0 0 {name=l27 sig_type=std_logic lab=d2}
 C {lab_pin.sym} 20 220 0 0 {name=l28 sig_type=std_logic lab=vdd}
 T {fold cascode, 2.5 uA} 40 260 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 340 220 0 0 {name=M8 w=2u l=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 340 220 0 0 {name=M8 w=2u l=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 360 190 0 0 {name=l29 sig_type=std_logic lab=m}
 C {lab_pin.sym} 320 220 0 1 {name=l30 sig_type=std_logic lab=m}
 C {lab_pin.sym} 360 250 0 0 {name=l31 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 360 220 0 0 {name=l32 sig_type=std_logic lab=vss}
-T {mirror diode} 380 260 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 680 220 0 0 {name=M9 w=2u l=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {mirror diode, short for a mirror pole near 100 MHz} 380 260 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 680 220 0 0 {name=M9 w=2u l=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 700 190 0 0 {name=l33 sig_type=std_logic lab=g}
 C {lab_pin.sym} 660 220 0 1 {name=l34 sig_type=std_logic lab=m}
 C {lab_pin.sym} 700 250 0 0 {name=l35 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 700 220 0 0 {name=l36 sig_type=std_logic lab=vss}
 T {mirror output} 720 260 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 1020 220 0 0 {name=C1 w=12u l=12u m=1 model=cap_cmim spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1020 220 0 0 {name=C1 w=10u l=10u m=1 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 1020 190 0 0 {name=l37 sig_type=std_logic lab=g}
 C {lab_pin.sym} 1020 250 0 0 {name=l38 sig_type=std_logic lab=vss}
-T {dominant pole, outer loop near 5 MHz} 1060 260 0 0 0.15 0.15 {}
+T {dominant pole, outer loop near 15 MHz: its gain at 4 MHz divides the follower's zout} 1060 260 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1360 220 0 0 {name=M10 w=20u l=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1380 250 0 0 {name=l39 sig_type=std_logic lab=d}
 C {lab_pin.sym} 1340 220 0 1 {name=l40 sig_type=std_logic lab=g}
 C {lab_pin.sym} 1380 190 0 0 {name=l41 sig_type=std_logic lab=out}
 C {lab_pin.sym} 1380 220 0 0 {name=l42 sig_type=std_logic lab=vdd}
-T {follower, fixed current so fixed vsg} 1400 260 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1700 220 0 0 {name=M11 w=4u l=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {follower, fixed current so fixed vsg; wider only adds cgs on out} 1400 260 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1700 220 0 0 {name=M11 w=8u l=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1720 190 0 0 {name=l43 sig_type=std_logic lab=d}
 C {lab_pin.sym} 1680 220 0 1 {name=l44 sig_type=std_logic lab=nb}
 C {lab_pin.sym} 1720 250 0 0 {name=l45 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1720 220 0 0 {name=l46 sig_type=std_logic lab=vss}
-T {follower sink, unit, 10 uA} 1740 260 0 0 0.15 0.15 {}
+T {follower sink, two units, 20 uA: gm10 and the shunt's floor current set zout} 1740 260 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 440 0 0 {name=M13 w=4u l=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 470 0 0 {name=l47 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -20 440 0 1 {name=l48 sig_type=std_logic lab=d}
@@ -101,11 +101,11 @@ C {lab_pin.sym} 700 470 0 0 {name=l55 sig_type=std_logic lab=out}
 C {lab_pin.sym} 660 440 0 1 {name=l56 sig_type=std_logic lab=a}
 C {lab_pin.sym} 700 410 0 0 {name=l57 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 700 440 0 0 {name=l58 sig_type=std_logic lab=vdd}
-T {shunt source, carries load plus 10 uA, near triode at 3.0 V} 720 480 0 0 0.15 0.15 {}
+T {shunt source, carries load plus 20 uA, near triode at 3.0 V} 720 480 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 1020 440 0 0 {name=C2 w=6u l=6u m=1 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 1020 410 0 0 {name=l59 sig_type=std_logic lab=d}
 C {lab_pin.sym} 1020 470 0 0 {name=l60 sig_type=std_logic lab=vss}
-T {damps the shunt loop, more costs inductive zout} 1060 480 0 0 0.15 0.15 {}
+T {dominant pole of the shunt loop, set against the out-node pole; more costs inductive zout} 1060 480 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cpara.sym} 1360 440 0 0 {name=C3 C=10f model=cparasitic spiceprefix=X}
 C {lab_pin.sym} 1360 410 0 0 {name=l61 sig_type=std_logic lab=out}
 C {lab_pin.sym} 1360 470 0 0 {name=l62 sig_type=std_logic lab=vss}

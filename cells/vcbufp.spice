@@ -1,20 +1,20 @@
 .subckt vcbufp vdd vss in out fb nb pb nc pc
-XM1 d1 in tail vss sg13_hv_nmos w=2u l=8u ng=1 m=1 ; error pair, long for low gm and small offset
-XM2 d2 fb tail vss sg13_hv_nmos w=2u l=8u ng=1 m=1 ; error pair, sense side
+XM1 d1 in tail vss sg13_hv_nmos w=8u l=2u ng=1 m=1 ; error pair, 16 um2 as before for the offset, short for ft: keeps the outer loop's second pole above 50 MHz
+XM2 d2 fb tail vss sg13_hv_nmos w=8u l=2u ng=1 m=1 ; error pair, sense side
 XM3 tail nb vss vss sg13_hv_nmos w=2u l=2u ng=1 m=1 ; tail, half unit, 5 uA
 XM4 d1 pb vdd vdd sg13_hv_pmos w=8u l=2u ng=1 m=1 ; fold source, half unit, 5 uA
 XM5 d2 pb vdd vdd sg13_hv_pmos w=8u l=2u ng=1 m=1 ; fold source, half unit, 5 uA
 XM6 m pc d1 vdd sg13_hv_pmos w=8u l=1u ng=1 m=1 ; fold cascode, 2.5 uA
 XM7 g pc d2 vdd sg13_hv_pmos w=8u l=1u ng=1 m=1 ; fold cascode, 2.5 uA
-XM8 m m vss vss sg13_hv_nmos w=2u l=4u ng=1 m=1 ; mirror diode
-XM9 g m vss vss sg13_hv_nmos w=2u l=4u ng=1 m=1 ; mirror output
-XC1 g vss cap_cmim w=12u l=12u m=1 ; dominant pole, outer loop near 5 MHz
-XM10 d g out vdd sg13_hv_pmos w=20u l=0.5u ng=1 m=1 ; follower, fixed current so fixed vsg
-XM11 d nb vss vss sg13_hv_nmos w=4u l=2u ng=1 m=1 ; follower sink, unit, 10 uA
+XM8 m m vss vss sg13_hv_nmos w=2u l=2u ng=1 m=1 ; mirror diode, short for a mirror pole near 100 MHz
+XM9 g m vss vss sg13_hv_nmos w=2u l=2u ng=1 m=1 ; mirror output
+XC1 g vss cap_cmim w=10u l=10u m=1 ; dominant pole, outer loop near 15 MHz: its gain at 4 MHz divides the follower's zout
+XM10 d g out vdd sg13_hv_pmos w=20u l=0.5u ng=1 m=1 ; follower, fixed current so fixed vsg; wider only adds cgs on out
+XM11 d nb vss vss sg13_hv_nmos w=8u l=2u ng=1 m=1 ; follower sink, two units, 20 uA: gm10 and the shunt's floor current set zout
 XM13 vss d a vdd sg13_hv_pmos w=4u l=1u ng=1 m=1 ; level shift, lets out fall to vdd - vsg of the shunt - 0.8 V
 XM14 a pb vdd vdd sg13_hv_pmos w=8u l=2u ng=1 m=1 ; level shift source, half unit, 5 uA
-XM12 out a vdd vdd sg13_hv_pmos w=20u l=0.5u ng=1 m=1 ; shunt source, carries load plus 10 uA, near triode at 3.0 V
-XC2 d vss cap_cmim w=6u l=6u m=1 ; damps the shunt loop, more costs inductive zout
+XM12 out a vdd vdd sg13_hv_pmos w=20u l=0.5u ng=1 m=1 ; shunt source, carries load plus 20 uA, near triode at 3.0 V
+XC2 d vss cap_cmim w=6u l=6u m=1 ; dominant pole of the shunt loop, set against the out-node pole; more costs inductive zout
 XC3 out vss cparasitic C=10f ; estimated wire load
 XC4 a vss cparasitic C=5f ; estimated wire load
 XC6 d vss cparasitic C=5f ; estimated wire load

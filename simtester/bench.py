@@ -1,6 +1,6 @@
-"""Command benches of the macro: those that trim first or walk the codes. Each prints 'name = number' lines.
+"""Command benches of the whole macro, each from one power-up and Newton ops from there. Each prints 'name = number' lines.
 
-    python3 -m simtester.bench JOB     JOB is one of trim thd tempco macro span
+    python3 -m simtester.bench JOB     JOB is one of trim thd tempco macro span power agnd xloop noise
 
 A figure is printed only when the circuit did what it assumes; otherwise a note
 on stderr says why. A simulation error exits non-zero.
@@ -16,14 +16,17 @@ from trim import measure
 from trim.search import Result, Trim
 
 from . import waveform
+from .loop import LoopError, phase_margin
+from .post import worst
 from .spice import SimulationError
-from .tester import OperatingPointError, SimulatedTester
+from .tester import ROOT, OperatingPointError, SimulatedTester
 
 F0, Q = 4.0e6, 2.0
 F0_LIMITS, Q_LIMITS = (3.92e6, 4.08e6), (1.8, 2.2)
 CHECK = (2.0e6, 8.0e6, 601)
 CARRIER = 4.0e6
 CARRIER_AMPLITUDE = 10e-6  # 20 uA p-p
+CODE_CORNERS = (0, 16, 31)
 
 # bias, analog ground and the six control voltages: the state that power-up must reach
 STATE = ["xdut.xmacro.nb", "xdut.xmacro.pb", "xdut.xmacro.nc", "xdut.xmacro.pc", "agnd",
@@ -234,7 +237,79 @@ def ring_down(tester, f0):
     return float(np.max(np.abs(current[late] - rest)) / np.max(np.abs(current[early] - rest)))
 
 
-JOBS = {"trim": main_trim, "thd": main_thd, "tempco": main_tempco, "macro": main_macro, "span": main_span}
+def main_power(tester):
+    tester.set_codes(16, 16)
+    reference = state(tester)
+    idd_op = -tester.spice.printed("vdd#branch")
+    run = power_up(tester, 40e-6, 20e-9)
+    misses = settled(reference, run, 35e-6, 40e-6)
+    idd = -waveform.mean_over(run["time"], run["vdd#branch"], 35e-6, 40e-6)
+    say("idd_ma", 1e3 * idd)
+    say("idd_op_ma", 1e3 * idd_op)
+    if misses or abs(idd / idd_op - 1) > 0.02:
+        note("power-up did not reach the operating point: " + "; ".join(misses or [f"idd {idd:.4g} A"]))
+        return
+    say("p_mw", 1e3 * idd * 3.3)
+
+
+def loop_sweep(tester, out, sense, start, stop):
+    tester.ac(f"ac dec 40 {start:g} {stop:g}", int(40 * math.log10(stop / start)) + 1)
+    freq = np.real(tester.spice.vector("frequency"))
+    return freq, -tester.spice.vector(f"v({out})") / tester.spice.vector(f"v({sense})")
+
+
+def main_agnd(tester):
+    tester.top = "winquad_agnd"
+    tester.extra = f".include {ROOT / 'benches/probes.inc'}"
+    tester.set_codes(16, 16)
+    tester.spice.command("alter @iin[acmag] = 0")
+    freq, gain = loop_sweep(tester, "agnd", "xdut.agndfb", 10, 2e9)
+    pm, crossing = phase_margin(freq, gain)
+    say("crossing_mhz", crossing / 1e6)
+    say("pm_deg", pm)
+
+
+def main_xloop(tester):
+    tester.top = "winquad_xloop"
+    tester.extra = f".include {ROOT / 'benches/probes.inc'}\n.param xloop1=0 xloop2=0"
+    margins, phases = {1: [], 2: []}, {1: [], 2: []}
+    for code in CODE_CORNERS:
+        tester.set_codes(code, 16)
+
+        # port phase in place: ihp copies i(x1), ibp copies i(x2); ideally both are v(y) / r, real
+        tester.ac("ac lin 1 4meg 4meg", 1)
+        y1 = tester.spice.vector("v(xdut.xmacro.xcore.n2)") - tester.spice.vector("v(xdut.xmacro.i2)")
+        y2 = tester.spice.vector("v(xdut.xmacro.xcore.n1)") - tester.spice.vector("v(agnd)")
+        phases[1].append(math.degrees(np.angle(tester.spice.vector("vihp#branch")[0] / y1[0])))
+        phases[2].append(math.degrees(np.angle(tester.spice.vector("vibp#branch")[0] / y2[0])))
+
+        # x loops from 50 MHz up, where the filter's own loop through y no longer holds x
+        tester.spice.command("alter @iin[acmag] = 0")
+        for port in (1, 2):
+            tester.spice.command(f"alter @v.xdut.vbreak{port}[acmag] = 1")
+            tester.spice.command(f"alter @v.xdut.vbreak{3 - port}[acmag] = 0")
+            freq, gain = loop_sweep(tester, f"xdut.x{port}", f"xdut.xfb{port}", 50e6, 5e9)
+            pm, crossing = phase_margin(freq, gain, start_phase=(-135, 10))
+            margins[port].append(pm)
+            note(f"f code {code}: x loop {port} crosses at {crossing / 1e6:.1f} MHz with {pm:.1f} deg, "
+                 f"port phase {phases[port][-1]:.3f} deg")
+    for port in (1, 2):
+        say(f"pm{port}_deg", worst(margins[port]))
+        say(f"phase{port}_deg", worst(phases[port], key=lambda value: -abs(value)))
+
+
+def main_noise(tester):
+    tester.extra = "hsense nsense 0 vibp 1\nrsense nsense 0 1meg"
+    tester.set_codes(16, 16)
+    tester.ac("noise v(nsense) iin dec 20 10k 100meg", 81)
+    total = tester.spice.printed("onoise_total")  # volts rms of a 1 V/A sense: amperes rms
+    signal = CARRIER_AMPLITUDE / math.sqrt(2)
+    say("noise_na", 1e9 * total)
+    say("dr_db", 20 * math.log10(signal / total))
+
+
+JOBS = {"trim": main_trim, "thd": main_thd, "tempco": main_tempco, "macro": main_macro, "span": main_span,
+        "power": main_power, "agnd": main_agnd, "xloop": main_xloop, "noise": main_noise}
 
 
 def main(argv=None):
@@ -248,7 +323,7 @@ def main(argv=None):
         note(f"{argv[0]}: {tester.summary()}")
     except OperatingPointError as error:
         note(f"the macro is not in its designed state, so no figures: {error}")
-    except (SimulationError, waveform.WaveformError, measure.SweepError) as error:
+    except (SimulationError, LoopError, waveform.WaveformError, measure.SweepError) as error:
         sys.exit(f"{argv[0]} failed: {error}")
 
 

@@ -122,11 +122,11 @@ class SimulatedTester:
     def set_codes(self, f_code, q_code, again=False):
         """Load the macro at these codes and find its operating point.
 
-        Newton starts from the last op's state with the dacs' nodes set from the codes. Where
-        that fails, or there is no last state, the op starts from nothing (Newton, then gmin and
-        source stepping); where that fails too, the macro is powered up from 0 V and the op
-        starts from the transient's last point. A state found without guesses is loaded again
-        with itself as the guesses, so that the op that each ac repeats is Newton's.
+        Newton starts from the last op's state with the dacs' nodes set from the codes. With no
+        last state, or where that fails, the macro is powered up from 0 V at these codes and the
+        op starts from the transient's last point. An op from nothing is not tried: with no
+        Newton limiting in the kit's compact models, gmin and source stepping fail on the whole
+        macro at the fast corner and at some mismatch samples, after a minute or more.
         """
         if (f_code, q_code) == self.codes and self.state is not None and not again:
             return
@@ -138,16 +138,10 @@ class SimulatedTester:
                 self.check_operating_point()
                 return
             except SimulationError as error:
-                self.spice.note(f"op at codes {self.codes} from the last state failed ({error})")
-        try:
-            self._load()
-            self._op()
-            self.check_operating_point()
-        except SimulationError as error:
-            self.spice.note(f"op at codes {self.codes} from nothing failed ({error}); powering up")
-            self._power_up()
-            self.spice.command(f"wrnodev {self.workdir / 'power_up.ic'}")
-            self.state = read_state(self.workdir / "power_up.ic")
+                self.spice.note(f"op at codes {self.codes} from the last state failed ({error}); powering up")
+        self._power_up()
+        self.spice.command(f"wrnodev {self.workdir / 'power_up.ic'}")
+        self.state = read_state(self.workdir / "power_up.ic")
         self._load(guesses=self._guesses(self.state))
         self._op()
         self.check_operating_point()

@@ -62,18 +62,3 @@ def test_a_sweep_from_above_the_dominant_pole():
     with pytest.raises(LoopError, match="sign"):
         phase_margin(freq[above], -gain[above], start_phase=(-135, 10))
 
-
-def test_loop_files_round_trip(tmp_path):
-    from simtester.post import read_complex
-    from simtester.waveform import WaveformError
-
-    freq = np.geomspace(1e3, 1e9, 50)
-    gain = 1e3 / (1 + 1j * freq / 1e4)
-    np.savetxt(tmp_path / "loop.txt", np.column_stack([freq, gain.real, gain.imag]))
-    read_freq, read_gain = read_complex(tmp_path / "loop.txt")
-    assert np.allclose(read_gain, gain) and np.allclose(read_freq, freq)
-    (tmp_path / "bad.txt").write_text("1 2\n3 4\n")
-    with pytest.raises(WaveformError):
-        read_complex(tmp_path / "bad.txt")
-    with pytest.raises(WaveformError):
-        read_complex(tmp_path / "none.txt")
