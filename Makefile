@@ -8,7 +8,7 @@ CELLS := $(basename $(notdir $(wildcard cells/*.spice)))
 SCHEMATICS := $(CELLS:%=cells/%.sch)
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 
-.PHONY: all cells test signoff clean
+.PHONY: all cells test signoff crossings clean
 .PRECIOUS: $(SCHEMATICS)
 all: cells
 
@@ -35,6 +35,13 @@ test: cells
 
 signoff: cells
 	status=0; for config in signoff/*.toml; do case $$config in *.limits.toml) ;; *) signoff run $$config || status=1;; esac; done; exit $$status
+
+# the crossings of the ranges, outside ci; the summary is committed
+crossings: cells
+	@mkdir -p build
+	status=0; signoff sim signoff/crossings/crossings.toml bias startup isplit modvcc vcbuf eres agnd xloop \
+		--out build/crossings -j 4 > build/crossings.log 2>&1 || status=$$?; \
+	$(PYTHON) tools/crossings.py build/crossings build/crossings.log $$status > doc/crossings.md
 
 clean:
 	rm -rf build

@@ -15,9 +15,11 @@ RAMP = "5u"  # supplies and code pins rise over this in a transient from power-u
 DACS = ("f", "xdacf"), ("q", "xdacq")
 BITS = 5
 
-# ngspice's own last resort after a failed op and gmin and source stepping, a transient op without
-# a supply ramp, ends in the bias cells' zero state and has been seen to hang: it is cut to 1 ns
-OPTRAN = "optran 1 1 1 1n 1n 0"
+# Newton only: where it fails from the last state, the tester walks or powers up, which is faster
+# than gmin and source stepping; ngspice's transient op, which ends in the bias cells' zero
+# state and has been seen to hang, is cut to 1 ns
+OPTRAN = "optran 1 0 0 1n 1n 0"
+HOPS = 3  # halvings of a code step before a power-up
 
 
 def deck_text(header, netlist, f_code=16, q_code=16, guesses=None, extra="", top="winquad", ramp=False):
@@ -122,29 +124,40 @@ class SimulatedTester:
     def set_codes(self, f_code, q_code, again=False):
         """Load the macro at these codes and find its operating point.
 
-        Newton starts from the last op's state with the dacs' nodes set from the codes. With no
-        last state, or where that fails, the macro is powered up from 0 V at these codes and the
-        op starts from the transient's last point. An op from nothing is not tried: with no
-        Newton limiting in the kit's compact models, gmin and source stepping fail on the whole
-        macro at the fast corner and at some mismatch samples, after a minute or more.
+        Newton starts from the last op's state with the dacs' nodes set from the codes. Where
+        that fails, the macro is walked there through the midpoint codes; with no last state,
+        or where the walk fails too, it is powered up from 0 V at these codes and the op starts
+        from the transient's last point. An op from nothing is not tried: with no Newton
+        limiting in the kit's compact models, gmin and source stepping fail on the whole macro
+        at the fast corner and at some mismatch samples, after minutes.
         """
         if (f_code, q_code) == self.codes and self.state is not None and not again:
             return
+        if self.state is not None and self._walk(self.codes, (f_code, q_code), HOPS):
+            return
         self.codes = (f_code, q_code)
-        if self.state is not None:
-            try:
-                self._load(guesses=self._guesses(self.state))
-                self._op()
-                self.check_operating_point()
-                return
-            except SimulationError as error:
-                self.spice.note(f"op at codes {self.codes} from the last state failed ({error}); powering up")
         self._power_up()
         self.spice.command(f"wrnodev {self.workdir / 'power_up.ic'}")
         self.state = read_state(self.workdir / "power_up.ic")
         self._load(guesses=self._guesses(self.state))
         self._op()
         self.check_operating_point()
+
+    def _walk(self, start, end, hops):
+        """Newton from the last state to the end codes, halving the step where it fails."""
+        self.codes, previous = end, self.state
+        try:
+            self._load(guesses=self._guesses(previous))
+            self._op()
+            self.check_operating_point()
+            return True
+        except SimulationError as error:
+            self.state = previous
+            self.spice.note(f"op at codes {end} from codes {start} failed ({error})")
+        middle = ((start[0] + end[0]) // 2, (start[1] + end[1]) // 2)
+        if hops == 0 or middle in (start, end):
+            return False
+        return self._walk(start, middle, hops - 1) and self._walk(middle, end, hops - 1)
 
     def _guesses(self, state):
         path = self.workdir / "guesses.inc"
