@@ -223,10 +223,10 @@ def main_span(tester):
 
 
 def ring_down(tester, f0):
-    """Envelope of ibp over two periods late in a ring-down against two periods early, after a 50 ns pulse."""
+    """Envelope of ibp over the last four periods of a ring-down against four periods early, after a 50 ns pulse."""
     tester.spice.command(f"alter @iring[pulse] = [ 0 {CARRIER_AMPLITUDE:g} 10n 2n 2n 50n 1 ]")
     period = 1 / f0
-    stop = 60 * period
+    stop = 30 * period  # at q 4 the envelope falls by about 1e-9 in 26 periods
     tester.spice.command("save vibp#branch")
     tester.spice.command(f"tran {period / 40:.6g} {stop:.6g} 0 {period / 40:.6g}")
     time = np.real(tester.spice.vector("time"))

@@ -17,8 +17,8 @@ BITS = 5
 
 # Newton only: where it fails from the last state, the tester walks or powers up, which is faster
 # than gmin and source stepping; ngspice's transient op, which ends in the bias cells' zero
-# state and has been seen to hang, is cut to 1 ns
-OPTRAN = "optran 1 0 0 1n 1n 0"
+# state and spent minutes failing with a 1 ns stop, is off (zero step and stop)
+OPTRAN = "optran 1 0 0 0 0 0"
 HOPS = 3  # halvings of a code step before a power-up
 
 
