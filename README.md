@@ -28,11 +28,11 @@ alone.
 
 | Cell | Ports | Function |
 |---|---|---|
-| modvcc | vdd vss ref y1 y2 x xfb zp1 zp2 zp3 zn1 nb pb nc pc | V(x) = V(ref) + V(y1) - V(y2); three copies of I(x) out, one inverted |
+| modvcc | vdd vss ref y1 y2 x xfb zp1 zp2 zp3 zn1 nb pb nc pc | V(x) = V(ref) + V(y1) - V(y2); three copies of I(x) out, one inverted; copies degenerated in rppd for matching |
 | eres | a vcp vcn | R = 1 / (4 k Vov); R3 is two in parallel |
 | cpair | n1 n2 vss | C1 = C2 = 5 pF, four interleaved units each, 230 ohm rppd lead in series |
-| isplit | vdd vss iin o2 o4 nb pb nc pc | class-A input splitter, 30 uA, two inverted copies of iin |
-| bias | vdd vss agnd vhp vlp vln vhn nb pb nc pc | beta multiplier on rppd with start-up; eres replicas set the span levels |
+| isplit | vdd vss iin o2 o4 nb pb nc pc | class-A input splitter, 35 uA, regulated common-gate input, two inverted copies of iin |
+| bias | vdd vss agnd vhp vlp vln vhn nb pb nc pc | unit current from a threshold voltage over rppd for the signal path; beta multiplier on rppd for the span levels (eres replicas); a start-up for each |
 | agnd_buf | vdd vss out fb nb pb | rppd divider and two-stage Miller follower |
 | dac | vdd vss vhp vlp vln vhn b0..b4 tp tn | mirrored rppd strings, 5-bit single-device switch trees (typed out by tools/dacgen.py) |
 | vcbufp, vcbufn | vdd vss in out fb nb pb nc pc | control-line buffers, one per control node |
@@ -56,8 +56,12 @@ sweeps ibr / iin, fits a notch section with a common gain and delay, and reads t
 bandpass peak (from ibr - iin) and the notch width. The f code is searched on the peak
 against 4.0 MHz, predicted from the dac's nominal steps and then walked until two neighbouring
 codes bracket the target; the q code follows from the Q read off the notch. A trim that
-cannot converge reports pass = 0 with its best codes. trim/tester.py is the simulated tester
-(one ngspice shared library for a whole trim) and is the only part a real tester replaces.
+cannot converge reports pass = 0 with its best codes. trim/interface.py is what the trim needs of
+a tester. simtester/ is the simulated tester, the only part a real tester replaces: one ngspice
+shared library for a whole bench, one power-up transient from 0 V for each corner or sample,
+and for each code pair a reload with the last operating point as its guesses (the dacs' bit
+lines, code pins and switch-tree nodes set from the new codes) and a Newton op. Each bench's log
+counts its power-ups, ops and ac points.
 
 ## Building and checking
 
@@ -66,58 +70,69 @@ cannot converge reports pass = 0 with its best codes. trim/tester.py is the simu
 | `make cells` | schematics and their netlists in build/cells |
 | `make test` | the unit tests of the measurement and trim code (pytest) |
 | `make signoff` | `signoff run` on every configuration in signoff/ |
-| `.ci/run` | all of the above from a clean tree, then the run time and the open items |
+| `make crossings` | the block benches at the crossings of the ranges, summary in doc/crossings.md |
+| `.ci/run` | all of the above but the crossings from a clean tree, then the run's wall and CPU time and the open items |
 
 The test command is `make test`. The sign-off is the machine's `signoff` command, which this
 project needs and does not provide; the project writes benches, not checks. Its verdict is
 its last line, and only SIGNOFF PASS is signed off. While open items remain, the verdict is
 SIGNOFF OPEN; every open item is a row of signoff/pending.
 
-Benches are listed in signoff/winquad.toml. Plain ngspice decks are in benches/; the benches
-that must trim first or need a robust operating point are command benches in trim/bench.py
-(`python3 -m trim.bench JOB`). One bench at one corner while designing:
+Benches are listed in signoff/winquad.toml. The block benches are plain ngspice decks in
+benches/, each block fed from the bias cell and loaded as in place. The benches of the whole
+macro are command benches in simtester/bench.py (`python3 -m simtester.bench JOB`), because the
+macro's operating point is found from a power-up and not from nothing (doc/failures.md). One
+bench at one corner while designing:
 
     signoff sim signoff/winquad.toml trim --corner typical --samples 0
 
+`make crossings` runs each block's shortest bench at the crossings of the ranges (slow and cold
+at 3.0 V, fast and hot at 3.0 V, slow transistors with low-value passives and fast ones with
+high-value passives, signoff/crossings/crossings.toml) and writes doc/crossings.md.
+
 ## Results
 
-All figures below come from transistor-level simulation of the schematics (not an extracted
-layout, not a model), from the signoff run of `.ci/run` on a clean clone of the project on
-2026-12-24 (84 min 53 s; verdict SIGNOFF FAIL, the rows it failed are now in signoff/pending), unless a row says otherwise. The run's own table is build/signoff/winquad/spec/table.md.
+All figures below come from transistor-level simulation of the schematics with estimated wire
+loads (not an extracted layout, not a model). They were made by `signoff sim
+signoff/winquad.toml BENCH --corner CORNER` on 2026-12-24, one bench at a time, on the cells of
+commit 645bde7 and later (the span on bef10fc); the whole signoff run of `.ci/run` is named
+where it was made.
 
 | Row | Limit | Typical | Slow | Fast |
 |---|---|---|---|---|
-| f0 after trim (MHz) | 3.92 to 4.08 | 4.000 | 4.002 | 3.988 |
-| Q after trim | 1.8 to 2.2 | 1.966 | 1.995 | 1.987 |
-| trimmed codes (f, q) | | 16, 15 | 24, 23 | 8, 7 |
-| notch after trim (dB) | >= 30 | 51.0 | 35.3 | 75.2 |
-| bandpass THD, 20 uA p-p (dBc) | <= -40 | -43.1 | -36.1 | -43.9 |
-| untrimmed span, codes 0 to 31 (MHz) | <= 3.2 and >= 5.0 | | 1.95 to 5.55 | 2.84 to 7.77 |
-| agnd loop phase margin (deg) | >= 45 | 72.4 | 72.6 | 71.6 |
-| x loop phase margin, dvcc 1 / 2, worst of f codes 0, 16, 31 (deg) | >= 45 | 53.5 / 51.9 | 53.8 / 52.4 | 51.9 / 50.5 |
-| port phase at 4 MHz, dvcc 1 / 2, worst (deg) | budget +-0.35 | -2.15 / -2.65 | -2.46 / -2.98 | -2.41 / -2.79 |
-| control buffers: worst phase margin (deg) | >= 45 | 59.5 | 61.9 | 57.1 |
-| control buffers: worst Zout at 4 MHz (ohm, deg) | budget < 40 | 123, 96 | 97, 94 | 217, 101 |
-| bias start-up, 10 us ramp (us) | <= 20 | 4.85 | 5.49 | 4.32 |
+| f0 after trim (MHz) | 3.92 to 4.08 | 3.971 | 4.035 | 4.027 |
+| Q after trim | 1.8 to 2.2 | 2.029 | 1.962 | 1.998 |
+| trimmed codes (f, q) | | 16, 17 | 25, 26 | 8, 6 |
+| notch after trim (dB) | >= 30 | 43.5 | 28.0 (not met) | 26.2 (not met) |
+| bandpass THD, 20 uA p-p (dBc) | <= -40 | -46.4 | -47.9 | -43.1 |
+| untrimmed span, codes 0 to 31 (MHz) | <= 3.2 and >= 5.0 | | 1.91 to 5.48 | 2.84 to 8.16 |
+| carrier gain at 4.0 MHz from power-up (dB) | -1 to +1 | +0.02 | -0.28 | +0.56 |
+| agnd loop phase margin (deg) | >= 45 | 72.4 | 74.6 | 68.8 |
+| x loop phase margin, dvcc 1 / 2, worst of f codes 0, 16, 31 (deg) | >= 45 | 64.1 / 63.1 | 63.0 / 61.3 | 66.1 / 65.8 |
+| port phase at 4 MHz, dvcc 1 / 2, worst (deg) | budget +-0.35 | -2.15 / -2.15 | -1.54 / -1.55 | -3.11 / -3.11 |
+| control buffers: worst phase margin (deg) | >= 45 | 54.5 | 55.8 | 52.6 |
+| control buffers: worst Zout at 4 MHz (ohm, deg) | budget < 40, resistive | 22.8, 107 | 21.2, 108 | 34.6, 106 |
+| bias start-up, 10 us ramp (us) | <= 20 | 6.1 | 7.1 | 5.4 |
 | eres HD2 at +-80 mV, 20 mV control asymmetry (dBc) | budget < -50 | -107 | -70 | -87 |
-| dynamic range, stretch (dB) | >= 60 | 36.2 | 38.3 | 33.9 |
-| carrier gain at 4.0 MHz from power-up (dB) | -1 to +1 | -0.10 (rerun of the macro bench alone after the fix, phase -9.1 deg, ibr -28.2 dB) | | |
-| power at 3.3 V (mW) | <= 4.0 | 3.18 (schematic, signoff sim, typical) | | |
+| power at 3.3 V (mW) | <= 4.0 | 3.78 | | |
+| dynamic range, stretch (dB) | >= 60 | 37.9 | 40.1 | 35.3 |
+| f0 drift, -40 to 125 C, codes held, stretch (%) | <= 10 | 2.65 | | |
 
-The notch of the slow mismatch samples that completed ranges from 24.2 to 70.0 dB, and all 11
-of them meet the f0 and Q rows; the other 9 ended in a failed operating point. The macro bench
-(whole macro from power-up with the carrier) printed no figure in that run, because of a
-window check since fixed; its typical figure above is from a rerun of that bench alone, and the temperature
-drift figure of that run is not a measurement (signoff/pending says why). The notch under
-mismatch, the THD at the slow corner and the other open figures are listed in signoff/pending
-with their best values.
+Mismatch, slow corner, 20 samples with the trim rerun on each (`signoff sim
+signoff/winquad.toml trim --corner slow`): all 20 meet the f0 and Q rows. f0 spans 3.950 to
+4.039 MHz (sigma 0.027 MHz), Q 1.947 to 2.067 (sigma 0.033) and the notch 25.4 to 29.4 dB
+(sigma 1.1 dB), which misses the project's 30 dB notch row at every sample. The copies alone
+would leave 41.5 dB or more (modvcc bench, 20 samples); the notch is set by the loop's excess
+phase at that corner, as at the slow and fast corners without mismatch. signoff/pending lists
+these with their attempts.
 
 ## Status
 
-The circuits are first-cut transistors on schematics with estimated wire loads. Not built
-yet: the drawn core and its extraction, the Verilog-A model, the planted faults and the
-datasheet. signoff/pending lists these and every figure that is not met yet, with its best
-value. Design failures and their fixes are kept in docs/failures.md, and the design review
+The circuits are transistors on schematics with estimated wire loads. Every row of the
+specification that runs on them is met at the three corners and under mismatch but the notch,
+which is met at typical only. Not built yet: the drawn core and its extraction, the Verilog-A
+model, the planted faults and the datasheet. signoff/pending lists these and every figure that is not met yet, with its best
+value. Design failures and their fixes are kept in doc/failures.md, and the design review
 in doc/design_review.rst.
 
 Python 3.11 with NumPy; pytest is installed by .ci/run from PyPI. ngspice 45, xschem and the
