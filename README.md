@@ -95,8 +95,9 @@ high-value passives, signoff/crossings/crossings.toml) and writes doc/crossings.
 All figures below come from transistor-level simulation of the schematics with estimated wire
 loads (not an extracted layout, not a model). They were made by `signoff sim
 signoff/winquad.toml BENCH --corner CORNER` on 2026-12-24, one bench at a time, on the cells of
-commit 645bde7 and later (the span on bef10fc); the whole signoff run of `.ci/run` is named
-where it was made.
+commit 645bde7 and later (the span on bef10fc). The whole signoff run of `.ci/run` on a clean
+clone of commit 45bbae2 (2026-12-24, 12 min 24 s on 8 cores, 92.5 CPU-minutes, verdict
+SIGNOFF OPEN) gave the same figures for every row; its table is build/signoff/winquad/spec/table.md.
 
 | Row | Limit | Typical | Slow | Fast |
 |---|---|---|---|---|
