@@ -148,7 +148,7 @@ and run on transistor-level schematics.
      - One power-up per corner or sample; each code change is a reload with the last op's
        node voltages as guesses and the dacs' bit lines, code pins and switch-tree nodes set
        from the codes, then Newton (about 15 iterations). Each bench logs its power-ups, ops,
-       ops by gmin stepping and ac points.
+       failed Newton ops and ac points.
      - tests/test_tester.py; every command bench's log. The 21 slow trims (nominal and 20
        samples) ran with one power-up each and no gmin stepping.
    * - R3-6

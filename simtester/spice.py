@@ -43,7 +43,7 @@ class Ngspice:
         self.lib = ctypes.CDLL(path)
         self.lib.ngGet_Vec_Info.restype = ctypes.POINTER(_VectorInfo)
         self.lib.ngSpice_Command.argtypes = [ctypes.c_char_p]
-        self.lines, self.errors, self.since = [], [], 0
+        self.lines, self.errors = [], []
         self.log = open(log_path, "a") if log_path else None
         self._callbacks = (_SEND_CHAR(self._output), _SEND_STAT(lambda *_: 0), _EXIT(self._exit))
         self.lib.ngSpice_Init(self._callbacks[0], self._callbacks[1], self._callbacks[2], None, None, None, None)
@@ -68,15 +68,10 @@ class Ngspice:
         if self.log:
             self.log.write(f"command {time.strftime('%H:%M:%S')} {text}\n")
         self.errors.clear()
-        self.since = len(self.lines)
         if self.lib.ngSpice_Command(text.encode()) != 0:
             raise SimulationError(f"ngspice refused '{text}'")
         if self.errors:
             raise SimulationError(f"'{text}': " + " / ".join(self.errors[:3]))
-
-    def saw(self, text):
-        """Whether the output of the last command holds text."""
-        return any(text in line for line in self.lines[self.since:])
 
     def note(self, text):
         if self.log:

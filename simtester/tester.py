@@ -119,7 +119,7 @@ class SimulatedTester:
         self.state = None  # node voltages of the last op
         self.codes = None
         self.loaded = False
-        self.counts = {"power-ups": 0, "ops": 0, "ops by gmin stepping": 0, "ac points": 0}
+        self.counts = {"power-ups": 0, "ops": 0, "failed Newton ops": 0, "ac points": 0}
 
     def set_codes(self, f_code, q_code, again=False):
         """Load the macro at these codes and find its operating point.
@@ -153,6 +153,7 @@ class SimulatedTester:
             return True
         except SimulationError as error:
             self.state = previous
+            self.counts["failed Newton ops"] += 1
             self.spice.note(f"op at codes {end} from codes {start} failed ({error})")
         middle = ((start[0] + end[0]) // 2, (start[1] + end[1]) // 2)
         if hops == 0 or middle in (start, end):
@@ -171,8 +172,6 @@ class SimulatedTester:
     def _op(self):
         self.counts["ops"] += 1
         self.spice.command("op")
-        if self.spice.saw("gmin stepping"):
-            self.counts["ops by gmin stepping"] += 1
         written = self.workdir / "state.ic"
         self.spice.command(f"wrnodev {written}")
         self.state = read_state(written)
@@ -242,8 +241,6 @@ class SimulatedTester:
         self.counts["ops"] += 1
         self.counts["ac points"] += points
         self.spice.command(command)
-        if self.spice.saw("gmin stepping"):
-            self.counts["ops by gmin stepping"] += 1
 
     def summary(self):
         return ", ".join(f"{count} {name}" for name, count in self.counts.items())
