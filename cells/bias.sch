@@ -141,155 +141,167 @@ C {lab_pin.sym} 1000 660 0 1 {name=l82 sig_type=std_logic lab=nt}
 C {lab_pin.sym} 1040 690 0 0 {name=l83 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1040 660 0 0 {name=l84 sig_type=std_logic lab=vss}
 T {10 ua into the pw diode, shared by both hi levels so its error is common} 1060 700 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1360 660 0 0 {name=P11 w=64u l=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1360 660 0 0 {name=P11 w=128u l=4u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1380 690 0 0 {name=l85 sig_type=std_logic lab=pw}
 C {lab_pin.sym} 1340 660 0 1 {name=l86 sig_type=std_logic lab=pw}
 C {lab_pin.sym} 1380 630 0 0 {name=l87 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1380 660 0 0 {name=l88 sig_type=std_logic lab=vdd}
-T {hi reference diode, low overdrive leaves vhp headroom at 3.0 v} 1400 700 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1700 660 0 0 {name=P8 w=220u l=2u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {hi reference diode, low overdrive leaves vhp headroom at 3.0 v; l=4 and 512 um2 halve the span mirrors' ratio and vt errors} 1400 700 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1700 660 0 0 {name=P8 w=440u l=4u ng=14 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1720 690 0 0 {name=l89 sig_type=std_logic lab=vhp}
 C {lab_pin.sym} 1680 660 0 1 {name=l90 sig_type=std_logic lab=pw}
 C {lab_pin.sym} 1720 630 0 0 {name=l91 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1720 660 0 0 {name=l92 sig_type=std_logic lab=vdd}
-T {i_hi plus the dac strings, 37 ua} 1740 700 0 0 0.15 0.15 {}
+T {i_hi plus the dac strings, 37 ua; fingers near p11's 32 um} 1740 700 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 880 0 0 {name=R1 w=6u l=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 910 0 0 {name=l93 sig_type=std_logic lab=agnd}
 C {lab_pin.sym} -20 880 0 1 {name=l94 sig_type=std_logic lab=agnd}
 C {lab_pin.sym} 20 850 0 0 {name=l95 sig_type=std_logic lab=vhp}
 C {lab_pin.sym} 20 880 0 0 {name=l96 sig_type=std_logic lab=vhp}
-T {eres replica at i_hi, vhp = agnd + vsg; one eres device, as a stack changes vsg} 40 920 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 340 880 0 0 {name=N8 w=0.52u l=3.2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 360 850 0 0 {name=l97 sig_type=std_logic lab=vlp}
-C {lab_pin.sym} 320 880 0 1 {name=l98 sig_type=std_logic lab=nt}
-C {lab_pin.sym} 360 910 0 0 {name=l99 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 360 880 0 0 {name=l100 sig_type=std_logic lab=vss}
-T {string current less i_lo, 1 ua} 380 920 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 680 880 0 0 {name=R2 w=6u l=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {eres replica at i_hi, vhp = agnd + vsg; one eres device, as a stack changes vsg and a second would cost 31 ua} 40 920 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 340 880 0 0 {name=P13 w=45.6u l=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 360 910 0 0 {name=l97 sig_type=std_logic lab=vlp}
+C {lab_pin.sym} 320 880 0 1 {name=l98 sig_type=std_logic lab=pw}
+C {lab_pin.sym} 360 850 0 0 {name=l99 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 360 880 0 0 {name=l100 sig_type=std_logic lab=vdd}
+T {i_lo less 1 ua, 0.36 of p11, so that with the strings' 5.8 ua each lo replica keeps i_lo} 380 920 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 680 880 0 0 {name=R2A w=6u l=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 700 910 0 0 {name=l101 sig_type=std_logic lab=agnd}
 C {lab_pin.sym} 660 880 0 1 {name=l102 sig_type=std_logic lab=agnd}
 C {lab_pin.sym} 700 850 0 0 {name=l103 sig_type=std_logic lab=vlp}
 C {lab_pin.sym} 700 880 0 0 {name=l104 sig_type=std_logic lab=vlp}
-T {eres replica at i_lo} 720 920 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1020 880 0 0 {name=R3 w=6u l=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1040 910 0 0 {name=l105 sig_type=std_logic lab=vln}
-C {lab_pin.sym} 1000 880 0 1 {name=l106 sig_type=std_logic lab=vln}
-C {lab_pin.sym} 1040 850 0 0 {name=l107 sig_type=std_logic lab=agnd}
-C {lab_pin.sym} 1040 880 0 0 {name=l108 sig_type=std_logic lab=agnd}
-T {eres replica at i_lo, vln = agnd - vsg} 1060 920 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1360 880 0 0 {name=P9 w=5.75u l=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {eres replica at i_lo; two separate devices at the eres density cut the vt spread by 1/sqrt(2)} 720 920 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1020 880 0 0 {name=R2B w=6u l=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1040 910 0 0 {name=l105 sig_type=std_logic lab=agnd}
+C {lab_pin.sym} 1000 880 0 1 {name=l106 sig_type=std_logic lab=agnd}
+C {lab_pin.sym} 1040 850 0 0 {name=l107 sig_type=std_logic lab=vlp}
+C {lab_pin.sym} 1040 880 0 0 {name=l108 sig_type=std_logic lab=vlp}
+T {second replica at i_lo} 1060 920 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1360 880 0 0 {name=R3A w=6u l=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1380 910 0 0 {name=l109 sig_type=std_logic lab=vln}
-C {lab_pin.sym} 1340 880 0 1 {name=l110 sig_type=std_logic lab=pw}
-C {lab_pin.sym} 1380 850 0 0 {name=l111 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1380 880 0 0 {name=l112 sig_type=std_logic lab=vdd}
-T {string current less i_lo, 1 ua} 1400 920 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1700 880 0 0 {name=R4 w=6u l=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1720 910 0 0 {name=l113 sig_type=std_logic lab=vhn}
-C {lab_pin.sym} 1680 880 0 1 {name=l114 sig_type=std_logic lab=vhn}
+C {lab_pin.sym} 1340 880 0 1 {name=l110 sig_type=std_logic lab=vln}
+C {lab_pin.sym} 1380 850 0 0 {name=l111 sig_type=std_logic lab=agnd}
+C {lab_pin.sym} 1380 880 0 0 {name=l112 sig_type=std_logic lab=agnd}
+T {eres replica at i_lo, vln = agnd - vsg} 1400 920 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1700 880 0 0 {name=R3B w=6u l=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1720 910 0 0 {name=l113 sig_type=std_logic lab=vln}
+C {lab_pin.sym} 1680 880 0 1 {name=l114 sig_type=std_logic lab=vln}
 C {lab_pin.sym} 1720 850 0 0 {name=l115 sig_type=std_logic lab=agnd}
 C {lab_pin.sym} 1720 880 0 0 {name=l116 sig_type=std_logic lab=agnd}
-T {eres replica at i_hi} 1740 920 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 1100 0 0 {name=P10 w=64u l=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 1130 0 0 {name=l117 sig_type=std_logic lab=q10}
-C {lab_pin.sym} -20 1100 0 1 {name=l118 sig_type=std_logic lab=pw}
-C {lab_pin.sym} 20 1070 0 0 {name=l119 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 20 1100 0 0 {name=l120 sig_type=std_logic lab=vdd}
-T {copy of p11, 10 ua into the nw diode} 40 1140 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 340 1100 0 0 {name=P10K w=64u l=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 360 1130 0 0 {name=l121 sig_type=std_logic lab=nw}
-C {lab_pin.sym} 320 1100 0 1 {name=l122 sig_type=std_logic lab=pc}
-C {lab_pin.sym} 360 1070 0 0 {name=l123 sig_type=std_logic lab=q10}
-C {lab_pin.sym} 360 1100 0 0 {name=l124 sig_type=std_logic lab=vdd}
-T {cascode, holds p10's vds near p11's} 380 1140 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 680 1100 0 0 {name=N10 w=64u l=4u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 700 1070 0 0 {name=l125 sig_type=std_logic lab=nw}
-C {lab_pin.sym} 660 1100 0 1 {name=l126 sig_type=std_logic lab=nw}
-C {lab_pin.sym} 700 1130 0 0 {name=l127 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 700 1100 0 0 {name=l128 sig_type=std_logic lab=vss}
-T {hi sink diode, long for matching, low overdrive leaves vhn headroom} 720 1140 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1020 1100 0 0 {name=N9 w=222u l=4u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1040 1070 0 0 {name=l129 sig_type=std_logic lab=vhn}
-C {lab_pin.sym} 1000 1100 0 1 {name=l130 sig_type=std_logic lab=nw}
-C {lab_pin.sym} 1040 1130 0 0 {name=l131 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1040 1100 0 0 {name=l132 sig_type=std_logic lab=vss}
-T {i_hi plus the dac strings} 1060 1140 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1360 1100 0 0 {name=S1 w=0.5u l=60u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1380 1130 0 0 {name=l133 sig_type=std_logic lab=su}
-C {lab_pin.sym} 1340 1100 0 1 {name=l134 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1380 1070 0 0 {name=l135 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1380 1100 0 0 {name=l136 sig_type=std_logic lab=vdd}
-T {weak pull-up, 0.8 ua} 1400 1140 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1700 1100 0 0 {name=S2 w=4u l=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1720 1070 0 0 {name=l137 sig_type=std_logic lab=su}
-C {lab_pin.sym} 1680 1100 0 1 {name=l138 sig_type=std_logic lab=nt}
+T {second replica at i_lo} 1740 920 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 1100 0 0 {name=N11 w=45.6u l=8u ng=3 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 1070 0 0 {name=l117 sig_type=std_logic lab=vln}
+C {lab_pin.sym} -20 1100 0 1 {name=l118 sig_type=std_logic lab=nw}
+C {lab_pin.sym} 20 1130 0 0 {name=l119 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 1100 0 0 {name=l120 sig_type=std_logic lab=vss}
+T {i_lo less 1 ua out of vln, as p13; fingers near n10's 16 um} 40 1140 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 340 1100 0 0 {name=R4 w=6u l=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 360 1130 0 0 {name=l121 sig_type=std_logic lab=vhn}
+C {lab_pin.sym} 320 1100 0 1 {name=l122 sig_type=std_logic lab=vhn}
+C {lab_pin.sym} 360 1070 0 0 {name=l123 sig_type=std_logic lab=agnd}
+C {lab_pin.sym} 360 1100 0 0 {name=l124 sig_type=std_logic lab=agnd}
+T {eres replica at i_hi} 380 1140 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 680 1100 0 0 {name=P10 w=128u l=4u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 700 1130 0 0 {name=l125 sig_type=std_logic lab=q10}
+C {lab_pin.sym} 660 1100 0 1 {name=l126 sig_type=std_logic lab=pw}
+C {lab_pin.sym} 700 1070 0 0 {name=l127 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 700 1100 0 0 {name=l128 sig_type=std_logic lab=vdd}
+T {copy of p11, 10 ua into the nw diode} 720 1140 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1020 1100 0 0 {name=P10K w=64u l=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1040 1130 0 0 {name=l129 sig_type=std_logic lab=nw}
+C {lab_pin.sym} 1000 1100 0 1 {name=l130 sig_type=std_logic lab=pc}
+C {lab_pin.sym} 1040 1070 0 0 {name=l131 sig_type=std_logic lab=q10}
+C {lab_pin.sym} 1040 1100 0 0 {name=l132 sig_type=std_logic lab=vdd}
+T {cascode, holds p10's vds near p11's} 1060 1140 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1360 1100 0 0 {name=N10 w=128u l=8u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1380 1070 0 0 {name=l133 sig_type=std_logic lab=nw}
+C {lab_pin.sym} 1340 1100 0 1 {name=l134 sig_type=std_logic lab=nw}
+C {lab_pin.sym} 1380 1130 0 0 {name=l135 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1380 1100 0 0 {name=l136 sig_type=std_logic lab=vss}
+T {hi sink diode, low overdrive leaves vhn headroom; l=8 and 1024 um2 for the ratio and matching} 1400 1140 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1700 1100 0 0 {name=N9 w=442.4u l=8u ng=28 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1720 1070 0 0 {name=l137 sig_type=std_logic lab=vhn}
+C {lab_pin.sym} 1680 1100 0 1 {name=l138 sig_type=std_logic lab=nw}
 C {lab_pin.sym} 1720 1130 0 0 {name=l139 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1720 1100 0 0 {name=l140 sig_type=std_logic lab=vss}
-T {holds su low once nt is up} 1740 1140 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 1320 0 0 {name=S3 w=1u l=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 1290 0 0 {name=l141 sig_type=std_logic lab=pg}
-C {lab_pin.sym} -20 1320 0 1 {name=l142 sig_type=std_logic lab=su}
-C {lab_pin.sym} 20 1350 0 0 {name=l143 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 20 1320 0 0 {name=l144 sig_type=std_logic lab=vss}
-T {start-up, pulls pg down from the zero state} 40 1360 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 340 1320 0 0 {name=S4 w=0.5u l=60u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 360 1350 0 0 {name=l145 sig_type=std_logic lab=sv}
-C {lab_pin.sym} 320 1320 0 1 {name=l146 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 360 1290 0 0 {name=l147 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 360 1320 0 0 {name=l148 sig_type=std_logic lab=vdd}
-T {weak pull-up, 0.8 ua} 380 1360 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 680 1320 0 0 {name=S5 w=4u l=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 700 1290 0 0 {name=l149 sig_type=std_logic lab=sv}
-C {lab_pin.sym} 660 1320 0 1 {name=l150 sig_type=std_logic lab=nb}
+T {i_hi plus the dac strings; 442.4 um centres vhp - agnd against agnd - vhn over the corners (+1.8, 0, -2.0 mV)} 1740 1140 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 1320 0 0 {name=S1 w=0.5u l=60u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 1350 0 0 {name=l141 sig_type=std_logic lab=su}
+C {lab_pin.sym} -20 1320 0 1 {name=l142 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 1290 0 0 {name=l143 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 20 1320 0 0 {name=l144 sig_type=std_logic lab=vdd}
+T {weak pull-up, 0.8 ua} 40 1360 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 340 1320 0 0 {name=S2 w=4u l=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 360 1290 0 0 {name=l145 sig_type=std_logic lab=su}
+C {lab_pin.sym} 320 1320 0 1 {name=l146 sig_type=std_logic lab=nt}
+C {lab_pin.sym} 360 1350 0 0 {name=l147 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 360 1320 0 0 {name=l148 sig_type=std_logic lab=vss}
+T {holds su low once nt is up} 380 1360 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 680 1320 0 0 {name=S3 w=1u l=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 700 1290 0 0 {name=l149 sig_type=std_logic lab=pg}
+C {lab_pin.sym} 660 1320 0 1 {name=l150 sig_type=std_logic lab=su}
 C {lab_pin.sym} 700 1350 0 0 {name=l151 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 700 1320 0 0 {name=l152 sig_type=std_logic lab=vss}
-T {holds sv low once nb is up} 720 1360 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1020 1320 0 0 {name=S6 w=1u l=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1040 1290 0 0 {name=l153 sig_type=std_logic lab=pb}
-C {lab_pin.sym} 1000 1320 0 1 {name=l154 sig_type=std_logic lab=sv}
-C {lab_pin.sym} 1040 1350 0 0 {name=l155 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1040 1320 0 0 {name=l156 sig_type=std_logic lab=vss}
-T {start-up, pulls pb down from the zero state} 1060 1360 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 1360 1320 0 0 {name=W1 C=10f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 1360 1290 0 0 {name=l157 sig_type=std_logic lab=pg}
-C {lab_pin.sym} 1360 1350 0 0 {name=l158 sig_type=std_logic lab=vss}
-T {estimated} 1400 1360 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 1700 1320 0 0 {name=W2 C=10f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 1700 1290 0 0 {name=l159 sig_type=std_logic lab=r}
-C {lab_pin.sym} 1700 1350 0 0 {name=l160 sig_type=std_logic lab=vss}
-T {estimated} 1740 1360 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 0 1540 0 0 {name=W3 C=5f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 0 1510 0 0 {name=l161 sig_type=std_logic lab=su}
-C {lab_pin.sym} 0 1570 0 0 {name=l162 sig_type=std_logic lab=vss}
+T {start-up, pulls pg down from the zero state} 720 1360 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1020 1320 0 0 {name=S4 w=0.5u l=60u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1040 1350 0 0 {name=l153 sig_type=std_logic lab=sv}
+C {lab_pin.sym} 1000 1320 0 1 {name=l154 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1040 1290 0 0 {name=l155 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1040 1320 0 0 {name=l156 sig_type=std_logic lab=vdd}
+T {weak pull-up, 0.8 ua} 1060 1360 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1360 1320 0 0 {name=S5 w=4u l=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1380 1290 0 0 {name=l157 sig_type=std_logic lab=sv}
+C {lab_pin.sym} 1340 1320 0 1 {name=l158 sig_type=std_logic lab=nb}
+C {lab_pin.sym} 1380 1350 0 0 {name=l159 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1380 1320 0 0 {name=l160 sig_type=std_logic lab=vss}
+T {holds sv low once nb is up} 1400 1360 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1700 1320 0 0 {name=S6 w=1u l=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1720 1290 0 0 {name=l161 sig_type=std_logic lab=pb}
+C {lab_pin.sym} 1680 1320 0 1 {name=l162 sig_type=std_logic lab=sv}
+C {lab_pin.sym} 1720 1350 0 0 {name=l163 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1720 1320 0 0 {name=l164 sig_type=std_logic lab=vss}
+T {start-up, pulls pb down from the zero state} 1740 1360 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 0 1540 0 0 {name=W1 C=10f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 0 1510 0 0 {name=l165 sig_type=std_logic lab=pg}
+C {lab_pin.sym} 0 1570 0 0 {name=l166 sig_type=std_logic lab=vss}
 T {estimated} 40 1580 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 340 1540 0 0 {name=W4 C=5f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 340 1510 0 0 {name=l163 sig_type=std_logic lab=xn}
-C {lab_pin.sym} 340 1570 0 0 {name=l164 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 340 1540 0 0 {name=W2 C=10f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 340 1510 0 0 {name=l167 sig_type=std_logic lab=r}
+C {lab_pin.sym} 340 1570 0 0 {name=l168 sig_type=std_logic lab=vss}
 T {estimated} 380 1580 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 680 1540 0 0 {name=W5 C=5f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 680 1510 0 0 {name=l165 sig_type=std_logic lab=xp}
-C {lab_pin.sym} 680 1570 0 0 {name=l166 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 680 1540 0 0 {name=W3 C=5f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 680 1510 0 0 {name=l169 sig_type=std_logic lab=su}
+C {lab_pin.sym} 680 1570 0 0 {name=l170 sig_type=std_logic lab=vss}
 T {estimated} 720 1580 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 1020 1540 0 0 {name=W6 C=10f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 1020 1510 0 0 {name=l167 sig_type=std_logic lab=pw}
-C {lab_pin.sym} 1020 1570 0 0 {name=l168 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1020 1540 0 0 {name=W4 C=5f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 1020 1510 0 0 {name=l171 sig_type=std_logic lab=xn}
+C {lab_pin.sym} 1020 1570 0 0 {name=l172 sig_type=std_logic lab=vss}
 T {estimated} 1060 1580 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 1360 1540 0 0 {name=W7 C=10f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 1360 1510 0 0 {name=l169 sig_type=std_logic lab=nw}
-C {lab_pin.sym} 1360 1570 0 0 {name=l170 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1360 1540 0 0 {name=W5 C=5f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 1360 1510 0 0 {name=l173 sig_type=std_logic lab=xp}
+C {lab_pin.sym} 1360 1570 0 0 {name=l174 sig_type=std_logic lab=vss}
 T {estimated} 1400 1580 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 1700 1540 0 0 {name=W8 C=10f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 1700 1510 0 0 {name=l171 sig_type=std_logic lab=x}
-C {lab_pin.sym} 1700 1570 0 0 {name=l172 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1700 1540 0 0 {name=W6 C=10f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 1700 1510 0 0 {name=l175 sig_type=std_logic lab=pw}
+C {lab_pin.sym} 1700 1570 0 0 {name=l176 sig_type=std_logic lab=vss}
 T {estimated} 1740 1580 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 0 1760 0 0 {name=W9 C=5f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 0 1730 0 0 {name=l173 sig_type=std_logic lab=y}
-C {lab_pin.sym} 0 1790 0 0 {name=l174 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 0 1760 0 0 {name=W7 C=10f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 0 1730 0 0 {name=l177 sig_type=std_logic lab=nw}
+C {lab_pin.sym} 0 1790 0 0 {name=l178 sig_type=std_logic lab=vss}
 T {estimated} 40 1800 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 340 1760 0 0 {name=W10 C=5f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 340 1730 0 0 {name=l175 sig_type=std_logic lab=sv}
-C {lab_pin.sym} 340 1790 0 0 {name=l176 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 340 1760 0 0 {name=W8 C=10f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 340 1730 0 0 {name=l179 sig_type=std_logic lab=x}
+C {lab_pin.sym} 340 1790 0 0 {name=l180 sig_type=std_logic lab=vss}
 T {estimated} 380 1800 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 680 1760 0 0 {name=W12 C=10f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 680 1730 0 0 {name=l177 sig_type=std_logic lab=nt}
-C {lab_pin.sym} 680 1790 0 0 {name=l178 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 680 1760 0 0 {name=W9 C=5f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 680 1730 0 0 {name=l181 sig_type=std_logic lab=y}
+C {lab_pin.sym} 680 1790 0 0 {name=l182 sig_type=std_logic lab=vss}
 T {estimated} 720 1800 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 1020 1760 0 0 {name=W10 C=5f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 1020 1730 0 0 {name=l183 sig_type=std_logic lab=sv}
+C {lab_pin.sym} 1020 1790 0 0 {name=l184 sig_type=std_logic lab=vss}
+T {estimated} 1060 1800 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 1360 1760 0 0 {name=W12 C=10f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 1360 1730 0 0 {name=l185 sig_type=std_logic lab=nt}
+C {lab_pin.sym} 1360 1790 0 0 {name=l186 sig_type=std_logic lab=vss}
+T {estimated} 1400 1800 0 0 0.15 0.15 {}

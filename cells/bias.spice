@@ -21,18 +21,20 @@ XRB vdd r vss rppd w=1u l=72.5u b=0 m=1 ; rb, about 18 kohm, sets it = 10 ua
 XNT nt nt vss vss sg13_hv_nmos w=4u l=2u ng=1 m=1 ; tracking sink diode, makes nt
 XN2 pg nt vss vss sg13_hv_nmos w=4u l=2u ng=1 m=1 ; tracking sink, closes the loop
 XN7 pw nt vss vss sg13_hv_nmos w=4u l=2u ng=1 m=1 ; 10 ua into the pw diode, shared by both hi levels so its error is common
-XP11 pw pw vdd vdd sg13_hv_pmos w=64u l=2u ng=1 m=1 ; hi reference diode, low overdrive leaves vhp headroom at 3.0 v
-XP8 vhp pw vdd vdd sg13_hv_pmos w=220u l=2u ng=8 m=1 ; i_hi plus the dac strings, 37 ua
-XR1 agnd agnd vhp vhp sg13_hv_pmos w=6u l=1u ng=1 m=1 ; eres replica at i_hi, vhp = agnd + vsg; one eres device, as a stack changes vsg
-XN8 vlp nt vss vss sg13_hv_nmos w=0.52u l=3.2u ng=1 m=1 ; string current less i_lo, 1 ua
-XR2 agnd agnd vlp vlp sg13_hv_pmos w=6u l=1u ng=1 m=1 ; eres replica at i_lo
-XR3 vln vln agnd agnd sg13_hv_pmos w=6u l=1u ng=1 m=1 ; eres replica at i_lo, vln = agnd - vsg
-XP9 vln pw vdd vdd sg13_hv_pmos w=5.75u l=2u ng=1 m=1 ; string current less i_lo, 1 ua
+XP11 pw pw vdd vdd sg13_hv_pmos w=128u l=4u ng=4 m=1 ; hi reference diode, low overdrive leaves vhp headroom at 3.0 v; l=4 and 512 um2 halve the span mirrors' ratio and vt errors
+XP8 vhp pw vdd vdd sg13_hv_pmos w=440u l=4u ng=14 m=1 ; i_hi plus the dac strings, 37 ua; fingers near p11's 32 um
+XR1 agnd agnd vhp vhp sg13_hv_pmos w=6u l=1u ng=1 m=1 ; eres replica at i_hi, vhp = agnd + vsg; one eres device, as a stack changes vsg and a second would cost 31 ua
+XP13 vlp pw vdd vdd sg13_hv_pmos w=45.6u l=4u ng=1 m=1 ; i_lo less 1 ua, 0.36 of p11, so that with the strings' 5.8 ua each lo replica keeps i_lo
+XR2A agnd agnd vlp vlp sg13_hv_pmos w=6u l=1u ng=1 m=1 ; eres replica at i_lo; two separate devices at the eres density cut the vt spread by 1/sqrt(2)
+XR2B agnd agnd vlp vlp sg13_hv_pmos w=6u l=1u ng=1 m=1 ; second replica at i_lo
+XR3A vln vln agnd agnd sg13_hv_pmos w=6u l=1u ng=1 m=1 ; eres replica at i_lo, vln = agnd - vsg
+XR3B vln vln agnd agnd sg13_hv_pmos w=6u l=1u ng=1 m=1 ; second replica at i_lo
+XN11 vln nw vss vss sg13_hv_nmos w=45.6u l=8u ng=3 m=1 ; i_lo less 1 ua out of vln, as p13; fingers near n10's 16 um
 XR4 vhn vhn agnd agnd sg13_hv_pmos w=6u l=1u ng=1 m=1 ; eres replica at i_hi
-XP10 q10 pw vdd vdd sg13_hv_pmos w=64u l=2u ng=1 m=1 ; copy of p11, 10 ua into the nw diode
+XP10 q10 pw vdd vdd sg13_hv_pmos w=128u l=4u ng=4 m=1 ; copy of p11, 10 ua into the nw diode
 XP10K nw pc q10 vdd sg13_hv_pmos w=64u l=1u ng=1 m=1 ; cascode, holds p10's vds near p11's
-XN10 nw nw vss vss sg13_hv_nmos w=64u l=4u ng=4 m=1 ; hi sink diode, long for matching, low overdrive leaves vhn headroom
-XN9 vhn nw vss vss sg13_hv_nmos w=222u l=4u ng=8 m=1 ; i_hi plus the dac strings
+XN10 nw nw vss vss sg13_hv_nmos w=128u l=8u ng=8 m=1 ; hi sink diode, low overdrive leaves vhn headroom; l=8 and 1024 um2 for the ratio and matching
+XN9 vhn nw vss vss sg13_hv_nmos w=442.4u l=8u ng=28 m=1 ; i_hi plus the dac strings; 442.4 um centres vhp - agnd against agnd - vhn over the corners (+1.8, 0, -2.0 mV)
 XS1 su vss vdd vdd sg13_hv_pmos w=0.5u l=60u ng=1 m=1 ; weak pull-up, 0.8 ua
 XS2 su nt vss vss sg13_hv_nmos w=4u l=1u ng=1 m=1 ; holds su low once nt is up
 XS3 pg su vss vss sg13_hv_nmos w=1u l=1u ng=1 m=1 ; start-up, pulls pg down from the zero state

@@ -19,7 +19,7 @@ C {lab_pin.sym} 20 30 0 0 {name=l1 sig_type=std_logic lab=d1}
 C {lab_pin.sym} -20 0 0 1 {name=l2 sig_type=std_logic lab=in}
 C {lab_pin.sym} 20 -30 0 0 {name=l3 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=vdd}
-T {error pair, short for ft; half the old gate area keeps fb's load below out's} 40 40 0 0 0.15 0.15 {}
+T {error pair, short for ft; half the old gate area keeps fb's load below out's; 1.1 mV of the offset sigma} 40 40 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 340 0 0 0 {name=M2 w=16u l=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 360 30 0 0 {name=l5 sig_type=std_logic lab=d2}
 C {lab_pin.sym} 320 0 0 1 {name=l6 sig_type=std_logic lab=fb}
@@ -32,13 +32,13 @@ C {lab_pin.sym} 660 0 0 1 {name=l10 sig_type=std_logic lab=pb}
 C {lab_pin.sym} 700 -30 0 0 {name=l11 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 700 0 0 0 {name=l12 sig_type=std_logic lab=vdd}
 T {tail, half unit, 5 uA} 720 40 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1020 0 0 0 {name=M4 w=2u l=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1020 0 0 0 {name=M4 w=7.5u l=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1040 -30 0 0 {name=l13 sig_type=std_logic lab=d1}
 C {lab_pin.sym} 1000 0 0 1 {name=l14 sig_type=std_logic lab=nb}
 C {lab_pin.sym} 1040 30 0 0 {name=l15 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1040 0 0 0 {name=l16 sig_type=std_logic lab=vss}
-T {fold sink, half unit, 5 uA} 1060 40 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1360 0 0 0 {name=M5 w=2u l=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {fold sink, half unit, 5 uA; its gm is above the pair's, so 60 um2 (0.9 mV sigma(VT)); 7.5 not 8 for the long device's higher current} 1060 40 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1360 0 0 0 {name=M5 w=7.5u l=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1380 -30 0 0 {name=l17 sig_type=std_logic lab=d2}
 C {lab_pin.sym} 1340 0 0 1 {name=l18 sig_type=std_logic lab=nb}
 C {lab_pin.sym} 1380 30 0 0 {name=l19 sig_type=std_logic lab=vss}
@@ -56,22 +56,22 @@ C {lab_pin.sym} -20 220 0 1 {name=l26 sig_type=std_logic lab=nc}
 C {lab_pin.sym} 20 250 0 0 {name=l27 sig_type=std_logic lab=d2}
 C {lab_pin.sym} 20 220 0 0 {name=l28 sig_type=std_logic lab=vss}
 T {fold cascode, 2.5 uA} 40 260 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 340 220 0 0 {name=M8 w=4u l=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 340 220 0 0 {name=M8 w=3u l=1.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 360 250 0 0 {name=l29 sig_type=std_logic lab=m}
 C {lab_pin.sym} 320 220 0 1 {name=l30 sig_type=std_logic lab=m}
 C {lab_pin.sym} 360 190 0 0 {name=l31 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 360 220 0 0 {name=l32 sig_type=std_logic lab=vdd}
-T {mirror diode, short for a mirror pole near 100 MHz} 380 260 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 680 220 0 0 {name=M9 w=4u l=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {mirror diode, W/L 2.3 for a lower gm at about the old gate area: mirror pole near 80 MHz} 380 260 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 680 220 0 0 {name=M9 w=3u l=1.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 700 250 0 0 {name=l33 sig_type=std_logic lab=g}
 C {lab_pin.sym} 660 220 0 1 {name=l34 sig_type=std_logic lab=m}
 C {lab_pin.sym} 700 190 0 0 {name=l35 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 700 220 0 0 {name=l36 sig_type=std_logic lab=vdd}
 T {mirror output} 720 260 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 1020 220 0 0 {name=C1 w=8u l=8u m=1 model=cap_cmim spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1020 220 0 0 {name=C1 w=7.8u l=7.8u m=1 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 1020 190 0 0 {name=l37 sig_type=std_logic lab=g}
 C {lab_pin.sym} 1020 250 0 0 {name=l38 sig_type=std_logic lab=vss}
-T {dominant pole, outer loop near 20 MHz: its gain at 4 MHz divides the follower's zout} 1060 260 0 0 0.15 0.15 {}
+T {dominant pole, outer loop near 25 MHz: its gain at 4 MHz divides the follower's zout} 1060 260 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1360 220 0 0 {name=M10 w=8u l=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1380 190 0 0 {name=l39 sig_type=std_logic lab=d}
 C {lab_pin.sym} 1340 220 0 1 {name=l40 sig_type=std_logic lab=g}

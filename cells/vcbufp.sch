@@ -14,13 +14,13 @@ C {iopin.sym} -300 150 0 0 {name=p5 lab=nb}
 C {iopin.sym} -300 180 0 0 {name=p6 lab=pb}
 C {iopin.sym} -300 210 0 0 {name=p7 lab=nc}
 C {iopin.sym} -300 240 0 0 {name=p8 lab=pc}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=M1 w=8u l=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=M1 w=10u l=2.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 sig_type=std_logic lab=d1}
 C {lab_pin.sym} -20 0 0 1 {name=l2 sig_type=std_logic lab=in}
 C {lab_pin.sym} 20 30 0 0 {name=l3 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=vss}
-T {error pair, 16 um2 as before for the offset, short for ft: keeps the outer loop's second pole above 50 MHz} 40 40 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 340 0 0 0 {name=M2 w=8u l=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {error pair, 25 um2 at the old W/L: 2 mV of the offset sigma; more gate area costs zout phase} 40 40 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 340 0 0 0 {name=M2 w=10u l=2.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 360 -30 0 0 {name=l5 sig_type=std_logic lab=d2}
 C {lab_pin.sym} 320 0 0 1 {name=l6 sig_type=std_logic lab=fb}
 C {lab_pin.sym} 360 30 0 0 {name=l7 sig_type=std_logic lab=tail}
@@ -32,93 +32,97 @@ C {lab_pin.sym} 660 0 0 1 {name=l10 sig_type=std_logic lab=nb}
 C {lab_pin.sym} 700 30 0 0 {name=l11 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 700 0 0 0 {name=l12 sig_type=std_logic lab=vss}
 T {tail, half unit, 5 uA} 720 40 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1020 0 0 0 {name=M4 w=8u l=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1020 0 0 0 {name=M4 w=17u l=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1040 30 0 0 {name=l13 sig_type=std_logic lab=d1}
 C {lab_pin.sym} 1000 0 0 1 {name=l14 sig_type=std_logic lab=pb}
 C {lab_pin.sym} 1040 -30 0 0 {name=l15 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1040 0 0 0 {name=l16 sig_type=std_logic lab=vdd}
-T {fold source, half unit, 5 uA} 1060 40 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1360 0 0 0 {name=M5 w=8u l=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {fold source, half unit, 5 uA; its gm is the pair's, so 68 um2 (0.55 mV sigma(VT)); 17 not 16 for the long device's lower current} 1060 40 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1360 0 0 0 {name=M5 w=17u l=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1380 30 0 0 {name=l17 sig_type=std_logic lab=d2}
 C {lab_pin.sym} 1340 0 0 1 {name=l18 sig_type=std_logic lab=pb}
 C {lab_pin.sym} 1380 -30 0 0 {name=l19 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1380 0 0 0 {name=l20 sig_type=std_logic lab=vdd}
 T {fold source, half unit, 5 uA} 1400 40 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1700 0 0 0 {name=M6 w=8u l=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1700 0 0 0 {name=M6 w=4u l=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1720 30 0 0 {name=l21 sig_type=std_logic lab=m}
 C {lab_pin.sym} 1680 0 0 1 {name=l22 sig_type=std_logic lab=pc}
 C {lab_pin.sym} 1720 -30 0 0 {name=l23 sig_type=std_logic lab=d1}
 C {lab_pin.sym} 1720 0 0 0 {name=l24 sig_type=std_logic lab=vdd}
-T {fold cascode, 2.5 uA} 1740 40 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 220 0 0 {name=M7 w=8u l=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {fold cascode, 2.5 uA; short and narrow, so the fold-node pole moves up and pays for part of the mirror's lag} 1740 40 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 220 0 0 {name=M7 w=4u l=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 250 0 0 {name=l25 sig_type=std_logic lab=g}
 C {lab_pin.sym} -20 220 0 1 {name=l26 sig_type=std_logic lab=pc}
 C {lab_pin.sym} 20 190 0 0 {name=l27 sig_type=std_logic lab=d2}
 C {lab_pin.sym} 20 220 0 0 {name=l28 sig_type=std_logic lab=vdd}
 T {fold cascode, 2.5 uA} 40 260 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 340 220 0 0 {name=M8 w=2u l=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 340 220 0 0 {name=M8 w=1u l=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 360 190 0 0 {name=l29 sig_type=std_logic lab=m}
 C {lab_pin.sym} 320 220 0 1 {name=l30 sig_type=std_logic lab=m}
 C {lab_pin.sym} 360 250 0 0 {name=l31 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 360 220 0 0 {name=l32 sig_type=std_logic lab=vss}
-T {mirror diode, short for a mirror pole near 100 MHz} 380 260 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 680 220 0 0 {name=M9 w=2u l=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {mirror diode, the old 2/2 gate area at a quarter of the W/L: half the gm, so half its offset, mirror pole near 70 MHz} 380 260 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 680 220 0 0 {name=M9 w=1u l=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 700 190 0 0 {name=l33 sig_type=std_logic lab=g}
 C {lab_pin.sym} 660 220 0 1 {name=l34 sig_type=std_logic lab=m}
 C {lab_pin.sym} 700 250 0 0 {name=l35 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 700 220 0 0 {name=l36 sig_type=std_logic lab=vss}
-T {mirror output} 720 260 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 1020 220 0 0 {name=C1 w=10u l=10u m=1 model=cap_cmim spiceprefix=X}
+T {mirror output; long, so g above m leaves a quarter of the systematic offset} 720 260 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 1020 220 0 0 {name=R1 body=vss w=0.5u l=30u b=0 m=1 model=rppd spiceprefix=X}
 C {lab_pin.sym} 1020 190 0 0 {name=l37 sig_type=std_logic lab=g}
-C {lab_pin.sym} 1020 250 0 0 {name=l38 sig_type=std_logic lab=vss}
-T {dominant pole, outer loop near 15 MHz: its gain at 4 MHz divides the follower's zout} 1060 260 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1360 220 0 0 {name=M10 w=20u l=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1380 250 0 0 {name=l39 sig_type=std_logic lab=d}
-C {lab_pin.sym} 1340 220 0 1 {name=l40 sig_type=std_logic lab=g}
-C {lab_pin.sym} 1380 190 0 0 {name=l41 sig_type=std_logic lab=out}
-C {lab_pin.sym} 1380 220 0 0 {name=l42 sig_type=std_logic lab=vdd}
-T {follower, fixed current so fixed vsg; wider only adds cgs on out} 1400 260 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1700 220 0 0 {name=M11 w=8u l=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1720 190 0 0 {name=l43 sig_type=std_logic lab=d}
-C {lab_pin.sym} 1680 220 0 1 {name=l44 sig_type=std_logic lab=nb}
-C {lab_pin.sym} 1720 250 0 0 {name=l45 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1720 220 0 0 {name=l46 sig_type=std_logic lab=vss}
-T {follower sink, two units, 20 uA: gm10 and the shunt's floor current set zout} 1740 260 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 440 0 0 {name=M13 w=4u l=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1020 250 0 0 {name=l38 sig_type=std_logic lab=gz}
+T {15 kohm, zero near 140 MHz: lead at crossing for the slower mirror; more lifts the loop gain at the shunt loop's 130 MHz peak} 1060 260 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 1360 220 0 0 {name=C1 w=7u l=7u m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 1360 190 0 0 {name=l39 sig_type=std_logic lab=gz}
+C {lab_pin.sym} 1360 250 0 0 {name=l40 sig_type=std_logic lab=vss}
+T {dominant pole, outer loop near 30 MHz: its gain at 4 MHz divides the follower's zout; less C1 leaves zout less inductive but costs gain margin} 1400 260 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1700 220 0 0 {name=M10 w=20u l=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1720 250 0 0 {name=l41 sig_type=std_logic lab=d}
+C {lab_pin.sym} 1680 220 0 1 {name=l42 sig_type=std_logic lab=g}
+C {lab_pin.sym} 1720 190 0 0 {name=l43 sig_type=std_logic lab=out}
+C {lab_pin.sym} 1720 220 0 0 {name=l44 sig_type=std_logic lab=vdd}
+T {follower, fixed current so fixed vsg; wider only adds cgs on out} 1740 260 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 440 0 0 {name=M11 w=8u l=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 410 0 0 {name=l45 sig_type=std_logic lab=d}
+C {lab_pin.sym} -20 440 0 1 {name=l46 sig_type=std_logic lab=nb}
 C {lab_pin.sym} 20 470 0 0 {name=l47 sig_type=std_logic lab=vss}
-C {lab_pin.sym} -20 440 0 1 {name=l48 sig_type=std_logic lab=d}
-C {lab_pin.sym} 20 410 0 0 {name=l49 sig_type=std_logic lab=a}
-C {lab_pin.sym} 20 440 0 0 {name=l50 sig_type=std_logic lab=vdd}
-T {level shift, lets out fall to vdd - vsg of the shunt - 0.8 V} 40 480 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 340 440 0 0 {name=M14 w=8u l=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 360 470 0 0 {name=l51 sig_type=std_logic lab=a}
-C {lab_pin.sym} 320 440 0 1 {name=l52 sig_type=std_logic lab=pb}
-C {lab_pin.sym} 360 410 0 0 {name=l53 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 360 440 0 0 {name=l54 sig_type=std_logic lab=vdd}
-T {level shift source, half unit, 5 uA} 380 480 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 680 440 0 0 {name=M12 w=20u l=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 700 470 0 0 {name=l55 sig_type=std_logic lab=out}
-C {lab_pin.sym} 660 440 0 1 {name=l56 sig_type=std_logic lab=a}
-C {lab_pin.sym} 700 410 0 0 {name=l57 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 700 440 0 0 {name=l58 sig_type=std_logic lab=vdd}
-T {shunt source, carries load plus 20 uA, near triode at 3.0 V} 720 480 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 1020 440 0 0 {name=C2 w=6u l=6u m=1 model=cap_cmim spiceprefix=X}
-C {lab_pin.sym} 1020 410 0 0 {name=l59 sig_type=std_logic lab=d}
-C {lab_pin.sym} 1020 470 0 0 {name=l60 sig_type=std_logic lab=vss}
-T {dominant pole of the shunt loop, set against the out-node pole; more costs inductive zout} 1060 480 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 1360 440 0 0 {name=C3 C=10f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 1360 410 0 0 {name=l61 sig_type=std_logic lab=out}
+C {lab_pin.sym} 20 440 0 0 {name=l48 sig_type=std_logic lab=vss}
+T {follower sink, two units, 20 uA: gm10 and the shunt's floor current set zout} 40 480 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 340 440 0 0 {name=M13 w=4u l=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 360 470 0 0 {name=l49 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 320 440 0 1 {name=l50 sig_type=std_logic lab=d}
+C {lab_pin.sym} 360 410 0 0 {name=l51 sig_type=std_logic lab=a}
+C {lab_pin.sym} 360 440 0 0 {name=l52 sig_type=std_logic lab=vdd}
+T {level shift, lets out fall to vdd - vsg of the shunt - 0.8 V} 380 480 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 680 440 0 0 {name=M14 w=8u l=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 700 470 0 0 {name=l53 sig_type=std_logic lab=a}
+C {lab_pin.sym} 660 440 0 1 {name=l54 sig_type=std_logic lab=pb}
+C {lab_pin.sym} 700 410 0 0 {name=l55 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 700 440 0 0 {name=l56 sig_type=std_logic lab=vdd}
+T {level shift source, half unit, 5 uA} 720 480 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1020 440 0 0 {name=M12 w=20u l=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1040 470 0 0 {name=l57 sig_type=std_logic lab=out}
+C {lab_pin.sym} 1000 440 0 1 {name=l58 sig_type=std_logic lab=a}
+C {lab_pin.sym} 1040 410 0 0 {name=l59 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1040 440 0 0 {name=l60 sig_type=std_logic lab=vdd}
+T {shunt source, carries load plus 20 uA, near triode at 3.0 V} 1060 480 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 1360 440 0 0 {name=C2 w=6u l=6u m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 1360 410 0 0 {name=l61 sig_type=std_logic lab=d}
 C {lab_pin.sym} 1360 470 0 0 {name=l62 sig_type=std_logic lab=vss}
-T {estimated wire load} 1400 480 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 1700 440 0 0 {name=C4 C=5f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 1700 410 0 0 {name=l63 sig_type=std_logic lab=a}
+T {dominant pole of the shunt loop, set against the out-node pole; more costs inductive zout} 1400 480 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 1700 440 0 0 {name=C3 C=10f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 1700 410 0 0 {name=l63 sig_type=std_logic lab=out}
 C {lab_pin.sym} 1700 470 0 0 {name=l64 sig_type=std_logic lab=vss}
 T {estimated wire load} 1740 480 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 0 660 0 0 {name=C6 C=5f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 0 630 0 0 {name=l65 sig_type=std_logic lab=d}
+C {sg13g2_pr/cap_cpara.sym} 0 660 0 0 {name=C4 C=5f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 0 630 0 0 {name=l65 sig_type=std_logic lab=a}
 C {lab_pin.sym} 0 690 0 0 {name=l66 sig_type=std_logic lab=vss}
 T {estimated wire load} 40 700 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 340 660 0 0 {name=C5 C=5f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 340 630 0 0 {name=l67 sig_type=std_logic lab=g}
+C {sg13g2_pr/cap_cpara.sym} 340 660 0 0 {name=C6 C=5f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 340 630 0 0 {name=l67 sig_type=std_logic lab=d}
 C {lab_pin.sym} 340 690 0 0 {name=l68 sig_type=std_logic lab=vss}
 T {estimated wire load} 380 700 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 680 660 0 0 {name=C5 C=5f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 680 630 0 0 {name=l69 sig_type=std_logic lab=g}
+C {lab_pin.sym} 680 690 0 0 {name=l70 sig_type=std_logic lab=vss}
+T {estimated wire load} 720 700 0 0 0.15 0.15 {}
