@@ -152,7 +152,8 @@ let const.gerr3_dc_pct = 100*(real(i(vzp3)/i(vzp1))-1)
 ac lin 1 4meg 4meg
 let const.gerr2_4m_pct = 100*(real(i(vzp2)/i(vzp1))-1)
 let const.gerr3_4m_pct = 100*(real(i(vzp3)/i(vzp1))-1)
-let const.notch_copy_db = -db(i(vzp3)/i(vzp1)-1)
+* the nominal copies can match exactly, and db(0) stops the deck: a floor of 1e-15 (300 dB)
+let const.notch_copy_db = -db(abs(i(vzp3)/i(vzp1)-1)+1e-15)
 alter @vy1[acmag] = 0
 alter @iix[acmag] = 1
 ac lin 1 1k 1k

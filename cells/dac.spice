@@ -20,68 +20,68 @@ XIN4 bn4 b4 vss vss sg13_hv_nmos w=1u l=0.45u ng=1 m=1 ; bit inverter
 XIP4 bn4 b4 vdd vdd sg13_hv_pmos w=2u l=0.45u ng=1 m=1
 XJN4 bp4 bn4 vss vss sg13_hv_nmos w=1u l=0.45u ng=1 m=1 ; restores the true bit
 XJP4 bp4 bn4 vdd vdd sg13_hv_pmos w=2u l=0.45u ng=1 m=1
-XRU1 vlp u1 vss rppd w=1u l=16.10u b=0 m=1 ; step 5.3% of vov
-XRD1 vln d1 vss rppd w=1u l=16.10u b=0 m=1 ; mirror of the upper segment
-XRU2 u1 u2 vss rppd w=1u l=16.97u b=0 m=1 ; step 5.3% of vov
-XRD2 d1 d2 vss rppd w=1u l=16.97u b=0 m=1 ; mirror of the upper segment
-XRU3 u2 u3 vss rppd w=1u l=17.88u b=0 m=1 ; step 5.3% of vov
-XRD3 d2 d3 vss rppd w=1u l=17.88u b=0 m=1 ; mirror of the upper segment
-XRU4 u3 u4 vss rppd w=1u l=18.85u b=0 m=1 ; step 5.3% of vov
-XRD4 d3 d4 vss rppd w=1u l=18.85u b=0 m=1 ; mirror of the upper segment
-XRU5 u4 u5 vss rppd w=1u l=19.87u b=0 m=1 ; step 5.3% of vov
-XRD5 d4 d5 vss rppd w=1u l=19.87u b=0 m=1 ; mirror of the upper segment
-XRU6 u5 u6 vss rppd w=1u l=8.39u b=0 m=1 ; step 2.2% of vov
-XRD6 d5 d6 vss rppd w=1u l=8.39u b=0 m=1 ; mirror of the upper segment
-XRU7 u6 u7 vss rppd w=1u l=8.58u b=0 m=1 ; step 2.2% of vov
-XRD7 d6 d7 vss rppd w=1u l=8.58u b=0 m=1 ; mirror of the upper segment
-XRU8 u7 u8 vss rppd w=1u l=8.77u b=0 m=1 ; step 2.2% of vov
-XRD8 d7 d8 vss rppd w=1u l=8.77u b=0 m=1 ; mirror of the upper segment
-XRU9 u8 u9 vss rppd w=1u l=8.97u b=0 m=1 ; step 2.2% of vov
-XRD9 d8 d9 vss rppd w=1u l=8.97u b=0 m=1 ; mirror of the upper segment
-XRU10 u9 u10 vss rppd w=1u l=9.17u b=0 m=1 ; step 2.2% of vov
-XRD10 d9 d10 vss rppd w=1u l=9.17u b=0 m=1 ; mirror of the upper segment
-XRU11 u10 u11 vss rppd w=1u l=9.37u b=0 m=1 ; step 2.2% of vov
-XRD11 d10 d11 vss rppd w=1u l=9.37u b=0 m=1 ; mirror of the upper segment
-XRU12 u11 u12 vss rppd w=1u l=9.58u b=0 m=1 ; step 2.2% of vov
-XRD12 d11 d12 vss rppd w=1u l=9.58u b=0 m=1 ; mirror of the upper segment
-XRU13 u12 u13 vss rppd w=1u l=9.79u b=0 m=1 ; step 2.2% of vov
-XRD13 d12 d13 vss rppd w=1u l=9.79u b=0 m=1 ; mirror of the upper segment
-XRU14 u13 u14 vss rppd w=1u l=10.01u b=0 m=1 ; step 2.2% of vov
-XRD14 d13 d14 vss rppd w=1u l=10.01u b=0 m=1 ; mirror of the upper segment
-XRU15 u14 u15 vss rppd w=1u l=10.24u b=0 m=1 ; step 2.2% of vov
-XRD15 d14 d15 vss rppd w=1u l=10.24u b=0 m=1 ; mirror of the upper segment
-XRU16 u15 u16 vss rppd w=1u l=10.46u b=0 m=1 ; step 2.2% of vov
-XRD16 d15 d16 vss rppd w=1u l=10.46u b=0 m=1 ; mirror of the upper segment
-XRU17 u16 u17 vss rppd w=1u l=10.70u b=0 m=1 ; step 2.2% of vov
-XRD17 d16 d17 vss rppd w=1u l=10.70u b=0 m=1 ; mirror of the upper segment
-XRU18 u17 u18 vss rppd w=1u l=10.94u b=0 m=1 ; step 2.2% of vov
-XRD18 d17 d18 vss rppd w=1u l=10.94u b=0 m=1 ; mirror of the upper segment
-XRU19 u18 u19 vss rppd w=1u l=11.18u b=0 m=1 ; step 2.2% of vov
-XRD19 d18 d19 vss rppd w=1u l=11.18u b=0 m=1 ; mirror of the upper segment
-XRU20 u19 u20 vss rppd w=1u l=11.43u b=0 m=1 ; step 2.2% of vov
-XRD20 d19 d20 vss rppd w=1u l=11.43u b=0 m=1 ; mirror of the upper segment
-XRU21 u20 u21 vss rppd w=1u l=11.68u b=0 m=1 ; step 2.2% of vov
-XRD21 d20 d21 vss rppd w=1u l=11.68u b=0 m=1 ; mirror of the upper segment
-XRU22 u21 u22 vss rppd w=1u l=11.94u b=0 m=1 ; step 2.2% of vov
-XRD22 d21 d22 vss rppd w=1u l=11.94u b=0 m=1 ; mirror of the upper segment
-XRU23 u22 u23 vss rppd w=1u l=12.21u b=0 m=1 ; step 2.2% of vov
-XRD23 d22 d23 vss rppd w=1u l=12.21u b=0 m=1 ; mirror of the upper segment
-XRU24 u23 u24 vss rppd w=1u l=12.48u b=0 m=1 ; step 2.2% of vov
-XRD24 d23 d24 vss rppd w=1u l=12.48u b=0 m=1 ; mirror of the upper segment
-XRU25 u24 u25 vss rppd w=1u l=12.75u b=0 m=1 ; step 2.2% of vov
-XRD25 d24 d25 vss rppd w=1u l=12.75u b=0 m=1 ; mirror of the upper segment
-XRU26 u25 u26 vss rppd w=1u l=13.04u b=0 m=1 ; step 2.2% of vov
-XRD26 d25 d26 vss rppd w=1u l=13.04u b=0 m=1 ; mirror of the upper segment
-XRU27 u26 u27 vss rppd w=1u l=13.32u b=0 m=1 ; step 2.2% of vov
-XRD27 d26 d27 vss rppd w=1u l=13.32u b=0 m=1 ; mirror of the upper segment
-XRU28 u27 u28 vss rppd w=1u l=37.14u b=0 m=1 ; step 5.8% of vov
-XRD28 d27 d28 vss rppd w=1u l=37.14u b=0 m=1 ; mirror of the upper segment
-XRU29 u28 u29 vss rppd w=1u l=39.33u b=0 m=1 ; step 5.8% of vov
-XRD29 d28 d29 vss rppd w=1u l=39.33u b=0 m=1 ; mirror of the upper segment
-XRU30 u29 u30 vss rppd w=1u l=41.65u b=0 m=1 ; step 5.8% of vov
-XRD30 d29 d30 vss rppd w=1u l=41.65u b=0 m=1 ; mirror of the upper segment
-XRU31 u30 vhp vss rppd w=1u l=44.10u b=0 m=1 ; step 5.8% of vov
-XRD31 d30 vhn vss rppd w=1u l=44.10u b=0 m=1 ; mirror of the upper segment
+XRU1 vlp u1 vss rppd w=1u l=34.57u b=0 m=1 ; step 11.3% of vov
+XRD1 vln d1 vss rppd w=1u l=34.57u b=0 m=1 ; mirror of the upper segment
+XRU2 u1 u2 vss rppd w=1u l=38.51u b=0 m=1 ; step 11.3% of vov
+XRD2 d1 d2 vss rppd w=1u l=38.51u b=0 m=1 ; mirror of the upper segment
+XRU3 u2 u3 vss rppd w=1u l=8.01u b=0 m=1 ; step 2.2% of vov
+XRD3 d2 d3 vss rppd w=1u l=8.01u b=0 m=1 ; mirror of the upper segment
+XRU4 u3 u4 vss rppd w=1u l=8.19u b=0 m=1 ; step 2.2% of vov
+XRD4 d3 d4 vss rppd w=1u l=8.19u b=0 m=1 ; mirror of the upper segment
+XRU5 u4 u5 vss rppd w=1u l=8.37u b=0 m=1 ; step 2.2% of vov
+XRD5 d4 d5 vss rppd w=1u l=8.37u b=0 m=1 ; mirror of the upper segment
+XRU6 u5 u6 vss rppd w=1u l=8.56u b=0 m=1 ; step 2.2% of vov
+XRD6 d5 d6 vss rppd w=1u l=8.56u b=0 m=1 ; mirror of the upper segment
+XRU7 u6 u7 vss rppd w=1u l=8.75u b=0 m=1 ; step 2.2% of vov
+XRD7 d6 d7 vss rppd w=1u l=8.75u b=0 m=1 ; mirror of the upper segment
+XRU8 u7 u8 vss rppd w=1u l=8.95u b=0 m=1 ; step 2.2% of vov
+XRD8 d7 d8 vss rppd w=1u l=8.95u b=0 m=1 ; mirror of the upper segment
+XRU9 u8 u9 vss rppd w=1u l=9.15u b=0 m=1 ; step 2.2% of vov
+XRD9 d8 d9 vss rppd w=1u l=9.15u b=0 m=1 ; mirror of the upper segment
+XRU10 u9 u10 vss rppd w=1u l=9.35u b=0 m=1 ; step 2.2% of vov
+XRD10 d9 d10 vss rppd w=1u l=9.35u b=0 m=1 ; mirror of the upper segment
+XRU11 u10 u11 vss rppd w=1u l=9.56u b=0 m=1 ; step 2.2% of vov
+XRD11 d10 d11 vss rppd w=1u l=9.56u b=0 m=1 ; mirror of the upper segment
+XRU12 u11 u12 vss rppd w=1u l=9.78u b=0 m=1 ; step 2.2% of vov
+XRD12 d11 d12 vss rppd w=1u l=9.78u b=0 m=1 ; mirror of the upper segment
+XRU13 u12 u13 vss rppd w=1u l=9.99u b=0 m=1 ; step 2.2% of vov
+XRD13 d12 d13 vss rppd w=1u l=9.99u b=0 m=1 ; mirror of the upper segment
+XRU14 u13 u14 vss rppd w=1u l=10.22u b=0 m=1 ; step 2.2% of vov
+XRD14 d13 d14 vss rppd w=1u l=10.22u b=0 m=1 ; mirror of the upper segment
+XRU15 u14 u15 vss rppd w=1u l=10.45u b=0 m=1 ; step 2.2% of vov
+XRD15 d14 d15 vss rppd w=1u l=10.45u b=0 m=1 ; mirror of the upper segment
+XRU16 u15 u16 vss rppd w=1u l=10.68u b=0 m=1 ; step 2.2% of vov
+XRD16 d15 d16 vss rppd w=1u l=10.68u b=0 m=1 ; mirror of the upper segment
+XRU17 u16 u17 vss rppd w=1u l=10.92u b=0 m=1 ; step 2.2% of vov
+XRD17 d16 d17 vss rppd w=1u l=10.92u b=0 m=1 ; mirror of the upper segment
+XRU18 u17 u18 vss rppd w=1u l=11.16u b=0 m=1 ; step 2.2% of vov
+XRD18 d17 d18 vss rppd w=1u l=11.16u b=0 m=1 ; mirror of the upper segment
+XRU19 u18 u19 vss rppd w=1u l=11.41u b=0 m=1 ; step 2.2% of vov
+XRD19 d18 d19 vss rppd w=1u l=11.41u b=0 m=1 ; mirror of the upper segment
+XRU20 u19 u20 vss rppd w=1u l=11.66u b=0 m=1 ; step 2.2% of vov
+XRD20 d19 d20 vss rppd w=1u l=11.66u b=0 m=1 ; mirror of the upper segment
+XRU21 u20 u21 vss rppd w=1u l=11.92u b=0 m=1 ; step 2.2% of vov
+XRD21 d20 d21 vss rppd w=1u l=11.92u b=0 m=1 ; mirror of the upper segment
+XRU22 u21 u22 vss rppd w=1u l=12.18u b=0 m=1 ; step 2.2% of vov
+XRD22 d21 d22 vss rppd w=1u l=12.18u b=0 m=1 ; mirror of the upper segment
+XRU23 u22 u23 vss rppd w=1u l=12.45u b=0 m=1 ; step 2.2% of vov
+XRD23 d22 d23 vss rppd w=1u l=12.45u b=0 m=1 ; mirror of the upper segment
+XRU24 u23 u24 vss rppd w=1u l=12.73u b=0 m=1 ; step 2.2% of vov
+XRD24 d23 d24 vss rppd w=1u l=12.73u b=0 m=1 ; mirror of the upper segment
+XRU25 u24 u25 vss rppd w=1u l=13.01u b=0 m=1 ; step 2.2% of vov
+XRD25 d24 d25 vss rppd w=1u l=13.01u b=0 m=1 ; mirror of the upper segment
+XRU26 u25 u26 vss rppd w=1u l=13.30u b=0 m=1 ; step 2.2% of vov
+XRD26 d25 d26 vss rppd w=1u l=13.30u b=0 m=1 ; mirror of the upper segment
+XRU27 u26 u27 vss rppd w=1u l=13.60u b=0 m=1 ; step 2.2% of vov
+XRD27 d26 d27 vss rppd w=1u l=13.60u b=0 m=1 ; mirror of the upper segment
+XRU28 u27 u28 vss rppd w=1u l=13.90u b=0 m=1 ; step 2.2% of vov
+XRD28 d27 d28 vss rppd w=1u l=13.90u b=0 m=1 ; mirror of the upper segment
+XRU29 u28 u29 vss rppd w=1u l=14.20u b=0 m=1 ; step 2.2% of vov
+XRD29 d28 d29 vss rppd w=1u l=14.20u b=0 m=1 ; mirror of the upper segment
+XRU30 u29 u30 vss rppd w=1u l=14.52u b=0 m=1 ; step 2.2% of vov
+XRD30 d29 d30 vss rppd w=1u l=14.52u b=0 m=1 ; mirror of the upper segment
+XRU31 u30 vhp vss rppd w=1u l=106.81u b=0 m=1 ; step 15.4% of vov
+XRD31 d30 vhn vss rppd w=1u l=106.81u b=0 m=1 ; mirror of the upper segment
 XSP0_0 vlp bp0 p1_0 vdd sg13_hv_pmos w=2u l=0.45u ng=1 m=1
 XSP0_1 u1 bn0 p1_0 vdd sg13_hv_pmos w=2u l=0.45u ng=1 m=1
 XSP0_2 u2 bp0 p1_1 vdd sg13_hv_pmos w=2u l=0.45u ng=1 m=1

@@ -111,16 +111,16 @@ C {lab_pin.sym} 1000 440 0 1 {name=l62 sig_type=std_logic lab=pb}
 C {lab_pin.sym} 1040 410 0 0 {name=l63 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1040 440 0 0 {name=l64 sig_type=std_logic lab=vdd}
 T {half unit into the sense cascode level kd} 1060 480 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1360 440 0 0 {name=NKD w=4u l=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1360 440 0 0 {name=NKD w=8u l=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1380 410 0 0 {name=l65 sig_type=std_logic lab=kd}
 C {lab_pin.sym} 1340 440 0 1 {name=l66 sig_type=std_logic lab=kd}
 C {lab_pin.sym} 1380 470 0 0 {name=l67 sig_type=std_logic lab=kdf}
 C {lab_pin.sym} 1380 440 0 0 {name=l68 sig_type=std_logic lab=vss}
 T {replica of the sense and copy cascodes at their density} 1400 480 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 1700 440 0 0 {name=RKD body=vss w=0.5u l=195u b=0 m=1 model=rppd spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 1700 440 0 0 {name=RKD body=vss w=0.5u l=200u b=0 m=1 model=rppd spiceprefix=X}
 C {lab_pin.sym} 1700 410 0 0 {name=l69 sig_type=std_logic lab=kdf}
 C {lab_pin.sym} 1700 470 0 0 {name=l70 sig_type=std_logic lab=vss}
-T {100 kohm lift: degeneration drop + vdsat of nd + margin; rppd, so it does not grow with vdsat when hot (a triode foot left ndk 40 mV short at fast)} 1740 480 0 0 0.15 0.15 {}
+T {103 kohm lift: degeneration drop + vdsat of nd + margin, set so that nd and ndk each keep 27 mV at the +-80 mV peaks (fast devices, wcs passives); rppd, so it does not grow with vdsat when hot (a triode foot left ndk 40 mV short at fast)} 1740 480 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 0 660 0 0 {name=CC w=3u l=3u m=1 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 0 630 0 0 {name=l71 sig_type=std_logic lab=g}
 C {lab_pin.sym} 0 690 0 0 {name=l72 sig_type=std_logic lab=dz}
@@ -153,77 +153,77 @@ C {lab_pin.sym} 1680 660 0 1 {name=l90 sig_type=std_logic lab=g}
 C {lab_pin.sym} 1720 630 0 0 {name=l91 sig_type=std_logic lab=x}
 C {lab_pin.sym} 1720 660 0 0 {name=l92 sig_type=std_logic lab=x}
 T {x follower, body on its source in its own n-well} 1740 700 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 880 0 0 {name=ND w=12u l=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 850 0 0 {name=l93 sig_type=std_logic lab=ds}
-C {lab_pin.sym} -20 880 0 1 {name=l94 sig_type=std_logic lab=dz}
-C {lab_pin.sym} 20 910 0 0 {name=l95 sig_type=std_logic lab=sd}
-C {lab_pin.sym} 20 880 0 0 {name=l96 sig_type=std_logic lab=vss}
-T {sense diode; 6 um2 and w/l 24 keep vgs and dz low at slow, the copies match through their degeneration} 40 920 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 340 880 0 0 {name=RD body=vss w=2u l=40u b=0 m=1 model=rppd spiceprefix=X}
-C {lab_pin.sym} 340 850 0 0 {name=l97 sig_type=std_logic lab=sd}
-C {lab_pin.sym} 340 910 0 0 {name=l98 sig_type=std_logic lab=vss}
-T {5.2 kohm, gm rs near 2, 0.16 V at 30 ua: cuts the vt term of the copy mismatch by 3 (zp3/zp1 0.32% rms at slow, was 3.6%); 80 um2 for 1.5%.um rsh mismatch} 380 920 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 680 880 0 0 {name=NDK w=24u l=1u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 700 850 0 0 {name=l99 sig_type=std_logic lab=dz}
-C {lab_pin.sym} 660 880 0 1 {name=l100 sig_type=std_logic lab=kd}
-C {lab_pin.sym} 700 910 0 0 {name=l101 sig_type=std_logic lab=ds}
-C {lab_pin.sym} 700 880 0 0 {name=l102 sig_type=std_logic lab=vss}
-T {low-voltage cascode on kd, copies see the same vds; wide for a small vdsat at fast} 720 920 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1020 880 0 0 {name=N1 w=12u l=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1040 850 0 0 {name=l103 sig_type=std_logic lab=d1}
-C {lab_pin.sym} 1000 880 0 1 {name=l104 sig_type=std_logic lab=dz}
-C {lab_pin.sym} 1040 910 0 0 {name=l105 sig_type=std_logic lab=s1n}
-C {lab_pin.sym} 1040 880 0 0 {name=l106 sig_type=std_logic lab=vss}
-T {zp1 copy, same as nd} 1060 920 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 1360 880 0 0 {name=C1L w=12u l=12u m=1 model=cap_cmim spiceprefix=X}
-C {lab_pin.sym} 1360 850 0 0 {name=l107 sig_type=std_logic lab=s1n}
-C {lab_pin.sym} 1360 910 0 0 {name=l108 sig_type=std_logic lab=vss}
-T {lead: bypasses rs above 1/(2 pi rs c), cancels the lag the degeneration adds at dz (copy phase -1.24 to -0.10 deg at 4 MHz, typical)} 1400 920 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 1700 880 0 0 {name=R1 body=vss w=2u l=40u b=0 m=1 model=rppd spiceprefix=X}
-C {lab_pin.sym} 1700 850 0 0 {name=l109 sig_type=std_logic lab=s1n}
-C {lab_pin.sym} 1700 910 0 0 {name=l110 sig_type=std_logic lab=vss}
-T {degeneration as rd; each copy its own instance so mismatch shows} 1740 920 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 1100 0 0 {name=N1K w=24u l=1u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 1070 0 0 {name=l111 sig_type=std_logic lab=zp1}
-C {lab_pin.sym} -20 1100 0 1 {name=l112 sig_type=std_logic lab=kd}
-C {lab_pin.sym} 20 1130 0 0 {name=l113 sig_type=std_logic lab=d1}
-C {lab_pin.sym} 20 1100 0 0 {name=l114 sig_type=std_logic lab=vss}
-T {cascode as ndk} 40 1140 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 340 1100 0 0 {name=P1A w=16u l=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 360 1130 0 0 {name=l115 sig_type=std_logic lab=s1}
-C {lab_pin.sym} 320 1100 0 1 {name=l116 sig_type=std_logic lab=pb}
-C {lab_pin.sym} 360 1070 0 0 {name=l117 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 360 1100 0 0 {name=l118 sig_type=std_logic lab=vdd}
-T {zp1 source, cancels the 30 ua bias} 380 1140 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 680 1100 0 0 {name=P1B w=16u l=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 700 1130 0 0 {name=l119 sig_type=std_logic lab=s1}
-C {lab_pin.sym} 660 1100 0 1 {name=l120 sig_type=std_logic lab=pb}
-C {lab_pin.sym} 700 1070 0 0 {name=l121 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 700 1100 0 0 {name=l122 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1020 1100 0 0 {name=P1C w=16u l=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1040 1130 0 0 {name=l123 sig_type=std_logic lab=s1}
-C {lab_pin.sym} 1000 1100 0 1 {name=l124 sig_type=std_logic lab=pb}
-C {lab_pin.sym} 1040 1070 0 0 {name=l125 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1040 1100 0 0 {name=l126 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1360 1100 0 0 {name=P1K w=48u l=1u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1380 1130 0 0 {name=l127 sig_type=std_logic lab=zp1}
-C {lab_pin.sym} 1340 1100 0 1 {name=l128 sig_type=std_logic lab=pc}
-C {lab_pin.sym} 1380 1070 0 0 {name=l129 sig_type=std_logic lab=s1}
-C {lab_pin.sym} 1380 1100 0 0 {name=l130 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1700 1100 0 0 {name=N2 w=12u l=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1720 1070 0 0 {name=l131 sig_type=std_logic lab=d2}
-C {lab_pin.sym} 1680 1100 0 1 {name=l132 sig_type=std_logic lab=dz}
-C {lab_pin.sym} 1720 1130 0 0 {name=l133 sig_type=std_logic lab=s2n}
-C {lab_pin.sym} 1720 1100 0 0 {name=l134 sig_type=std_logic lab=vss}
-T {zp2 copy} 1740 1140 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 0 1320 0 0 {name=C2L w=12u l=12u m=1 model=cap_cmim spiceprefix=X}
-C {lab_pin.sym} 0 1290 0 0 {name=l135 sig_type=std_logic lab=s2n}
-C {lab_pin.sym} 0 1350 0 0 {name=l136 sig_type=std_logic lab=vss}
-T {lead, as c1l} 40 1360 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 0 880 0 0 {name=RZ body=vss w=0.5u l=19.5u b=0 m=1 model=rppd spiceprefix=X}
+C {lab_pin.sym} 0 850 0 0 {name=l93 sig_type=std_logic lab=x}
+C {lab_pin.sym} 0 910 0 0 {name=l94 sig_type=std_logic lab=xz}
+T {10 kohm: above 1/(2 pi rz cx), 64 mhz, x sees rz and not cx, so cx adds no pole to the x loop (bench margin 66 to 68 deg; a bare 200 ff left 33 to 41); 0.3% of the lead lost at 4 mhz} 40 920 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 340 880 0 0 {name=CX w=12.8u l=12.8u m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 340 850 0 0 {name=l95 sig_type=std_logic lab=xz}
+C {lab_pin.sym} 340 910 0 0 {name=l96 sig_type=std_logic lab=vss}
+T {248 ff lead: its current leaves x through mf, so every copy carries v(x) s cx; at the trimmed code r c is fixed by the trim, so the lead is cx/c, 2.6 deg at every corner, against the 2.3 to 2.4 deg that follower and copies lag there at every corner; rppd leads fall from slow to fast} 380 920 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 680 880 0 0 {name=ND w=12u l=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 700 850 0 0 {name=l97 sig_type=std_logic lab=ds}
+C {lab_pin.sym} 660 880 0 1 {name=l98 sig_type=std_logic lab=dz}
+C {lab_pin.sym} 700 910 0 0 {name=l99 sig_type=std_logic lab=sd}
+C {lab_pin.sym} 700 880 0 0 {name=l100 sig_type=std_logic lab=vss}
+T {sense diode; 6 um2 and w/l 24 keep vgs and dz low at slow, the copies match through their degeneration; dz sits at 1/gm + rs, 8 kohm at every corner, so its lag does not move with the corner} 720 920 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 1020 880 0 0 {name=RD body=vss w=2u l=40u b=0 m=1 model=rppd spiceprefix=X}
+C {lab_pin.sym} 1020 850 0 0 {name=l101 sig_type=std_logic lab=sd}
+C {lab_pin.sym} 1020 910 0 0 {name=l102 sig_type=std_logic lab=vss}
+T {5.2 kohm, gm rs near 2, 0.16 V at 30 ua: cuts the vt term of the copy mismatch by 3 (zp3/zp1 0.46% rms at slow over 20 samples, was 3.6%); 80 um2 for 1.5%.um rsh mismatch} 1060 920 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1360 880 0 0 {name=NDK w=48u l=1u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1380 850 0 0 {name=l103 sig_type=std_logic lab=dz}
+C {lab_pin.sym} 1340 880 0 1 {name=l104 sig_type=std_logic lab=kd}
+C {lab_pin.sym} 1380 910 0 0 {name=l105 sig_type=std_logic lab=ds}
+C {lab_pin.sym} 1380 880 0 0 {name=l106 sig_type=std_logic lab=vss}
+T {low-voltage cascode on kd, copies see the same vds; 48 um for a small vdsat and a small vgs swing hot: at 24 um nd had 4.5 mV left at the -80 mV peak, fast devices with wcs passives} 1400 920 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1700 880 0 0 {name=N1 w=12u l=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1720 850 0 0 {name=l107 sig_type=std_logic lab=d1}
+C {lab_pin.sym} 1680 880 0 1 {name=l108 sig_type=std_logic lab=dz}
+C {lab_pin.sym} 1720 910 0 0 {name=l109 sig_type=std_logic lab=s1n}
+C {lab_pin.sym} 1720 880 0 0 {name=l110 sig_type=std_logic lab=vss}
+T {zp1 copy, same as nd; no lead capacitor across its rs: rs c lead fell from 1.3 deg at slow to 0.8 at fast} 1740 920 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 0 1100 0 0 {name=R1 body=vss w=2u l=40u b=0 m=1 model=rppd spiceprefix=X}
+C {lab_pin.sym} 0 1070 0 0 {name=l111 sig_type=std_logic lab=s1n}
+C {lab_pin.sym} 0 1130 0 0 {name=l112 sig_type=std_logic lab=vss}
+T {degeneration as rd; each copy its own instance so mismatch shows} 40 1140 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 340 1100 0 0 {name=N1K w=48u l=1u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 360 1070 0 0 {name=l113 sig_type=std_logic lab=zp1}
+C {lab_pin.sym} 320 1100 0 1 {name=l114 sig_type=std_logic lab=kd}
+C {lab_pin.sym} 360 1130 0 0 {name=l115 sig_type=std_logic lab=d1}
+C {lab_pin.sym} 360 1100 0 0 {name=l116 sig_type=std_logic lab=vss}
+T {cascode as ndk} 380 1140 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 680 1100 0 0 {name=P1A w=16u l=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 700 1130 0 0 {name=l117 sig_type=std_logic lab=s1}
+C {lab_pin.sym} 660 1100 0 1 {name=l118 sig_type=std_logic lab=pb}
+C {lab_pin.sym} 700 1070 0 0 {name=l119 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 700 1100 0 0 {name=l120 sig_type=std_logic lab=vdd}
+T {zp1 source, cancels the 30 ua bias} 720 1140 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1020 1100 0 0 {name=P1B w=16u l=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1040 1130 0 0 {name=l121 sig_type=std_logic lab=s1}
+C {lab_pin.sym} 1000 1100 0 1 {name=l122 sig_type=std_logic lab=pb}
+C {lab_pin.sym} 1040 1070 0 0 {name=l123 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1040 1100 0 0 {name=l124 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1360 1100 0 0 {name=P1C w=16u l=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1380 1130 0 0 {name=l125 sig_type=std_logic lab=s1}
+C {lab_pin.sym} 1340 1100 0 1 {name=l126 sig_type=std_logic lab=pb}
+C {lab_pin.sym} 1380 1070 0 0 {name=l127 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1380 1100 0 0 {name=l128 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1700 1100 0 0 {name=P1K w=48u l=1u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1720 1130 0 0 {name=l129 sig_type=std_logic lab=zp1}
+C {lab_pin.sym} 1680 1100 0 1 {name=l130 sig_type=std_logic lab=pc}
+C {lab_pin.sym} 1720 1070 0 0 {name=l131 sig_type=std_logic lab=s1}
+C {lab_pin.sym} 1720 1100 0 0 {name=l132 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 1320 0 0 {name=N2 w=12u l=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 1290 0 0 {name=l133 sig_type=std_logic lab=d2}
+C {lab_pin.sym} -20 1320 0 1 {name=l134 sig_type=std_logic lab=dz}
+C {lab_pin.sym} 20 1350 0 0 {name=l135 sig_type=std_logic lab=s2n}
+C {lab_pin.sym} 20 1320 0 0 {name=l136 sig_type=std_logic lab=vss}
+T {zp2 copy} 40 1360 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 340 1320 0 0 {name=R2 body=vss w=2u l=40u b=0 m=1 model=rppd spiceprefix=X}
 C {lab_pin.sym} 340 1290 0 0 {name=l137 sig_type=std_logic lab=s2n}
 C {lab_pin.sym} 340 1350 0 0 {name=l138 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 680 1320 0 0 {name=N2K w=24u l=1u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 680 1320 0 0 {name=N2K w=48u l=1u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 700 1290 0 0 {name=l139 sig_type=std_logic lab=zp2}
 C {lab_pin.sym} 660 1320 0 1 {name=l140 sig_type=std_logic lab=kd}
 C {lab_pin.sym} 700 1350 0 0 {name=l141 sig_type=std_logic lab=d2}
@@ -255,168 +255,160 @@ C {lab_pin.sym} 320 1540 0 1 {name=l160 sig_type=std_logic lab=dz}
 C {lab_pin.sym} 360 1570 0 0 {name=l161 sig_type=std_logic lab=s3n}
 C {lab_pin.sym} 360 1540 0 0 {name=l162 sig_type=std_logic lab=vss}
 T {zp3 copy} 380 1580 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 680 1540 0 0 {name=C3L w=12u l=12u m=1 model=cap_cmim spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 680 1540 0 0 {name=R3 body=vss w=2u l=40u b=0 m=1 model=rppd spiceprefix=X}
 C {lab_pin.sym} 680 1510 0 0 {name=l163 sig_type=std_logic lab=s3n}
 C {lab_pin.sym} 680 1570 0 0 {name=l164 sig_type=std_logic lab=vss}
-T {lead, as c1l} 720 1580 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 1020 1540 0 0 {name=R3 body=vss w=2u l=40u b=0 m=1 model=rppd spiceprefix=X}
-C {lab_pin.sym} 1020 1510 0 0 {name=l165 sig_type=std_logic lab=s3n}
-C {lab_pin.sym} 1020 1570 0 0 {name=l166 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1360 1540 0 0 {name=N3K w=24u l=1u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1380 1510 0 0 {name=l167 sig_type=std_logic lab=zp3}
-C {lab_pin.sym} 1340 1540 0 1 {name=l168 sig_type=std_logic lab=kd}
-C {lab_pin.sym} 1380 1570 0 0 {name=l169 sig_type=std_logic lab=d3}
-C {lab_pin.sym} 1380 1540 0 0 {name=l170 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1700 1540 0 0 {name=P3A w=16u l=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1720 1570 0 0 {name=l171 sig_type=std_logic lab=s3}
-C {lab_pin.sym} 1680 1540 0 1 {name=l172 sig_type=std_logic lab=pb}
-C {lab_pin.sym} 1720 1510 0 0 {name=l173 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1720 1540 0 0 {name=l174 sig_type=std_logic lab=vdd}
-T {zp3 source} 1740 1580 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 1760 0 0 {name=P3B w=16u l=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 1790 0 0 {name=l175 sig_type=std_logic lab=s3}
-C {lab_pin.sym} -20 1760 0 1 {name=l176 sig_type=std_logic lab=pb}
-C {lab_pin.sym} 20 1730 0 0 {name=l177 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 20 1760 0 0 {name=l178 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 340 1760 0 0 {name=P3C w=16u l=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 360 1790 0 0 {name=l179 sig_type=std_logic lab=s3}
-C {lab_pin.sym} 320 1760 0 1 {name=l180 sig_type=std_logic lab=pb}
-C {lab_pin.sym} 360 1730 0 0 {name=l181 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 360 1760 0 0 {name=l182 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 680 1760 0 0 {name=P3K w=48u l=1u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 700 1790 0 0 {name=l183 sig_type=std_logic lab=zp3}
-C {lab_pin.sym} 660 1760 0 1 {name=l184 sig_type=std_logic lab=pc}
-C {lab_pin.sym} 700 1730 0 0 {name=l185 sig_type=std_logic lab=s3}
-C {lab_pin.sym} 700 1760 0 0 {name=l186 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1020 1760 0 0 {name=N4 w=12u l=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1040 1730 0 0 {name=l187 sig_type=std_logic lab=d4}
-C {lab_pin.sym} 1000 1760 0 1 {name=l188 sig_type=std_logic lab=dz}
-C {lab_pin.sym} 1040 1790 0 0 {name=l189 sig_type=std_logic lab=s4n}
-C {lab_pin.sym} 1040 1760 0 0 {name=l190 sig_type=std_logic lab=vss}
-T {copy into the zn1 inverter} 1060 1800 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 1360 1760 0 0 {name=C4L w=12u l=12u m=1 model=cap_cmim spiceprefix=X}
-C {lab_pin.sym} 1360 1730 0 0 {name=l191 sig_type=std_logic lab=s4n}
-C {lab_pin.sym} 1360 1790 0 0 {name=l192 sig_type=std_logic lab=vss}
-T {lead, as c1l} 1400 1800 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 1700 1760 0 0 {name=R4 body=vss w=2u l=40u b=0 m=1 model=rppd spiceprefix=X}
-C {lab_pin.sym} 1700 1730 0 0 {name=l193 sig_type=std_logic lab=s4n}
-C {lab_pin.sym} 1700 1790 0 0 {name=l194 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 1980 0 0 {name=N4K w=24u l=1u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 1950 0 0 {name=l195 sig_type=std_logic lab=e}
-C {lab_pin.sym} -20 1980 0 1 {name=l196 sig_type=std_logic lab=kd}
-C {lab_pin.sym} 20 2010 0 0 {name=l197 sig_type=std_logic lab=d4}
-C {lab_pin.sym} 20 1980 0 0 {name=l198 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 340 1980 0 0 {name=PE w=12u l=0.5u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 360 2010 0 0 {name=l199 sig_type=std_logic lab=es}
-C {lab_pin.sym} 320 1980 0 1 {name=l200 sig_type=std_logic lab=e}
-C {lab_pin.sym} 360 1950 0 0 {name=l201 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 360 1980 0 0 {name=l202 sig_type=std_logic lab=vdd}
-T {inverter diode, unit density at short l} 380 2020 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 680 1980 0 0 {name=PEK w=48u l=1u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 700 2010 0 0 {name=l203 sig_type=std_logic lab=e}
-C {lab_pin.sym} 660 1980 0 1 {name=l204 sig_type=std_logic lab=pc}
-C {lab_pin.sym} 700 1950 0 0 {name=l205 sig_type=std_logic lab=es}
-C {lab_pin.sym} 700 1980 0 0 {name=l206 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1020 1980 0 0 {name=PN w=12u l=0.5u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1040 2010 0 0 {name=l207 sig_type=std_logic lab=s4}
-C {lab_pin.sym} 1000 1980 0 1 {name=l208 sig_type=std_logic lab=e}
-C {lab_pin.sym} 1040 1950 0 0 {name=l209 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1040 1980 0 0 {name=l210 sig_type=std_logic lab=vdd}
-T {zn1 copy} 1060 2020 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1360 1980 0 0 {name=PNK w=48u l=1u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1380 2010 0 0 {name=l211 sig_type=std_logic lab=zn1}
-C {lab_pin.sym} 1340 1980 0 1 {name=l212 sig_type=std_logic lab=pc}
-C {lab_pin.sym} 1380 1950 0 0 {name=l213 sig_type=std_logic lab=s4}
-C {lab_pin.sym} 1380 1980 0 0 {name=l214 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1700 1980 0 0 {name=PRA w=16u l=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1720 2010 0 0 {name=l215 sig_type=std_logic lab=sr}
-C {lab_pin.sym} 1680 1980 0 1 {name=l216 sig_type=std_logic lab=pb}
-C {lab_pin.sym} 1720 1950 0 0 {name=l217 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1720 1980 0 0 {name=l218 sig_type=std_logic lab=vdd}
-T {replica of the x branch source, so the zn1 sink matches it and not an nb unit} 1740 2020 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 2200 0 0 {name=PRB w=16u l=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 2230 0 0 {name=l219 sig_type=std_logic lab=sr}
-C {lab_pin.sym} -20 2200 0 1 {name=l220 sig_type=std_logic lab=pb}
-C {lab_pin.sym} 20 2170 0 0 {name=l221 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 20 2200 0 0 {name=l222 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 340 2200 0 0 {name=PRC w=16u l=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 360 2230 0 0 {name=l223 sig_type=std_logic lab=sr}
-C {lab_pin.sym} 320 2200 0 1 {name=l224 sig_type=std_logic lab=pb}
-C {lab_pin.sym} 360 2170 0 0 {name=l225 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 360 2200 0 0 {name=l226 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 680 2200 0 0 {name=PRK w=48u l=1u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 700 2230 0 0 {name=l227 sig_type=std_logic lab=r}
-C {lab_pin.sym} 660 2200 0 1 {name=l228 sig_type=std_logic lab=pc}
-C {lab_pin.sym} 700 2170 0 0 {name=l229 sig_type=std_logic lab=sr}
-C {lab_pin.sym} 700 2200 0 0 {name=l230 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1020 2200 0 0 {name=NR w=12u l=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1040 2170 0 0 {name=l231 sig_type=std_logic lab=rs}
-C {lab_pin.sym} 1000 2200 0 1 {name=l232 sig_type=std_logic lab=r}
-C {lab_pin.sym} 1040 2230 0 0 {name=l233 sig_type=std_logic lab=srn}
-C {lab_pin.sym} 1040 2200 0 0 {name=l234 sig_type=std_logic lab=vss}
-T {replica diode} 1060 2240 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 1360 2200 0 0 {name=RR body=vss w=2u l=40u b=0 m=1 model=rppd spiceprefix=X}
-C {lab_pin.sym} 1360 2170 0 0 {name=l235 sig_type=std_logic lab=srn}
-C {lab_pin.sym} 1360 2230 0 0 {name=l236 sig_type=std_logic lab=vss}
-T {replica and sink degenerated as the copies, so the zn1 offset stays small} 1400 2240 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1700 2200 0 0 {name=NRK w=24u l=1u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1720 2170 0 0 {name=l237 sig_type=std_logic lab=r}
-C {lab_pin.sym} 1680 2200 0 1 {name=l238 sig_type=std_logic lab=kd}
-C {lab_pin.sym} 1720 2230 0 0 {name=l239 sig_type=std_logic lab=rs}
-C {lab_pin.sym} 1720 2200 0 0 {name=l240 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 2420 0 0 {name=N5 w=12u l=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 2390 0 0 {name=l241 sig_type=std_logic lab=d5}
-C {lab_pin.sym} -20 2420 0 1 {name=l242 sig_type=std_logic lab=r}
-C {lab_pin.sym} 20 2450 0 0 {name=l243 sig_type=std_logic lab=s5n}
-C {lab_pin.sym} 20 2420 0 0 {name=l244 sig_type=std_logic lab=vss}
-T {zn1 sink, cancels the 30 ua bias} 40 2460 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 340 2420 0 0 {name=R5 body=vss w=2u l=40u b=0 m=1 model=rppd spiceprefix=X}
-C {lab_pin.sym} 340 2390 0 0 {name=l245 sig_type=std_logic lab=s5n}
-C {lab_pin.sym} 340 2450 0 0 {name=l246 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 680 2420 0 0 {name=N5K w=24u l=1u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 700 2390 0 0 {name=l247 sig_type=std_logic lab=zn1}
-C {lab_pin.sym} 660 2420 0 1 {name=l248 sig_type=std_logic lab=kd}
-C {lab_pin.sym} 700 2450 0 0 {name=l249 sig_type=std_logic lab=d5}
-C {lab_pin.sym} 700 2420 0 0 {name=l250 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1020 2420 0 0 {name=TN w=4u l=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1040 2390 0 0 {name=l251 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1000 2420 0 1 {name=l252 sig_type=std_logic lab=nb}
-C {lab_pin.sym} 1040 2450 0 0 {name=l253 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1040 2420 0 0 {name=l254 sig_type=std_logic lab=vss}
-T {nb is not used here, gate load only so the port is not left open} 1060 2460 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 1360 2420 0 0 {name=WX C=10f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 1360 2390 0 0 {name=l255 sig_type=std_logic lab=x}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1020 1540 0 0 {name=N3K w=48u l=1u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1040 1510 0 0 {name=l165 sig_type=std_logic lab=zp3}
+C {lab_pin.sym} 1000 1540 0 1 {name=l166 sig_type=std_logic lab=kd}
+C {lab_pin.sym} 1040 1570 0 0 {name=l167 sig_type=std_logic lab=d3}
+C {lab_pin.sym} 1040 1540 0 0 {name=l168 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1360 1540 0 0 {name=P3A w=16u l=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1380 1570 0 0 {name=l169 sig_type=std_logic lab=s3}
+C {lab_pin.sym} 1340 1540 0 1 {name=l170 sig_type=std_logic lab=pb}
+C {lab_pin.sym} 1380 1510 0 0 {name=l171 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1380 1540 0 0 {name=l172 sig_type=std_logic lab=vdd}
+T {zp3 source} 1400 1580 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1700 1540 0 0 {name=P3B w=16u l=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1720 1570 0 0 {name=l173 sig_type=std_logic lab=s3}
+C {lab_pin.sym} 1680 1540 0 1 {name=l174 sig_type=std_logic lab=pb}
+C {lab_pin.sym} 1720 1510 0 0 {name=l175 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1720 1540 0 0 {name=l176 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 1760 0 0 {name=P3C w=16u l=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 1790 0 0 {name=l177 sig_type=std_logic lab=s3}
+C {lab_pin.sym} -20 1760 0 1 {name=l178 sig_type=std_logic lab=pb}
+C {lab_pin.sym} 20 1730 0 0 {name=l179 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 20 1760 0 0 {name=l180 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 340 1760 0 0 {name=P3K w=48u l=1u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 360 1790 0 0 {name=l181 sig_type=std_logic lab=zp3}
+C {lab_pin.sym} 320 1760 0 1 {name=l182 sig_type=std_logic lab=pc}
+C {lab_pin.sym} 360 1730 0 0 {name=l183 sig_type=std_logic lab=s3}
+C {lab_pin.sym} 360 1760 0 0 {name=l184 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 680 1760 0 0 {name=N4 w=12u l=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 700 1730 0 0 {name=l185 sig_type=std_logic lab=d4}
+C {lab_pin.sym} 660 1760 0 1 {name=l186 sig_type=std_logic lab=dz}
+C {lab_pin.sym} 700 1790 0 0 {name=l187 sig_type=std_logic lab=s4n}
+C {lab_pin.sym} 700 1760 0 0 {name=l188 sig_type=std_logic lab=vss}
+T {copy into the zn1 inverter} 720 1800 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 1020 1760 0 0 {name=R4 body=vss w=2u l=40u b=0 m=1 model=rppd spiceprefix=X}
+C {lab_pin.sym} 1020 1730 0 0 {name=l189 sig_type=std_logic lab=s4n}
+C {lab_pin.sym} 1020 1790 0 0 {name=l190 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1360 1760 0 0 {name=N4K w=48u l=1u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1380 1730 0 0 {name=l191 sig_type=std_logic lab=e}
+C {lab_pin.sym} 1340 1760 0 1 {name=l192 sig_type=std_logic lab=kd}
+C {lab_pin.sym} 1380 1790 0 0 {name=l193 sig_type=std_logic lab=d4}
+C {lab_pin.sym} 1380 1760 0 0 {name=l194 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1700 1760 0 0 {name=PE w=12u l=0.5u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1720 1790 0 0 {name=l195 sig_type=std_logic lab=es}
+C {lab_pin.sym} 1680 1760 0 1 {name=l196 sig_type=std_logic lab=e}
+C {lab_pin.sym} 1720 1730 0 0 {name=l197 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1720 1760 0 0 {name=l198 sig_type=std_logic lab=vdd}
+T {inverter diode, unit density at short l} 1740 1800 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 1980 0 0 {name=PEK w=48u l=1u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 2010 0 0 {name=l199 sig_type=std_logic lab=e}
+C {lab_pin.sym} -20 1980 0 1 {name=l200 sig_type=std_logic lab=pc}
+C {lab_pin.sym} 20 1950 0 0 {name=l201 sig_type=std_logic lab=es}
+C {lab_pin.sym} 20 1980 0 0 {name=l202 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 340 1980 0 0 {name=PN w=12u l=0.5u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 360 2010 0 0 {name=l203 sig_type=std_logic lab=s4}
+C {lab_pin.sym} 320 1980 0 1 {name=l204 sig_type=std_logic lab=e}
+C {lab_pin.sym} 360 1950 0 0 {name=l205 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 360 1980 0 0 {name=l206 sig_type=std_logic lab=vdd}
+T {zn1 copy} 380 2020 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 680 1980 0 0 {name=PNK w=48u l=1u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 700 2010 0 0 {name=l207 sig_type=std_logic lab=zn1}
+C {lab_pin.sym} 660 1980 0 1 {name=l208 sig_type=std_logic lab=pc}
+C {lab_pin.sym} 700 1950 0 0 {name=l209 sig_type=std_logic lab=s4}
+C {lab_pin.sym} 700 1980 0 0 {name=l210 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1020 1980 0 0 {name=PRA w=16u l=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1040 2010 0 0 {name=l211 sig_type=std_logic lab=sr}
+C {lab_pin.sym} 1000 1980 0 1 {name=l212 sig_type=std_logic lab=pb}
+C {lab_pin.sym} 1040 1950 0 0 {name=l213 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1040 1980 0 0 {name=l214 sig_type=std_logic lab=vdd}
+T {replica of the x branch source, so the zn1 sink matches it and not an nb unit} 1060 2020 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1360 1980 0 0 {name=PRB w=16u l=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1380 2010 0 0 {name=l215 sig_type=std_logic lab=sr}
+C {lab_pin.sym} 1340 1980 0 1 {name=l216 sig_type=std_logic lab=pb}
+C {lab_pin.sym} 1380 1950 0 0 {name=l217 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1380 1980 0 0 {name=l218 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1700 1980 0 0 {name=PRC w=16u l=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1720 2010 0 0 {name=l219 sig_type=std_logic lab=sr}
+C {lab_pin.sym} 1680 1980 0 1 {name=l220 sig_type=std_logic lab=pb}
+C {lab_pin.sym} 1720 1950 0 0 {name=l221 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1720 1980 0 0 {name=l222 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 2200 0 0 {name=PRK w=48u l=1u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 2230 0 0 {name=l223 sig_type=std_logic lab=r}
+C {lab_pin.sym} -20 2200 0 1 {name=l224 sig_type=std_logic lab=pc}
+C {lab_pin.sym} 20 2170 0 0 {name=l225 sig_type=std_logic lab=sr}
+C {lab_pin.sym} 20 2200 0 0 {name=l226 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 340 2200 0 0 {name=NR w=12u l=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 360 2170 0 0 {name=l227 sig_type=std_logic lab=rs}
+C {lab_pin.sym} 320 2200 0 1 {name=l228 sig_type=std_logic lab=r}
+C {lab_pin.sym} 360 2230 0 0 {name=l229 sig_type=std_logic lab=srn}
+C {lab_pin.sym} 360 2200 0 0 {name=l230 sig_type=std_logic lab=vss}
+T {replica diode} 380 2240 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 680 2200 0 0 {name=RR body=vss w=2u l=40u b=0 m=1 model=rppd spiceprefix=X}
+C {lab_pin.sym} 680 2170 0 0 {name=l231 sig_type=std_logic lab=srn}
+C {lab_pin.sym} 680 2230 0 0 {name=l232 sig_type=std_logic lab=vss}
+T {replica and sink degenerated as the copies, so the zn1 offset stays small} 720 2240 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1020 2200 0 0 {name=NRK w=48u l=1u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1040 2170 0 0 {name=l233 sig_type=std_logic lab=r}
+C {lab_pin.sym} 1000 2200 0 1 {name=l234 sig_type=std_logic lab=kd}
+C {lab_pin.sym} 1040 2230 0 0 {name=l235 sig_type=std_logic lab=rs}
+C {lab_pin.sym} 1040 2200 0 0 {name=l236 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1360 2200 0 0 {name=N5 w=12u l=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1380 2170 0 0 {name=l237 sig_type=std_logic lab=d5}
+C {lab_pin.sym} 1340 2200 0 1 {name=l238 sig_type=std_logic lab=r}
+C {lab_pin.sym} 1380 2230 0 0 {name=l239 sig_type=std_logic lab=s5n}
+C {lab_pin.sym} 1380 2200 0 0 {name=l240 sig_type=std_logic lab=vss}
+T {zn1 sink, cancels the 30 ua bias} 1400 2240 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 1700 2200 0 0 {name=R5 body=vss w=2u l=40u b=0 m=1 model=rppd spiceprefix=X}
+C {lab_pin.sym} 1700 2170 0 0 {name=l241 sig_type=std_logic lab=s5n}
+C {lab_pin.sym} 1700 2230 0 0 {name=l242 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 2420 0 0 {name=N5K w=48u l=1u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 2390 0 0 {name=l243 sig_type=std_logic lab=zn1}
+C {lab_pin.sym} -20 2420 0 1 {name=l244 sig_type=std_logic lab=kd}
+C {lab_pin.sym} 20 2450 0 0 {name=l245 sig_type=std_logic lab=d5}
+C {lab_pin.sym} 20 2420 0 0 {name=l246 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 340 2420 0 0 {name=TN w=4u l=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 360 2390 0 0 {name=l247 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 320 2420 0 1 {name=l248 sig_type=std_logic lab=nb}
+C {lab_pin.sym} 360 2450 0 0 {name=l249 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 360 2420 0 0 {name=l250 sig_type=std_logic lab=vss}
+T {nb is not used here, gate load only so the port is not left open} 380 2460 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 680 2420 0 0 {name=WX C=10f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 680 2390 0 0 {name=l251 sig_type=std_logic lab=x}
+C {lab_pin.sym} 680 2450 0 0 {name=l252 sig_type=std_logic lab=vss}
+T {x wiring and n-well of the follower, estimated} 720 2460 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 1020 2420 0 0 {name=WG C=5f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 1020 2390 0 0 {name=l253 sig_type=std_logic lab=g}
+C {lab_pin.sym} 1020 2450 0 0 {name=l254 sig_type=std_logic lab=vss}
+T {estimated} 1060 2460 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 1360 2420 0 0 {name=WD C=12f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 1360 2390 0 0 {name=l255 sig_type=std_logic lab=dz}
 C {lab_pin.sym} 1360 2450 0 0 {name=l256 sig_type=std_logic lab=vss}
-T {x wiring and n-well of the follower, estimated} 1400 2460 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 1700 2420 0 0 {name=WG C=5f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 1700 2390 0 0 {name=l257 sig_type=std_logic lab=g}
+T {sense line to four larger copies, estimated} 1400 2460 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 1700 2420 0 0 {name=WE C=5f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 1700 2390 0 0 {name=l257 sig_type=std_logic lab=e}
 C {lab_pin.sym} 1700 2450 0 0 {name=l258 sig_type=std_logic lab=vss}
 T {estimated} 1740 2460 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 0 2640 0 0 {name=WD C=12f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 0 2610 0 0 {name=l259 sig_type=std_logic lab=dz}
+C {sg13g2_pr/cap_cpara.sym} 0 2640 0 0 {name=WK C=10f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 0 2610 0 0 {name=l259 sig_type=std_logic lab=kd}
 C {lab_pin.sym} 0 2670 0 0 {name=l260 sig_type=std_logic lab=vss}
-T {sense line to four larger copies, estimated} 40 2680 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 340 2640 0 0 {name=WE C=5f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 340 2610 0 0 {name=l261 sig_type=std_logic lab=e}
+T {cascode line to seven gates, estimated} 40 2680 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 340 2640 0 0 {name=WZ1 C=5f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 340 2610 0 0 {name=l261 sig_type=std_logic lab=zp1}
 C {lab_pin.sym} 340 2670 0 0 {name=l262 sig_type=std_logic lab=vss}
 T {estimated} 380 2680 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 680 2640 0 0 {name=WK C=10f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 680 2610 0 0 {name=l263 sig_type=std_logic lab=kd}
+C {sg13g2_pr/cap_cpara.sym} 680 2640 0 0 {name=WZ2 C=5f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 680 2610 0 0 {name=l263 sig_type=std_logic lab=zp2}
 C {lab_pin.sym} 680 2670 0 0 {name=l264 sig_type=std_logic lab=vss}
-T {cascode line to seven gates, estimated} 720 2680 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 1020 2640 0 0 {name=WZ1 C=5f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 1020 2610 0 0 {name=l265 sig_type=std_logic lab=zp1}
+T {estimated} 720 2680 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 1020 2640 0 0 {name=WZ3 C=5f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 1020 2610 0 0 {name=l265 sig_type=std_logic lab=zp3}
 C {lab_pin.sym} 1020 2670 0 0 {name=l266 sig_type=std_logic lab=vss}
 T {estimated} 1060 2680 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 1360 2640 0 0 {name=WZ2 C=5f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 1360 2610 0 0 {name=l267 sig_type=std_logic lab=zp2}
+C {sg13g2_pr/cap_cpara.sym} 1360 2640 0 0 {name=WZ4 C=5f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 1360 2610 0 0 {name=l267 sig_type=std_logic lab=zn1}
 C {lab_pin.sym} 1360 2670 0 0 {name=l268 sig_type=std_logic lab=vss}
 T {estimated} 1400 2680 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 1700 2640 0 0 {name=WZ3 C=5f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 1700 2610 0 0 {name=l269 sig_type=std_logic lab=zp3}
-C {lab_pin.sym} 1700 2670 0 0 {name=l270 sig_type=std_logic lab=vss}
-T {estimated} 1740 2680 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 0 2860 0 0 {name=WZ4 C=5f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 0 2830 0 0 {name=l271 sig_type=std_logic lab=zn1}
-C {lab_pin.sym} 0 2890 0 0 {name=l272 sig_type=std_logic lab=vss}
-T {estimated} 40 2900 0 0 0.15 0.15 {}

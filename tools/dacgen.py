@@ -10,8 +10,8 @@ import math
 import sys
 
 VOV_LO, VOV_HI = 0.23, 0.60  # span levels of the bias cell at typical (V)
-FINE_LO, FINE_HI = 0.298, 0.478  # where typical trims land: about 3.14 and 5.03 MHz
-LOW_STEPS, FINE_STEPS, HIGH_STEPS = 5, 22, 4
+FINE_LO, FINE_HI = 0.285, 0.52  # where trims land at the three corners, with two to five codes to spare for mismatch
+LOW_STEPS, FINE_STEPS, HIGH_STEPS = 2, 28, 1
 STRING_OHM = 128e3
 SHEET, HEAD, WIDTH = 260.0, 70e-6, 1e-6  # rppd: ohm per square, end resistance (ohm m), width (m)
 

@@ -15,10 +15,10 @@ COARSE = (1.0e6, 10.0e6, 161)
 FINE_SPAN, FINE_POINTS = 2.2, 121  # fine sweep: notch / span to notch * span
 PREDICTIONS = 4
 
-# the dac's nominal overdrive steps (tools/dacgen.py): 5.3% below code 5, 2.2% to 27, 5.8% above
+# the dac's nominal overdrive steps (tools/dacgen.py): 11.3% below code 2, 2.17% to 30, 15.4% above
 NOMINAL = [1.0]
 for _code in range(31):
-    NOMINAL.append(NOMINAL[-1] * (1.053 if _code < 5 else 1.022 if _code < 27 else 1.058))
+    NOMINAL.append(NOMINAL[-1] * (1.113 if _code < 2 else 1.0217 if _code < 30 else 1.154))
 
 
 @dataclasses.dataclass

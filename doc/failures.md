@@ -122,6 +122,33 @@ lead of about 1.3 deg at 4 MHz. At typical, f code = q code, the notch is then 2
 code 5, 46 dB at code 16 and 30.1 dB at code 27 (150 ohm gave 33.3, 40.4 and 25.9 dB). The lag
 still varies with the code because of the vcbuf output impedance.
 
+**Both rppd leads fell from slow to fast.** The 230 ohm rppd in series with each capacitor led by
+1.97, 1.65 and 1.36 deg a port at slow, typical and fast, and the capacitors across the copies'
+degeneration by 1.33 to 0.79 deg, while the follower and copies lagged 2.40, 2.30 and 2.41 deg at
+the trimmed load. The loop's net excess phase was +1.28 deg at slow and -1.36 deg at fast, and the
+notch 28.0 and 26.2 dB. Attempts with 150 and 320 ohm moved the miss from one end to the other.
+Cause: an rppd times cap_cmim time constant moves by about 19% over the corners. Fix: a 248 fF
+cap_cmim on x (XCX) whose current the z copies carry, a lead of Cx/C that the trim holds at every
+corner since it fixes R C; the copy lead capacitors go and the cpair lead falls to 21 ohm a
+capacitor. The notch after trim is then 37 to 52 dB at the three corners (trim bench).
+
+**A bare 200 fF on x cut the x-loop margin to 33 to 41 deg.** The x pole, (gm of MF + 1/R) / Cx,
+fell near the 100 to 150 MHz crossing. Fix: a 10 kohm rppd (XRZ) in series with Cx, 66 to 68 deg.
+Widening MF to 80 um only added gate capacitance at g and more lag.
+
+**ND had 4.5 mV of margin at the signal peak with fast devices and high-value passives.** The
+narrow cascodes' gate-source swing and the drop across rs took the stack (make crossings). Fix:
+48 um cascodes, an 8 um replica for kd and a 103 kohm lift, 26.6 mV at that crossing.
+
+**The modvcc bench stopped on db(0).** With fast devices and high-value passives the nominal
+copies matched exactly. Fix: a floor of 1e-15 under the copy error before the logarithm.
+
+**One mismatch sample could not trim inside 2% because the dac's coarse steps began at code 27.**
+Sample 13 at slow landed between f codes 27 (3.853 MHz) and 28 (4.091 MHz), a 6.2% step, since the
+fine steps (2.2%) ran only from code 5 to 27 and the slow corner trims near code 25. Fix: fine
+steps of 2.17% from code 2 to 30, with the coarse steps moved to the string's ends (11.3% and
+15.4%), so the span ends do not move (tools/dacgen.py).
+
 ## Simulation
 
 **Every op ran gmin stepping and every code pair powered the macro up.** The tester's
