@@ -28,9 +28,9 @@ alone.
 
 | Cell | Ports | Function |
 |---|---|---|
-| modvcc | vdd vss ref y1 y2 x xfb zp1 zp2 zp3 zn1 nb pb nc pc | V(x) = V(ref) + V(y1) - V(y2); three copies of I(x) out, one inverted; copies degenerated in rppd for matching |
+| modvcc | vdd vss ref y1 y2 x xfb zp1 zp2 zp3 zn1 nb pb nc pc | V(x) = V(ref) + V(y1) - V(y2); three copies of I(x) out, one inverted; copies degenerated in rppd for matching; 248 fF lead capacitor on x |
 | eres | a vcp vcn | R = 1 / (4 k Vov); R3 is two in parallel |
-| cpair | n1 n2 vss | C1 = C2 = 5 pF, four interleaved units each, 230 ohm rppd lead in series |
+| cpair | n1 n2 vss | C1 = C2 = 5 pF, four interleaved units each, 21 ohm rppd in series |
 | isplit | vdd vss iin o2 o4 nb pb nc pc | class-A input splitter, 35 uA, regulated common-gate input, two inverted copies of iin |
 | bias | vdd vss agnd vhp vlp vln vhn nb pb nc pc | unit current from a threshold voltage over rppd for the signal path; beta multiplier on rppd for the span levels (eres replicas); a start-up for each |
 | agnd_buf | vdd vss out fb nb pb | rppd divider and two-stage Miller follower |
@@ -45,9 +45,11 @@ netlist/winquad.spice are the hand-written levels above. The top ports are vdd v
 ibr ihp agnd f0..f4 q0..q4.
 
 The input splitter's copies are inverted, so from pin to pin the bandpass is in phase with
-iin at f0 (the plan's sign convention gives 180 deg); the macro bench checks 0 +- 10 deg. A
-230 ohm rppd in series with each integrating capacitor adds a lead that cancels the nominal
-excess lag of the two integrator loops, which would otherwise limit the notch to about 21 dB.
+iin at f0 (the plan's sign convention gives 180 deg); the macro bench checks 0 +- 10 deg. The
+follower and copies of each modvcc lag about 2.4 deg at 4 MHz, which would limit the notch to
+about 21 dB. A 248 fF capacitor on x (through 10 kohm, outside the x loop) draws a current that
+the z copies carry, a lead of Cx/C. The trim sets R C, so this lead is the same at every
+corner, where an rppd lead in series with the capacitors moves by about 19%.
 
 ## Trim
 
@@ -93,45 +95,47 @@ high-value passives, signoff/crossings/crossings.toml) and writes doc/crossings.
 ## Results
 
 All figures below come from transistor-level simulation of the schematics with estimated wire
-loads (not an extracted layout, not a model). They were made by `signoff sim
-signoff/winquad.toml BENCH --corner CORNER` on 2026-12-24, one bench at a time, on the cells of
-commit 645bde7 and later (the span on bef10fc). The whole signoff run of `.ci/run` on a clean
-clone of commit 45bbae2 (2026-12-24, 12 min 24 s on 8 cores, 92.5 CPU-minutes, verdict
-SIGNOFF OPEN) gave the same figures for every row; its table is build/signoff/winquad/spec/table.md.
+loads (not an extracted layout, not a model). They were made by the whole `signoff run
+signoff/winquad.toml` on commit 3e799cb (2026-12-24, verdict SIGNOFF OPEN, every row met but
+the model's, which is not built); its table is build/signoff/winquad/spec/table.md and the
+per-code notes are in each bench's command.log.
 
 | Row | Limit | Typical | Slow | Fast |
 |---|---|---|---|---|
-| f0 after trim (MHz) | 3.92 to 4.08 | 3.971 | 4.035 | 4.027 |
-| Q after trim | 1.8 to 2.2 | 2.029 | 1.962 | 1.998 |
-| trimmed codes (f, q) | | 16, 17 | 25, 26 | 8, 6 |
-| notch after trim (dB) | >= 30 | 43.5 | 28.0 (not met) | 26.2 (not met) |
-| bandpass THD, 20 uA p-p (dBc) | <= -40 | -46.4 | -47.9 | -43.1 |
-| untrimmed span, codes 0 to 31 (MHz) | <= 3.2 and >= 5.0 | | 1.91 to 5.48 | 2.84 to 8.16 |
-| carrier gain at 4.0 MHz from power-up (dB) | -1 to +1 | +0.02 | -0.28 | +0.56 |
-| agnd loop phase margin (deg) | >= 45 | 72.4 | 74.6 | 68.8 |
-| x loop phase margin, dvcc 1 / 2, worst of f codes 0, 16, 31 (deg) | >= 45 | 64.1 / 63.1 | 63.0 / 61.3 | 66.1 / 65.8 |
-| port phase at 4 MHz, dvcc 1 / 2, worst (deg) | budget +-0.35 | -2.15 / -2.15 | -1.54 / -1.55 | -3.11 / -3.11 |
-| control buffers: worst phase margin (deg) | >= 45 | 54.5 | 55.8 | 52.6 |
-| control buffers: worst Zout at 4 MHz (ohm, deg) | budget < 40, resistive | 22.8, 107 | 21.2, 108 | 34.6, 106 |
-| bias start-up, 10 us ramp (us) | <= 20 | 6.1 | 7.1 | 5.4 |
+| f0 after trim (MHz) | 3.92 to 4.08 | 3.961 | 3.964 | 3.978 |
+| Q after trim | 1.8 to 2.2 | 2.003 | 2.007 | 1.996 |
+| trimmed codes (f, q) | | 15, 16 | 23, 24 | 7, 7 |
+| notch after trim (dB) | >= 30 | 42.7 | 49.6 | 38.0 |
+| bandpass THD, 20 uA p-p (dBc) | <= -40 | -47.7 | -49.3 | -44.9 |
+| untrimmed span, codes 0 to 31 (MHz) | <= 3.2 and >= 5.0 | | 1.91 to 5.57 | 2.81 to 8.19 |
+| carrier gain at 4.0 MHz from power-up (dB) | -1 to +1 | +0.00 | +0.05 | +0.21 |
+| agnd loop phase margin (deg) | >= 45 | 71.8 | 73.9 | 68.4 |
+| x loop phase margin, dvcc 1 / 2, worst of f codes 0, 16, 31 (deg) | >= 45 | 67.5 / 67.8 | 70.0 / 70.1 | 64.6 / 65.0 |
+| port phase at 4 MHz, dvcc 1, f codes 0 / 16 / 31 (deg) | budget +-0.35 | +3.62 / +0.34 / -1.68 | +4.88 / +1.17 / -1.05 | +2.24 / -0.69 / -2.61 |
+| control buffers: worst phase margin (deg) | >= 45 | 51.2 | 52.3 | 48.3 |
+| control buffers: worst Zout at 4 MHz (ohm, deg) | budget < 40, resistive | 20.9, 107 | 16.9, 107 | 33.9, 108 |
+| bias start-up, 10 us ramp (us) | <= 20 | 6.1 | 7.1 | 5.3 |
 | eres HD2 at +-80 mV, 20 mV control asymmetry (dBc) | budget < -50 | -107 | -70 | -87 |
-| power at 3.3 V (mW) | <= 4.0 | 3.78 | | |
-| dynamic range, stretch (dB) | >= 60 | 37.9 | 40.1 | 35.3 |
-| f0 drift, -40 to 125 C, codes held, stretch (%) | <= 10 | 2.65 | | |
+| power at 3.3 V (mW) | <= 4.0 | 3.79 | | |
+| dynamic range, stretch (dB) | >= 60 | 37.1 | 39.3 | 34.7 |
+| f0 drift, -40 to 125 C, codes held, stretch (%) | <= 10 | 3.02 | | |
 
-Mismatch, slow corner, 20 samples with the trim rerun on each (`signoff sim
-signoff/winquad.toml trim --corner slow`): all 20 meet the f0 and Q rows. f0 spans 3.950 to
-4.039 MHz (sigma 0.027 MHz), Q 1.947 to 2.067 (sigma 0.033) and the notch 25.4 to 29.4 dB
-(sigma 1.1 dB), which misses the project's 30 dB notch row at every sample. The copies alone
-would leave 41.5 dB or more (modvcc bench, 20 samples); the notch is set by the loop's excess
-phase at that corner, as at the slow and fast corners without mismatch. signoff/pending lists
-these with their attempts.
+Mismatch, slow corner, 20 samples with the trim rerun on each (same run): all 20 meet the f0
+and Q rows. f0 spans 3.960 to 4.042 MHz (sigma 0.029 MHz), Q 1.953 to 2.020 (sigma 0.017) and
+the notch 37.8 to 73.9 dB (sigma 9.3 dB). The worst offset of the six control buffers is 8.73 mV
+(row vcbuf_offset_mismatch, at most 10 mV).
+
+The port phase at f codes 0 and 31 is outside the +-0.35 deg budget of the plan. The lead of
+Cx/C is held by the trim at the trimmed code only, and at a fixed 4 MHz it grows with R, so it
+cannot be flat over the codes as well. At the trimmed codes the in-place port phase was +0.13
+to +0.45 deg over the corners, read once by a scratch deck of the xloop kind before the dac's
+fine steps were moved (not part of the sign-off run). signoff/pending keeps this row with its
+attempts.
 
 ## Status
 
 The circuits are transistors on schematics with estimated wire loads. Every row of the
-specification that runs on them is met at the three corners and under mismatch but the notch,
-which is met at typical only. Not built yet: the drawn core and its extraction, the Verilog-A
+specification that runs on them is met at the three corners and under mismatch. Not built yet: the drawn core and its extraction, the Verilog-A
 model, the planted faults and the datasheet. signoff/pending lists these and every figure that is not met yet, with its best
 value. Design failures and their fixes are kept in doc/failures.md, and the design review
 in doc/design_review.rst.
