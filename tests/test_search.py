@@ -1,10 +1,18 @@
+import importlib.util
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
 
 from trim.measure import Sweep
-from trim.search import Trim
+from trim.search import NOMINAL, Trim
+
+# the dac's own law, from the script that types out cells/dac.spice
+_spec = importlib.util.spec_from_file_location("dacgen", Path(__file__).parents[1] / "tools" / "dacgen.py")
+_dacgen = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(_dacgen)
+DAC_OVERDRIVES = _dacgen.overdrives()
 
 
 class SectionTester:
@@ -17,11 +25,7 @@ class SectionTester:
 
     @staticmethod
     def overdrive(code):
-        # the dac's law: 5.3% steps below code 5, 2.2% to 27, 5.8% above
-        value = 0.23
-        for k in range(code):
-            value *= 1.053 if k < 5 else (1.022 if k < 27 else 1.058)
-        return value
+        return DAC_OVERDRIVES[code]
 
     def set_codes(self, f_code, q_code):
         self.codes = (f_code, q_code)
@@ -67,3 +71,9 @@ def test_trim_out_of_range_reports_no_convergence():
     result = Trim(SectionTester(f_scale=3.0)).run()
     assert not result.converged
     assert result.f_code == 0
+
+
+def test_nominal_steps_follow_the_dac():
+    for code in range(31):
+        dac_step = DAC_OVERDRIVES[code + 1] / DAC_OVERDRIVES[code]
+        assert NOMINAL[code + 1] / NOMINAL[code] == pytest.approx(dac_step, rel=2e-4), code
