@@ -4,12 +4,10 @@ export PDK := ihp-sg13g2
 PYTHON ?= python3
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 
-CELLS := $(basename $(notdir $(wildcard cells/*.spice)))
-SCHEMATICS := $(CELLS:%=cells/%.sch)
+CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 
 .PHONY: all cells test signoff crossings clean
-.PRECIOUS: $(SCHEMATICS)
 all: cells
 
 cells: $(NETLISTS)
@@ -18,8 +16,8 @@ cells: $(NETLISTS)
 cells/dac.spice: tools/dacgen.py
 	$(PYTHON) tools/dacgen.py > $@
 
-# schematics are typed out from the hand-written subcircuits
-cells/%.sch: cells/%.spice tools/spice2sch.py
+# until the dac is drawn, its schematic is typed out from the generator's subcircuit
+cells/dac.sch: cells/dac.spice tools/spice2sch.py
 	$(PYTHON) tools/spice2sch.py $< $@
 
 # xschem needs a ~/.xschem and a private undo store when several run at once
