@@ -7,8 +7,12 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 
-.PHONY: all cells test signoff crossings clean
-all: cells
+PYTHON_EXE ?= /opt/eda/bin/python3
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUTS := $(basename $(notdir $(wildcard layout/*.tcl)))
+
+.PHONY: all cells layout test signoff crossings clean
+all: cells layout
 
 cells: $(NETLISTS)
 
@@ -27,6 +31,15 @@ build/cells/%.spice: cells/%.sch
 	sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' build/cells/$*.raw.spice > $@
 	@rm -f build/cells/$*.raw.spice
 	@grep -q '^\.subckt $*' $@ || { echo "no .subckt $* in $@"; rm -f $@; exit 1; }
+
+# each drawn cell: its Magic Tcl script run in its own folder writes CELL.gds, then EXTBlock goes over the rppd
+layout: $(LAYOUTS:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.tcl layout/extblock.py
+	@rm -rf build/layout/$* && mkdir -p build/layout/$*
+	cd build/layout/$* && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/$*.tcl > ../$*.log 2>&1 < /dev/null
+	@test -s build/layout/$*/$*.gds || { echo "layout/$*.tcl wrote no $*.gds (build/layout/$*.log)"; exit 1; }
+	$(PYTHON_EXE) layout/extblock.py build/layout/$*/$*.gds $@
 
 test: cells
 	$(PYTHON) -m pytest -q tests
