@@ -44,7 +44,7 @@ build/layout/%.gds: layout/%.tcl layout/extblock.py
 test: cells
 	$(PYTHON) -m pytest -q tests
 
-signoff: cells
+signoff: cells layout
 	status=0; for config in signoff/*.toml; do case $$config in *.limits.toml) ;; *) signoff run $$config || status=1;; esac; done; exit $$status
 
 # the crossings of the ranges, outside ci; the summary is committed
