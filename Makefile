@@ -16,14 +16,6 @@ all: cells layout
 
 cells: $(NETLISTS)
 
-# the dac is typed out by its generator
-cells/dac.spice: tools/dacgen.py
-	$(PYTHON) tools/dacgen.py > $@
-
-# until the dac is drawn, its schematic is typed out from the generator's subcircuit
-cells/dac.sch: cells/dac.spice tools/spice2sch.py
-	$(PYTHON) tools/spice2sch.py $< $@
-
 # xschem needs a ~/.xschem and a private undo store when several run at once
 build/cells/%.spice: cells/%.sch
 	@mkdir -p build/cells $(HOME)/.xschem

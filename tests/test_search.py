@@ -8,7 +8,7 @@ import pytest
 from trim.measure import Sweep
 from trim.search import NOMINAL, Trim
 
-# the dac's own law, from the script that types out cells/dac.spice
+# the dac's own law, from the script that types the string segments into cells/dac.sch
 _spec = importlib.util.spec_from_file_location("dacgen", Path(__file__).parents[1] / "tools" / "dacgen.py")
 _dacgen = importlib.util.module_from_spec(_spec)
 _spec.loader.exec_module(_dacgen)

@@ -1,5 +1,10 @@
 #!/usr/bin/env python3
-"""Types out cells/dac.spice: two mirrored rppd strings and their 5-bit switch trees.
+"""Types the two mirrored rppd strings into the drawn cells/dac.sch.
+
+The rest of the dac's schematic (bit buffers and the two 5-bit switch trees, as
+instance arrays) is drawn; this script writes only the string segments, whose
+lengths follow the step law below, between the sheet's two marker texts:
+    python3 tools/dacgen.py cells/dac.sch
 
 Tap k of the upper string (vlp at tap 0, vhp at tap 31) sets the overdrive
 Vov(k) = VOV_LO + (VOV_HI - VOV_LO) * t(k). The steps are fine (equal ratios)
@@ -34,49 +39,53 @@ def segment_lengths():
     return lengths
 
 
-def tree(prefix, taps, kind, bulk):
-    """A binary tree of single-device switches; bit 0 picks between neighbouring taps."""
-    lines, level, nodes = [], 0, taps
-    while len(nodes) > 1:
-        out = []
-        for j in range(0, len(nodes), 2):
-            node = f"{prefix}{level + 1}_{j // 2}" if len(nodes) > 2 else f"t{prefix}"
-            if kind == "pmos":
-                zero_gate, one_gate = f"bp{level}", f"bn{level}"  # on when low
-            else:
-                zero_gate, one_gate = f"bn{level}", f"bp{level}"  # on when high
-            for child, gate in ((nodes[j], zero_gate), (nodes[j + 1], one_gate)):
-                name = f"XS{prefix.upper()}{level}_{j}" if child == nodes[j] else f"XS{prefix.upper()}{level}_{j + 1}"
-                size = "w=2u l=0.45u" if kind == "pmos" else "w=1u l=0.45u"
-                lines.append(f"{name} {child} {gate} {node} {bulk} sg13_hv_{kind} {size} ng=1 m=1")
-            out.append(node)
-        nodes, level = out, level + 1
+BEGIN = "T {begin of the strings typed in by tools/dacgen.py}"
+END = "T {end of the strings typed in by tools/dacgen.py}"
+PITCH = 100  # sheet units from one segment to the next
+
+
+def string_lines(x, taps, name, lengths, notes):
+    """A column of rppd segments from taps[0] (top) to taps[-1], with a label on every tap."""
+    lines = []
+    for k, length in enumerate(lengths):
+        y = PITCH * k
+        lines.append(f"C {{sg13g2_pr/rppd.sym}} {x} {y} 0 0 {{name={name}{k + 1} body=vss w=1u l={length:.2f}u b=0 m=1 model=rppd spiceprefix=X}}")
+        if notes[k]:
+            lines.append(f"T {{{notes[k]}}} {x + 20} {y - 10} 0 0 0.2 0.2 {{}}")
+    for k, tap in enumerate(taps):
+        y = PITCH * k - 50  # halfway between segment k-1's lower pin and segment k's upper pin
+        if k > 0:
+            lines.append(f"N {x} {y - 20} {x} {y} {{lab={tap}}}")
+        if k < len(taps) - 1:
+            lines.append(f"N {x} {y} {x} {y + 20} {{lab={tap}}}")
+        lines.append(f"C {{lab_pin.sym}} {x} {y} 0 1 {{name=l{name}{k} sig_type=std_logic lab={tap}}}")
     return lines
 
 
-def main():
+def main(path):
     lengths = segment_lengths()
     vov = overdrives()
-    lines = ["* typed out by tools/dacgen.py; edit the script and run it again",
-             ".subckt dac vdd vss vhp vlp vln vhn b0 b1 b2 b3 b4 tp tn"]
-    for bit in range(5):
-        lines.append(f"XIN{bit} bn{bit} b{bit} vss vss sg13_hv_nmos w=1u l=0.45u ng=1 m=1 ; bit inverter")
-        lines.append(f"XIP{bit} bn{bit} b{bit} vdd vdd sg13_hv_pmos w=2u l=0.45u ng=1 m=1")
-        lines.append(f"XJN{bit} bp{bit} bn{bit} vss vss sg13_hv_nmos w=1u l=0.45u ng=1 m=1 ; restores the true bit")
-        lines.append(f"XJP{bit} bp{bit} bn{bit} vdd vdd sg13_hv_pmos w=2u l=0.45u ng=1 m=1")
     upper = ["vlp"] + [f"u{k}" for k in range(1, 31)] + ["vhp"]
     lower = ["vln"] + [f"d{k}" for k in range(1, 31)] + ["vhn"]
-    for k, length in enumerate(lengths):
-        note = f" ; step {100 * (vov[k + 1] / vov[k] - 1):.1f}% of vov"
-        lines.append(f"XRU{k + 1} {upper[k]} {upper[k + 1]} vss rppd w=1u l={length:.2f}u b=0 m=1{note}")
-        lines.append(f"XRD{k + 1} {lower[k]} {lower[k + 1]} vss rppd w=1u l={length:.2f}u b=0 m=1 ; mirror of the upper segment")
-    lines += tree("p", upper, "pmos", "vdd")
-    lines += tree("n", lower, "nmos", "vss")
-    lines.append("XWP tp vss cparasitic C=10f ; tree output wiring, estimated")
-    lines.append("XWN tn vss cparasitic C=10f ; tree output wiring, estimated")
-    lines.append(".ends")
-    sys.stdout.write("\n".join(lines) + "\n")
+    steps = [f"step {100 * (vov[k + 1] / vov[k] - 1):.1f}% of vov" for k in range(31)]
+    lines = [BEGIN + " 0 -120 0 0 0.25 0.25 {}"]
+    lines.append("T {upper string, vlp to vhp: 128 kohm of 1 um rppd} -20 -160 0 0 0.25 0.25 {}")
+    lines += string_lines(0, upper, "RU", lengths, steps)
+    lines.append("T {lower string, vln to vhn: the upper one mirrored about agnd} 480 -160 0 0 0.25 0.25 {}")
+    lines += string_lines(500, lower, "RD", lengths, ["mirror of the upper segment"] + [""] * 30)
+    lines.append(END + f" 0 {PITCH * 32 + 100} 0 0 0.25 0.25 {{}}")
+    with open(path) as handle:
+        sheet = handle.read().splitlines()
+    begin = [i for i, line in enumerate(sheet) if line.startswith(BEGIN)]
+    end = [i for i, line in enumerate(sheet) if line.startswith(END)]
+    if len(begin) != 1 or len(end) != 1 or end[0] < begin[0]:
+        sys.exit(f"{path}: no single pair of string markers")
+    sheet[begin[0]:end[0] + 1] = lines
+    with open(path, "w") as handle:
+        handle.write("\n".join(sheet) + "\n")
 
 
 if __name__ == "__main__":
-    main()
+    if len(sys.argv) != 2:
+        sys.exit("usage: dacgen.py cells/dac.sch")
+    main(sys.argv[1])
