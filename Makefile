@@ -10,8 +10,9 @@ NETLISTS := $(CELLS:%=build/cells/%.spice)
 PYTHON_EXE ?= /opt/eda/bin/python3
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUTS := $(basename $(notdir $(wildcard layout/*.tcl)))
+DRAWN := $(LAYOUTS) core
 
-.PHONY: all cells layout test signoff crossings clean
+.PHONY: all cells layout pngs test signoff crossings clean
 all: cells layout
 
 cells: $(NETLISTS)
@@ -25,13 +26,22 @@ build/cells/%.spice: cells/%.sch
 	@grep -q '^\.subckt $*' $@ || { echo "no .subckt $* in $@"; rm -f $@; exit 1; }
 
 # each drawn cell: its Magic Tcl script run in its own folder writes CELL.gds, then EXTBlock goes over the rppd
-layout: $(LAYOUTS:%=build/layout/%.gds)
+layout: $(LAYOUTS:%=build/layout/%.gds) build/layout/core_nets.txt
 
 build/layout/%.gds: layout/%.tcl layout/extblock.py
 	@rm -rf build/layout/$* && mkdir -p build/layout/$*
 	cd build/layout/$* && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/$*.tcl > ../$*.log 2>&1 < /dev/null
 	@test -s build/layout/$*/$*.gds || { echo "layout/$*.tcl wrote no $*.gds (build/layout/$*.log)"; exit 1; }
 	$(PYTHON_EXE) layout/extblock.py build/layout/$*/$*.gds $@
+
+# the core's floorplan places the drawn cells and reports its net lengths (netlist/core.spice's wire loads)
+build/layout/core.gds build/layout/core_nets.txt: layout/core.py $(LAYOUTS:%=build/layout/%.gds)
+	$(PYTHON_EXE) layout/core.py build/layout > build/layout/core_nets.txt
+	@cat build/layout/core_nets.txt
+
+# small views of each drawn cell and of the floorplan, committed in doc/
+pngs: $(DRAWN:%=build/layout/%.gds) layout/png.py
+	for cell in $(DRAWN); do $(PYTHON_EXE) layout/png.py doc/layout_$$cell.png build/layout/$$cell.gds 640 || exit 1; done
 
 test: cells
 	$(PYTHON) -m pytest -q tests

@@ -1,0 +1,123 @@
+"""The core's floorplan: places the drawn cells and reports the lengths of the core's nets.
+
+Reads build/layout/{modvcc,eres,cpair}.gds, places two modvcc, four eres and the
+capacitor pair as netlist/core.spice connects them, writes build/layout/core.gds,
+and for each net between the cells (n1, n2, n3, x1, x2) prints the length of a
+route through its pins (half the perimeter of their bounding box, which is the
+rectilinear Steiner length for up to three pins) and the capacitance of that
+length of 0.4 um metal3 over substrate, from the area and fringe values in the
+kit's Magic extraction tech. netlist/core.spice takes its wire loads from here.
+Usage: $PYTHON_EXE layout/core.py [BUILD]   (default build/layout)
+"""
+import re
+import sys
+from pathlib import Path
+
+import klayout.db as db
+
+PDK_TECH = "ihp-sg13g2/libs.tech/magic/ihp-sg13g2-extract.tech"
+WIRE_UM = 0.4       # width of a core route on metal3
+GAP = 12.0          # um between cells: room for the routes
+
+# instance: (cell, core net of each port that is a core net); from netlist/core.spice
+CONNECT = {
+    "xdvcc1": ("modvcc", {"y1": "n2", "y2": "n3", "x": "x1", "zp1": "n1"}),
+    "xdvcc2": ("modvcc", {"y1": "n1", "x": "x2", "zp1": "n3", "zn1": "n2"}),
+    "xr1": ("eres", {"a": "x1"}),
+    "xr2": ("eres", {"a": "x2"}),
+    "xr3a": ("eres", {"a": "n3"}),
+    "xr3b": ("eres", {"a": "n3"}),
+    "xc": ("cpair", {"n1": "n1", "n2": "n2"}),
+}
+NETS = ["n1", "n2", "n3", "x1", "x2"]
+
+
+def metal3_af_per_um(pdk_root):
+    """Capacitance of a WIRE_UM wide metal3 line to substrate, aF per um of length."""
+    text = (Path(pdk_root) / PDK_TECH).read_text()
+    area = re.search(r"defaultareacap\s+allm3\s+metal3\s+([0-9.]+)", text)
+    fringe = re.search(r"defaultperimeter\s+allm3\s+metal3\s+([0-9.]+)", text)
+    if not area or not fringe:
+        sys.exit(f"no metal3 area or perimeter capacitance in {PDK_TECH}")
+    return WIRE_UM * float(area[1]) + 2 * float(fringe[1])
+
+
+def floorplan(sizes):
+    """Lower-left corner and mirror of each instance, from the cells' sizes (um).
+
+    The capacitor pair sits in the middle with n1 and n2 on its left edge; modvcc 1 to
+    its left, modvcc 2 mirrored to its right so that their sides face the pair; each x
+    resistor under its modvcc, the two r3 halves under the pair.
+    """
+    wm, hm = sizes["modvcc"]
+    wc, hc = sizes["cpair"]
+    we, he = sizes["eres"]
+    return {
+        "xc": (0.0, 0.0, False),
+        "xdvcc1": (-GAP - wm, 0.0, False),
+        "xdvcc2": (wc + GAP, 0.0, True),
+        "xr1": (-GAP - we, -GAP - he, False),
+        "xr2": (wc + GAP, -GAP - he, False),
+        "xr3a": (wc / 2 - we - GAP / 2, -GAP - he, False),
+        "xr3b": (wc / 2 + GAP / 2, -GAP - he, False),
+    }
+
+
+def ports(layout, cell):
+    """Port name -> list of (x, y) um of the texts in the cell's own top level."""
+    found = {}
+    for index in layout.layer_indices():
+        for shape in cell.shapes(index).each():
+            if shape.is_text():
+                found.setdefault(shape.text.string, []).append((shape.text.x * layout.dbu, shape.text.y * layout.dbu))
+    return found
+
+
+def main(build, pdk_root):
+    core = db.Layout()
+    core.dbu = 0.001
+    top = core.create_cell("core")
+    cells, pins, sizes = {}, {}, {}
+    for name in ("modvcc", "eres", "cpair"):
+        source = db.Layout()
+        source.read(str(Path(build) / f"{name}.gds"))
+        box = source.top_cell().dbbox()
+        cell = core.create_cell(name)
+        cell.copy_tree(source.top_cell())
+        cells[name] = (cell, box)
+        sizes[name] = (box.width(), box.height())
+        pins[name] = ports(source, source.top_cell())
+    place = floorplan(sizes)
+    where = {net: [] for net in NETS}
+    for inst, (cellname, nets) in CONNECT.items():
+        cell, box = cells[cellname]
+        x, y, mirror = place[inst]
+        # the cell's box moved to (x, y); a mirror flips it about its own vertical centre line
+        if mirror:
+            trans = db.DCplxTrans(1, 180, True, db.DVector(x + box.right, y - box.bottom))
+        else:
+            trans = db.DCplxTrans(1, 0, False, db.DVector(x - box.left, y - box.bottom))
+        top.insert(db.DCellInstArray(cell.cell_index(), trans))
+        for port, net in nets.items():
+            if port not in pins[cellname]:
+                sys.exit(f"{cellname}.gds has no port text {port}")
+            px, py = pins[cellname][port][0]
+            point = trans * db.DPoint(px, py)
+            where[net].append((inst, port, point.x, point.y))
+    out = Path(build) / "core.gds"
+    core.write(str(out))
+    per_um = metal3_af_per_um(pdk_root)
+    bbox = top.dbbox()
+    print(f"core floorplan: {bbox.width():.1f} x {bbox.height():.1f} um, {bbox.width() * bbox.height():.0f} um2 ({out})")
+    print(f"metal3 route {WIRE_UM} um wide: {per_um:.1f} aF/um to substrate (kit's Magic extraction tech)")
+    for net in NETS:
+        xs = [p[2] for p in where[net]]
+        ys = [p[3] for p in where[net]]
+        length = (max(xs) - min(xs)) + (max(ys) - min(ys))
+        pinlist = " ".join(f"{inst}.{port}" for inst, port, _, _ in where[net])
+        print(f"net {net}: {len(xs)} pins ({pinlist}), {length:.1f} um, {length * per_um / 1000:.1f} fF")
+
+
+if __name__ == "__main__":
+    import os
+    main(sys.argv[1] if len(sys.argv) > 1 else "build/layout", os.environ.get("PDK_ROOT", "/opt/pdk"))
