@@ -70,60 +70,60 @@ C {sg13g2_pr/sg13_hv_pmos.sym} 1400 400 0 0 {name=SP0O[15:0] w=2u l=0.45u ng=1 m
 C {lab_pin.sym} 1420 430 0 1 {name=l13 sig_type=std_logic lab=vhp,u29,u27,u25,u23,u21,u19,u17,u15,u13,u11,u9,u7,u5,u3,u1}
 C {lab_pin.sym} 1380 400 0 1 {name=l14 sig_type=std_logic lab=bn0}
 C {lab_pin.sym} 1420 400 0 0 {name=l15 sig_type=std_logic lab=vdd}
-N 1420 170 1500 170 {lab=p1[15:0]}
-N 1420 370 1500 370 {lab=p1[15:0]}
-N 1500 170 1500 270 {lab=p1[15:0]}
-N 1500 270 1500 370 {lab=p1[15:0]}
-N 1500 270 1540 270 {lab=p1[15:0]}
-C {lab_pin.sym} 1540 270 0 0 {name=l16 sig_type=std_logic lab=p1[15:0]}
+N 1420 170 1500 170 {lab=p1_15,p1_14,p1_13,p1_12,p1_11,p1_10,p1_9,p1_8,p1_7,p1_6,p1_5,p1_4,p1_3,p1_2,p1_1,p1_0}
+N 1420 370 1500 370 {lab=p1_15,p1_14,p1_13,p1_12,p1_11,p1_10,p1_9,p1_8,p1_7,p1_6,p1_5,p1_4,p1_3,p1_2,p1_1,p1_0}
+N 1500 170 1500 270 {lab=p1_15,p1_14,p1_13,p1_12,p1_11,p1_10,p1_9,p1_8,p1_7,p1_6,p1_5,p1_4,p1_3,p1_2,p1_1,p1_0}
+N 1500 270 1500 370 {lab=p1_15,p1_14,p1_13,p1_12,p1_11,p1_10,p1_9,p1_8,p1_7,p1_6,p1_5,p1_4,p1_3,p1_2,p1_1,p1_0}
+N 1500 270 1540 270 {lab=p1_15,p1_14,p1_13,p1_12,p1_11,p1_10,p1_9,p1_8,p1_7,p1_6,p1_5,p1_4,p1_3,p1_2,p1_1,p1_0}
+C {lab_pin.sym} 1540 270 0 0 {name=l16 sig_type=std_logic lab=p1_15,p1_14,p1_13,p1_12,p1_11,p1_10,p1_9,p1_8,p1_7,p1_6,p1_5,p1_4,p1_3,p1_2,p1_1,p1_0}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1700 200 0 0 {name=SP1E[7:0] w=2u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1720 230 0 1 {name=l20 sig_type=std_logic lab=p1[14],p1[12],p1[10],p1[8],p1[6],p1[4],p1[2],p1[0]}
+C {lab_pin.sym} 1720 230 0 1 {name=l20 sig_type=std_logic lab=p1_14,p1_12,p1_10,p1_8,p1_6,p1_4,p1_2,p1_0}
 C {lab_pin.sym} 1680 200 0 1 {name=l21 sig_type=std_logic lab=bp1}
 C {lab_pin.sym} 1720 200 0 0 {name=l22 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1700 400 0 0 {name=SP1O[7:0] w=2u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1720 430 0 1 {name=l23 sig_type=std_logic lab=p1[15],p1[13],p1[11],p1[9],p1[7],p1[5],p1[3],p1[1]}
+C {lab_pin.sym} 1720 430 0 1 {name=l23 sig_type=std_logic lab=p1_15,p1_13,p1_11,p1_9,p1_7,p1_5,p1_3,p1_1}
 C {lab_pin.sym} 1680 400 0 1 {name=l24 sig_type=std_logic lab=bn1}
 C {lab_pin.sym} 1720 400 0 0 {name=l25 sig_type=std_logic lab=vdd}
-N 1720 170 1800 170 {lab=p2[7:0]}
-N 1720 370 1800 370 {lab=p2[7:0]}
-N 1800 170 1800 270 {lab=p2[7:0]}
-N 1800 270 1800 370 {lab=p2[7:0]}
-N 1800 270 1840 270 {lab=p2[7:0]}
-C {lab_pin.sym} 1840 270 0 0 {name=l26 sig_type=std_logic lab=p2[7:0]}
+N 1720 170 1800 170 {lab=p2_7,p2_6,p2_5,p2_4,p2_3,p2_2,p2_1,p2_0}
+N 1720 370 1800 370 {lab=p2_7,p2_6,p2_5,p2_4,p2_3,p2_2,p2_1,p2_0}
+N 1800 170 1800 270 {lab=p2_7,p2_6,p2_5,p2_4,p2_3,p2_2,p2_1,p2_0}
+N 1800 270 1800 370 {lab=p2_7,p2_6,p2_5,p2_4,p2_3,p2_2,p2_1,p2_0}
+N 1800 270 1840 270 {lab=p2_7,p2_6,p2_5,p2_4,p2_3,p2_2,p2_1,p2_0}
+C {lab_pin.sym} 1840 270 0 0 {name=l26 sig_type=std_logic lab=p2_7,p2_6,p2_5,p2_4,p2_3,p2_2,p2_1,p2_0}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2000 200 0 0 {name=SP2E[3:0] w=2u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2020 230 0 1 {name=l30 sig_type=std_logic lab=p2[6],p2[4],p2[2],p2[0]}
+C {lab_pin.sym} 2020 230 0 1 {name=l30 sig_type=std_logic lab=p2_6,p2_4,p2_2,p2_0}
 C {lab_pin.sym} 1980 200 0 1 {name=l31 sig_type=std_logic lab=bp2}
 C {lab_pin.sym} 2020 200 0 0 {name=l32 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2000 400 0 0 {name=SP2O[3:0] w=2u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2020 430 0 1 {name=l33 sig_type=std_logic lab=p2[7],p2[5],p2[3],p2[1]}
+C {lab_pin.sym} 2020 430 0 1 {name=l33 sig_type=std_logic lab=p2_7,p2_5,p2_3,p2_1}
 C {lab_pin.sym} 1980 400 0 1 {name=l34 sig_type=std_logic lab=bn2}
 C {lab_pin.sym} 2020 400 0 0 {name=l35 sig_type=std_logic lab=vdd}
-N 2020 170 2100 170 {lab=p3[3:0]}
-N 2020 370 2100 370 {lab=p3[3:0]}
-N 2100 170 2100 270 {lab=p3[3:0]}
-N 2100 270 2100 370 {lab=p3[3:0]}
-N 2100 270 2140 270 {lab=p3[3:0]}
-C {lab_pin.sym} 2140 270 0 0 {name=l36 sig_type=std_logic lab=p3[3:0]}
+N 2020 170 2100 170 {lab=p3_3,p3_2,p3_1,p3_0}
+N 2020 370 2100 370 {lab=p3_3,p3_2,p3_1,p3_0}
+N 2100 170 2100 270 {lab=p3_3,p3_2,p3_1,p3_0}
+N 2100 270 2100 370 {lab=p3_3,p3_2,p3_1,p3_0}
+N 2100 270 2140 270 {lab=p3_3,p3_2,p3_1,p3_0}
+C {lab_pin.sym} 2140 270 0 0 {name=l36 sig_type=std_logic lab=p3_3,p3_2,p3_1,p3_0}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2300 200 0 0 {name=SP3E[1:0] w=2u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2320 230 0 1 {name=l40 sig_type=std_logic lab=p3[2],p3[0]}
+C {lab_pin.sym} 2320 230 0 1 {name=l40 sig_type=std_logic lab=p3_2,p3_0}
 C {lab_pin.sym} 2280 200 0 1 {name=l41 sig_type=std_logic lab=bp3}
 C {lab_pin.sym} 2320 200 0 0 {name=l42 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2300 400 0 0 {name=SP3O[1:0] w=2u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2320 430 0 1 {name=l43 sig_type=std_logic lab=p3[3],p3[1]}
+C {lab_pin.sym} 2320 430 0 1 {name=l43 sig_type=std_logic lab=p3_3,p3_1}
 C {lab_pin.sym} 2280 400 0 1 {name=l44 sig_type=std_logic lab=bn3}
 C {lab_pin.sym} 2320 400 0 0 {name=l45 sig_type=std_logic lab=vdd}
-N 2320 170 2400 170 {lab=p4[1:0]}
-N 2320 370 2400 370 {lab=p4[1:0]}
-N 2400 170 2400 270 {lab=p4[1:0]}
-N 2400 270 2400 370 {lab=p4[1:0]}
-N 2400 270 2440 270 {lab=p4[1:0]}
-C {lab_pin.sym} 2440 270 0 0 {name=l46 sig_type=std_logic lab=p4[1:0]}
+N 2320 170 2400 170 {lab=p4_1,p4_0}
+N 2320 370 2400 370 {lab=p4_1,p4_0}
+N 2400 170 2400 270 {lab=p4_1,p4_0}
+N 2400 270 2400 370 {lab=p4_1,p4_0}
+N 2400 270 2440 270 {lab=p4_1,p4_0}
+C {lab_pin.sym} 2440 270 0 0 {name=l46 sig_type=std_logic lab=p4_1,p4_0}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2600 200 0 0 {name=SP4E w=2u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2620 230 0 1 {name=l50 sig_type=std_logic lab=p4[0]}
+C {lab_pin.sym} 2620 230 0 1 {name=l50 sig_type=std_logic lab=p4_0}
 C {lab_pin.sym} 2580 200 0 1 {name=l51 sig_type=std_logic lab=bp4}
 C {lab_pin.sym} 2620 200 0 0 {name=l52 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2600 400 0 0 {name=SP4O w=2u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2620 430 0 1 {name=l53 sig_type=std_logic lab=p4[1]}
+C {lab_pin.sym} 2620 430 0 1 {name=l53 sig_type=std_logic lab=p4_1}
 C {lab_pin.sym} 2580 400 0 1 {name=l54 sig_type=std_logic lab=bn4}
 C {lab_pin.sym} 2620 400 0 0 {name=l55 sig_type=std_logic lab=vdd}
 N 2620 170 2700 170 {lab=tp}
@@ -145,60 +145,60 @@ C {sg13g2_pr/sg13_hv_nmos.sym} 1400 1060 0 0 {name=SN0O[15:0] w=1u l=0.45u ng=1 
 C {lab_pin.sym} 1420 1030 0 1 {name=l63 sig_type=std_logic lab=vhn,d29,d27,d25,d23,d21,d19,d17,d15,d13,d11,d9,d7,d5,d3,d1}
 C {lab_pin.sym} 1380 1060 0 1 {name=l64 sig_type=std_logic lab=bp0}
 C {lab_pin.sym} 1420 1060 0 0 {name=l65 sig_type=std_logic lab=vss}
-N 1420 890 1500 890 {lab=n1[15:0]}
-N 1420 1090 1500 1090 {lab=n1[15:0]}
-N 1500 890 1500 990 {lab=n1[15:0]}
-N 1500 990 1500 1090 {lab=n1[15:0]}
-N 1500 990 1540 990 {lab=n1[15:0]}
-C {lab_pin.sym} 1540 990 0 0 {name=l66 sig_type=std_logic lab=n1[15:0]}
+N 1420 890 1500 890 {lab=n1_15,n1_14,n1_13,n1_12,n1_11,n1_10,n1_9,n1_8,n1_7,n1_6,n1_5,n1_4,n1_3,n1_2,n1_1,n1_0}
+N 1420 1090 1500 1090 {lab=n1_15,n1_14,n1_13,n1_12,n1_11,n1_10,n1_9,n1_8,n1_7,n1_6,n1_5,n1_4,n1_3,n1_2,n1_1,n1_0}
+N 1500 890 1500 990 {lab=n1_15,n1_14,n1_13,n1_12,n1_11,n1_10,n1_9,n1_8,n1_7,n1_6,n1_5,n1_4,n1_3,n1_2,n1_1,n1_0}
+N 1500 990 1500 1090 {lab=n1_15,n1_14,n1_13,n1_12,n1_11,n1_10,n1_9,n1_8,n1_7,n1_6,n1_5,n1_4,n1_3,n1_2,n1_1,n1_0}
+N 1500 990 1540 990 {lab=n1_15,n1_14,n1_13,n1_12,n1_11,n1_10,n1_9,n1_8,n1_7,n1_6,n1_5,n1_4,n1_3,n1_2,n1_1,n1_0}
+C {lab_pin.sym} 1540 990 0 0 {name=l66 sig_type=std_logic lab=n1_15,n1_14,n1_13,n1_12,n1_11,n1_10,n1_9,n1_8,n1_7,n1_6,n1_5,n1_4,n1_3,n1_2,n1_1,n1_0}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1700 860 0 0 {name=SN1E[7:0] w=1u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1720 830 0 1 {name=l70 sig_type=std_logic lab=n1[14],n1[12],n1[10],n1[8],n1[6],n1[4],n1[2],n1[0]}
+C {lab_pin.sym} 1720 830 0 1 {name=l70 sig_type=std_logic lab=n1_14,n1_12,n1_10,n1_8,n1_6,n1_4,n1_2,n1_0}
 C {lab_pin.sym} 1680 860 0 1 {name=l71 sig_type=std_logic lab=bn1}
 C {lab_pin.sym} 1720 860 0 0 {name=l72 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1700 1060 0 0 {name=SN1O[7:0] w=1u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1720 1030 0 1 {name=l73 sig_type=std_logic lab=n1[15],n1[13],n1[11],n1[9],n1[7],n1[5],n1[3],n1[1]}
+C {lab_pin.sym} 1720 1030 0 1 {name=l73 sig_type=std_logic lab=n1_15,n1_13,n1_11,n1_9,n1_7,n1_5,n1_3,n1_1}
 C {lab_pin.sym} 1680 1060 0 1 {name=l74 sig_type=std_logic lab=bp1}
 C {lab_pin.sym} 1720 1060 0 0 {name=l75 sig_type=std_logic lab=vss}
-N 1720 890 1800 890 {lab=n2[7:0]}
-N 1720 1090 1800 1090 {lab=n2[7:0]}
-N 1800 890 1800 990 {lab=n2[7:0]}
-N 1800 990 1800 1090 {lab=n2[7:0]}
-N 1800 990 1840 990 {lab=n2[7:0]}
-C {lab_pin.sym} 1840 990 0 0 {name=l76 sig_type=std_logic lab=n2[7:0]}
+N 1720 890 1800 890 {lab=n2_7,n2_6,n2_5,n2_4,n2_3,n2_2,n2_1,n2_0}
+N 1720 1090 1800 1090 {lab=n2_7,n2_6,n2_5,n2_4,n2_3,n2_2,n2_1,n2_0}
+N 1800 890 1800 990 {lab=n2_7,n2_6,n2_5,n2_4,n2_3,n2_2,n2_1,n2_0}
+N 1800 990 1800 1090 {lab=n2_7,n2_6,n2_5,n2_4,n2_3,n2_2,n2_1,n2_0}
+N 1800 990 1840 990 {lab=n2_7,n2_6,n2_5,n2_4,n2_3,n2_2,n2_1,n2_0}
+C {lab_pin.sym} 1840 990 0 0 {name=l76 sig_type=std_logic lab=n2_7,n2_6,n2_5,n2_4,n2_3,n2_2,n2_1,n2_0}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2000 860 0 0 {name=SN2E[3:0] w=1u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2020 830 0 1 {name=l80 sig_type=std_logic lab=n2[6],n2[4],n2[2],n2[0]}
+C {lab_pin.sym} 2020 830 0 1 {name=l80 sig_type=std_logic lab=n2_6,n2_4,n2_2,n2_0}
 C {lab_pin.sym} 1980 860 0 1 {name=l81 sig_type=std_logic lab=bn2}
 C {lab_pin.sym} 2020 860 0 0 {name=l82 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2000 1060 0 0 {name=SN2O[3:0] w=1u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2020 1030 0 1 {name=l83 sig_type=std_logic lab=n2[7],n2[5],n2[3],n2[1]}
+C {lab_pin.sym} 2020 1030 0 1 {name=l83 sig_type=std_logic lab=n2_7,n2_5,n2_3,n2_1}
 C {lab_pin.sym} 1980 1060 0 1 {name=l84 sig_type=std_logic lab=bp2}
 C {lab_pin.sym} 2020 1060 0 0 {name=l85 sig_type=std_logic lab=vss}
-N 2020 890 2100 890 {lab=n3[3:0]}
-N 2020 1090 2100 1090 {lab=n3[3:0]}
-N 2100 890 2100 990 {lab=n3[3:0]}
-N 2100 990 2100 1090 {lab=n3[3:0]}
-N 2100 990 2140 990 {lab=n3[3:0]}
-C {lab_pin.sym} 2140 990 0 0 {name=l86 sig_type=std_logic lab=n3[3:0]}
+N 2020 890 2100 890 {lab=n3_3,n3_2,n3_1,n3_0}
+N 2020 1090 2100 1090 {lab=n3_3,n3_2,n3_1,n3_0}
+N 2100 890 2100 990 {lab=n3_3,n3_2,n3_1,n3_0}
+N 2100 990 2100 1090 {lab=n3_3,n3_2,n3_1,n3_0}
+N 2100 990 2140 990 {lab=n3_3,n3_2,n3_1,n3_0}
+C {lab_pin.sym} 2140 990 0 0 {name=l86 sig_type=std_logic lab=n3_3,n3_2,n3_1,n3_0}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2300 860 0 0 {name=SN3E[1:0] w=1u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2320 830 0 1 {name=l90 sig_type=std_logic lab=n3[2],n3[0]}
+C {lab_pin.sym} 2320 830 0 1 {name=l90 sig_type=std_logic lab=n3_2,n3_0}
 C {lab_pin.sym} 2280 860 0 1 {name=l91 sig_type=std_logic lab=bn3}
 C {lab_pin.sym} 2320 860 0 0 {name=l92 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2300 1060 0 0 {name=SN3O[1:0] w=1u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2320 1030 0 1 {name=l93 sig_type=std_logic lab=n3[3],n3[1]}
+C {lab_pin.sym} 2320 1030 0 1 {name=l93 sig_type=std_logic lab=n3_3,n3_1}
 C {lab_pin.sym} 2280 1060 0 1 {name=l94 sig_type=std_logic lab=bp3}
 C {lab_pin.sym} 2320 1060 0 0 {name=l95 sig_type=std_logic lab=vss}
-N 2320 890 2400 890 {lab=n4[1:0]}
-N 2320 1090 2400 1090 {lab=n4[1:0]}
-N 2400 890 2400 990 {lab=n4[1:0]}
-N 2400 990 2400 1090 {lab=n4[1:0]}
-N 2400 990 2440 990 {lab=n4[1:0]}
-C {lab_pin.sym} 2440 990 0 0 {name=l96 sig_type=std_logic lab=n4[1:0]}
+N 2320 890 2400 890 {lab=n4_1,n4_0}
+N 2320 1090 2400 1090 {lab=n4_1,n4_0}
+N 2400 890 2400 990 {lab=n4_1,n4_0}
+N 2400 990 2400 1090 {lab=n4_1,n4_0}
+N 2400 990 2440 990 {lab=n4_1,n4_0}
+C {lab_pin.sym} 2440 990 0 0 {name=l96 sig_type=std_logic lab=n4_1,n4_0}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2600 860 0 0 {name=SN4E w=1u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2620 830 0 1 {name=l100 sig_type=std_logic lab=n4[0]}
+C {lab_pin.sym} 2620 830 0 1 {name=l100 sig_type=std_logic lab=n4_0}
 C {lab_pin.sym} 2580 860 0 1 {name=l101 sig_type=std_logic lab=bn4}
 C {lab_pin.sym} 2620 860 0 0 {name=l102 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2600 1060 0 0 {name=SN4O w=1u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2620 1030 0 1 {name=l103 sig_type=std_logic lab=n4[1]}
+C {lab_pin.sym} 2620 1030 0 1 {name=l103 sig_type=std_logic lab=n4_1}
 C {lab_pin.sym} 2580 1060 0 1 {name=l104 sig_type=std_logic lab=bp4}
 C {lab_pin.sym} 2620 1060 0 0 {name=l105 sig_type=std_logic lab=vss}
 N 2620 890 2700 890 {lab=tn}
