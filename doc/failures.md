@@ -227,3 +227,26 @@ under mismatch x sits at R times the copies' offset current plus half the contro
 asymmetry, 23 to 40 mV. Fix: the check now tests what marks a wrong state: agnd within 2% of
 mid-rail, the bias lines within their range and x within 80 mV of agnd (a third of the class-A
 bias in R).
+
+## Layout
+
+**Every rppd failed the kit's rule Rppd.c (SalBlock to Cont exactly 0.20 um).** Magic writes
+rppd without EXTBlock, and layout/extblock.py first laid EXTBlock over the resistor's whole
+pSD, which with the generator's guard ring also covers the ring's contacts; the deck then took
+those contacts for the resistor's own (320 markers in cpair). Fix: EXTBlock goes over the
+resistor's poly, body and heads, grown by the 0.18 um of rule Rppd.d, and stays off the ring.
+A first try with the heads alone (no body) left the resistor unrecognised by LVS.
+
+**The capacitor pair's bench printed nothing.** It ran two ac analyses, one per plate, and the
+second plot did not hold the first one's vectors. Fix: both plates are driven together, so the
+n1 to n2 coupling carries no current and one analysis gives both capacitances.
+
+**n1 and n2 coupled by 9.3 fF in cpair.** Their metal3 buses ran side by side 0.6 um apart
+along the channel. Fix: a vss metal3 shield between them; the coupling is 0.73 fF.
+
+**The drawn dac renamed its switch-tree nodes.** xschem's bus notation (p1[15:0]) netlists as
+p1[15] and so on, while the simulated tester sets the tree nodes from the codes by their names
+p1_15, so its guesses went to nodes that no longer existed (the typical trim still converged).
+Fix: the trees' labels are comma lists of the old names; netgen matches the drawing against
+the generator's former netlist.
+
