@@ -43,24 +43,37 @@ def metal3_af_per_um(pdk_root):
 
 
 def floorplan(sizes):
-    """Lower-left corner and mirror of each instance, from the cells' sizes (um).
+    """Lower-left corner and orientation of each instance, from the cells' sizes (um).
 
-    The capacitor pair sits in the middle with n1 and n2 on its left edge; modvcc 1 to
-    its left, modvcc 2 mirrored to its right so that their sides face the pair; each x
-    resistor under its modvcc, the two r3 halves under the pair.
+    modvcc has its z outputs on its left edge, its y and ref inputs on its top edge and x on
+    its right edge. The capacitor pair, mirrored so that n1 and n2 leave on its right edge,
+    faces a column of the two modvcc, whose outputs face it; modvcc 2 is flipped upside down
+    so that the two cells' inputs meet in the gap between them. Each x resistor sits at its
+    modvcc's x, and the two r3 halves above the pair, between the n3 pins of both modvcc.
+    R0 keeps a cell as drawn, MY mirrors it left to right, MX top to bottom.
     """
     wm, hm = sizes["modvcc"]
     wc, hc = sizes["cpair"]
     we, he = sizes["eres"]
+    xm = wc + GAP
     return {
-        "xc": (0.0, 0.0, False),
-        "xdvcc1": (-GAP - wm, 0.0, False),
-        "xdvcc2": (wc + GAP, 0.0, True),
-        "xr1": (-GAP - we, -GAP - he, False),
-        "xr2": (wc + GAP, -GAP - he, False),
-        "xr3a": (wc / 2 - we - GAP / 2, -GAP - he, False),
-        "xr3b": (wc / 2 + GAP / 2, -GAP - he, False),
+        "xc": (0.0, 0.0, "MY"),
+        "xdvcc1": (xm, 0.0, "R0"),
+        "xdvcc2": (xm, hm + GAP, "MX"),
+        "xr1": (xm + wm + GAP, hm / 2 - he / 2, "R0"),
+        "xr2": (xm + wm + GAP, hm + GAP + hm / 2 - he / 2, "R0"),
+        "xr3a": (wc - we, hc + GAP, "R0"),
+        "xr3b": (wc - we, hc + 2 * GAP + he, "R0"),
     }
+
+
+def transform(box, x, y, orientation):
+    """The transformation that puts a cell's box at (x, y) in the given orientation."""
+    if orientation == "MY":
+        return db.DCplxTrans(1, 180, True, db.DVector(x + box.right, y - box.bottom))
+    if orientation == "MX":
+        return db.DCplxTrans(1, 0, True, db.DVector(x - box.left, y + box.top))
+    return db.DCplxTrans(1, 0, False, db.DVector(x - box.left, y - box.bottom))
 
 
 def ports(layout, cell):
@@ -91,12 +104,7 @@ def main(build, pdk_root):
     where = {net: [] for net in NETS}
     for inst, (cellname, nets) in CONNECT.items():
         cell, box = cells[cellname]
-        x, y, mirror = place[inst]
-        # the cell's box moved to (x, y); a mirror flips it about its own vertical centre line
-        if mirror:
-            trans = db.DCplxTrans(1, 180, True, db.DVector(x + box.right, y - box.bottom))
-        else:
-            trans = db.DCplxTrans(1, 0, False, db.DVector(x - box.left, y - box.bottom))
+        trans = transform(box, *place[inst])
         top.insert(db.DCellInstArray(cell.cell_index(), trans))
         for port, net in nets.items():
             if port not in pins[cellname]:
