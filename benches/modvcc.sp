@@ -1,4 +1,5 @@
-* modvcc bench: x loop margin, port phase, tracking, x resistance, copy gain error and headroom
+* modvcc bench: x loop margin, port phase, tracking, x resistance and copy gain error
+* (headroom is benches/modvcc_hr.sp: it reads devices, which an extracted netlist renumbers)
 
 * supplies; the bias cell on its own vddb so that ivdd is the cell's alone
 vvdd vdd 0 dc {vdd} pwl(0 0 10u {vdd})
@@ -51,8 +52,6 @@ let alpha = 0
 let beta = 0
 let rx_ohm = 0
 let iu_ua = 0
-let hr_mv = 0
-let hrmin = 10
 let zoff_ua = 0
 let xoff_mv = 0
 let gerr2_dc_pct = 0
@@ -159,28 +158,6 @@ alter @iix[acmag] = 1
 ac lin 1 1k 1k
 let const.rx_ohm = real((v(x)-v(agnd))/(1-i(vix)))
 
-* headroom: worst vds - vdsat of the stacked devices at rest and at the +-80 mV signal peaks
-foreach vy 0 0.08 -0.08
-  alter vy1 dc = $vy
-  op
-  let hrn = vector(10)
-  let hrn[0] = @n.xdut.xnl2.nsg13_hv_nmos[vds] - @n.xdut.xnl2.nsg13_hv_nmos[vdss]
-  let hrn[1] = @n.xdut.xnl2k.nsg13_hv_nmos[vds] - @n.xdut.xnl2k.nsg13_hv_nmos[vdss]
-  let hrn[2] = @n.xdut.xnl1.nsg13_hv_nmos[vds] - @n.xdut.xnl1.nsg13_hv_nmos[vdss]
-  let hrn[3] = @n.xdut.xnd.nsg13_hv_nmos[vds] - @n.xdut.xnd.nsg13_hv_nmos[vdss]
-  let hrn[4] = @n.xdut.xndk.nsg13_hv_nmos[vds] - @n.xdut.xndk.nsg13_hv_nmos[vdss]
-  let hrn[5] = @n.xdut.xn1.nsg13_hv_nmos[vds] - @n.xdut.xn1.nsg13_hv_nmos[vdss]
-  let hrn[6] = @n.xdut.xn3.nsg13_hv_nmos[vds] - @n.xdut.xn3.nsg13_hv_nmos[vdss]
-  let hrn[7] = abs(@n.xdut.xmf.nsg13_hv_pmos[vds]) - abs(@n.xdut.xmf.nsg13_hv_pmos[vdss])
-  let hrn[8] = abs(@n.xdut.xpe.nsg13_hv_pmos[vds]) - abs(@n.xdut.xpe.nsg13_hv_pmos[vdss])
-  let hrn[9] = abs(@n.xdut.xps1.nsg13_hv_pmos[vds]) - abs(@n.xdut.xps1.nsg13_hv_pmos[vdss])
-  let hrw = vecmin(hrn)
-  echo "vy1 $vy: margins nl2 nl2k nl1 nd ndk n1 n3 mf pe ps1 (V): $&hrn"
-  if hrw < hrmin
-    let hrmin = hrw
-  end
-end
-let const.hr_mv = hrmin*1e3
 
 setplot const
 if ok > 0
@@ -191,7 +168,6 @@ if ok > 0
   print rx_ohm
   print ivdd_ua
   print iu_ua
-  print hr_mv
   print gerr2_dc_pct
   print gerr3_dc_pct
   print gerr2_4m_pct

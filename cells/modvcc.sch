@@ -376,39 +376,3 @@ C {lab_pin.sym} 320 2420 0 1 {name=l248 sig_type=std_logic lab=nb}
 C {lab_pin.sym} 360 2450 0 0 {name=l249 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 360 2420 0 0 {name=l250 sig_type=std_logic lab=vss}
 T {nb is not used here, gate load only so the port is not left open} 380 2460 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 680 2420 0 0 {name=WX C=10f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 680 2390 0 0 {name=l251 sig_type=std_logic lab=x}
-C {lab_pin.sym} 680 2450 0 0 {name=l252 sig_type=std_logic lab=vss}
-T {x wiring and n-well of the follower, estimated} 720 2460 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 1020 2420 0 0 {name=WG C=5f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 1020 2390 0 0 {name=l253 sig_type=std_logic lab=g}
-C {lab_pin.sym} 1020 2450 0 0 {name=l254 sig_type=std_logic lab=vss}
-T {estimated} 1060 2460 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 1360 2420 0 0 {name=WD C=12f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 1360 2390 0 0 {name=l255 sig_type=std_logic lab=dz}
-C {lab_pin.sym} 1360 2450 0 0 {name=l256 sig_type=std_logic lab=vss}
-T {sense line to four larger copies, estimated} 1400 2460 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 1700 2420 0 0 {name=WE C=5f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 1700 2390 0 0 {name=l257 sig_type=std_logic lab=e}
-C {lab_pin.sym} 1700 2450 0 0 {name=l258 sig_type=std_logic lab=vss}
-T {estimated} 1740 2460 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 0 2640 0 0 {name=WK C=10f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 0 2610 0 0 {name=l259 sig_type=std_logic lab=kd}
-C {lab_pin.sym} 0 2670 0 0 {name=l260 sig_type=std_logic lab=vss}
-T {cascode line to seven gates, estimated} 40 2680 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 340 2640 0 0 {name=WZ1 C=5f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 340 2610 0 0 {name=l261 sig_type=std_logic lab=zp1}
-C {lab_pin.sym} 340 2670 0 0 {name=l262 sig_type=std_logic lab=vss}
-T {estimated} 380 2680 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 680 2640 0 0 {name=WZ2 C=5f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 680 2610 0 0 {name=l263 sig_type=std_logic lab=zp2}
-C {lab_pin.sym} 680 2670 0 0 {name=l264 sig_type=std_logic lab=vss}
-T {estimated} 720 2680 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 1020 2640 0 0 {name=WZ3 C=5f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 1020 2610 0 0 {name=l265 sig_type=std_logic lab=zp3}
-C {lab_pin.sym} 1020 2670 0 0 {name=l266 sig_type=std_logic lab=vss}
-T {estimated} 1060 2680 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 1360 2640 0 0 {name=WZ4 C=5f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 1360 2610 0 0 {name=l267 sig_type=std_logic lab=zn1}
-C {lab_pin.sym} 1360 2670 0 0 {name=l268 sig_type=std_logic lab=vss}
-T {estimated} 1400 2680 0 0 0.15 0.15 {}
