@@ -19,12 +19,13 @@ xr3b n3 vcp3 vcn3 eres
 
 xc n1 n2 vss cpair
 
-* wiring, estimated
-xw1 n1 vss cparasitic C=30f
-xw2 n2 vss cparasitic C=30f
-xw3 n3 vss cparasitic C=30f
-xwx1 x1 vss cparasitic C=15f
-xwx2 x2 vss cparasitic C=15f
+* wiring between the cells: lengths from the floorplan (layout/core.py, build/layout/core_nets.txt)
+* times 67.5 aF/um of 0.4 um metal3 over substrate; the cells' own wiring is in their extraction
+xw1 n1 vss cparasitic C=6.5f ; 96 um: modvcc 1 zp1, modvcc 2 y1, cpair n1
+xw2 n2 vss cparasitic C=9.5f ; 141 um: modvcc 1 y1, modvcc 2 zn1, cpair n2
+xw3 n3 vss cparasitic C=7.7f ; 113 um: modvcc 1 y2, modvcc 2 zp1, both r3 halves
+xwx1 x1 vss cparasitic C=1.3f ; 19 um: modvcc 1 x, r1
+xwx2 x2 vss cparasitic C=1.6f ; 24 um: modvcc 2 x, r2
 .ends core_open
 
 .subckt core vdd vss agnd vcp1 vcn1 vcp2 vcn2 vcp3 vcn3 nb pb nc pc n3 ibp ibr ihp
