@@ -28,28 +28,53 @@ alone.
 
 | Cell | Ports | Function |
 |---|---|---|
-| modvcc | vdd vss ref y1 y2 x xfb zp1 zp2 zp3 zn1 nb pb nc pc | V(x) = V(ref) + V(y1) - V(y2); three copies of I(x) out, one inverted; copies degenerated in rppd for matching; 248 fF lead capacitor on x |
+| modvcc | vdd vss ref y1 y2 x xfb zp1 zp2 zp3 zn1 nb pb nc pc | V(x) = V(ref) + V(y1) - V(y2); three copies of I(x) out, one inverted; copies degenerated in rppd for matching; 292 fF lead capacitor on x |
 | eres | a vcp vcn | R = 1 / (4 k Vov); R3 is two in parallel |
 | cpair | n1 n2 vss | C1 = C2 = 5 pF, four interleaved units each, 21 ohm rppd in series |
 | isplit | vdd vss iin o2 o4 nb pb nc pc | class-A input splitter, 35 uA, regulated common-gate input, two inverted copies of iin |
 | bias | vdd vss agnd vhp vlp vln vhn nb pb nc pc | unit current from a threshold voltage over rppd for the signal path; beta multiplier on rppd for the span levels (eres replicas); a start-up for each |
 | agnd_buf | vdd vss out fb nb pb | rppd divider and two-stage Miller follower |
-| dac | vdd vss vhp vlp vln vhn b0..b4 tp tn | mirrored rppd strings, 5-bit single-device switch trees (typed out by tools/dacgen.py) |
+| dac | vdd vss vhp vlp vln vhn b0..b4 tp tn | mirrored rppd strings, 5-bit single-device switch trees as instance arrays (string segments typed in by tools/dacgen.py) |
 | vcbufp, vcbufn | vdd vss in out fb nb pb nc pc | control-line buffers, one per control node |
 | zload | vdd vss in pb | dummy load for unused z outputs |
 
-The leaf cells are hand-written subcircuits in cells/*.spice with the reasons for their sizes
-beside the devices; tools/spice2sch.py types each out as an xschem schematic (cells/*.sch),
-and xschem netlists the schematics for simulation. netlist/core.spice and
-netlist/winquad.spice are the hand-written levels above. The top ports are vdd vss iin ibp
+The leaf cells are drawn xschem schematics (cells/*.sch, each with its symbol cells/*.sym),
+with the reason for each size beside its device; xschem netlists them into build/cells for
+simulation and LVS. In the dac's sheet the segment lengths of the two strings are typed in by
+tools/dacgen.py from its step law, and a test holds the committed sheet to it. netlist/core.spice
+and netlist/winquad.spice are the hand-written levels above. The top ports are vdd vss iin ibp
 ibr ihp agnd f0..f4 q0..q4.
 
 The input splitter's copies are inverted, so from pin to pin the bandpass is in phase with
 iin at f0 (the plan's sign convention gives 180 deg); the macro bench checks 0 +- 10 deg. The
 follower and copies of each modvcc lag about 2.4 deg at 4 MHz, which would limit the notch to
-about 21 dB. A 248 fF capacitor on x (through 10 kohm, outside the x loop) draws a current that
-the z copies carry, a lead of Cx/C. The trim sets R C, so this lead is the same at every
+about 21 dB. A 292 fF capacitor on x (through 10 kohm, outside the x loop) draws a current that
+the z copies carry, a lead of Cx/C; it was 248 fF on the schematic and grew with the extracted
+sense line. The trim sets R C, so this lead is the same at every
 corner, where an rppd lead in series with the capacitors moves by about 19%.
+
+## Layout
+
+The core's leaf cells are drawn, each by a short Magic Tcl script in layout/ that places the
+kit's device generators and paints its wires and vias (`make layout`, into build/layout;
+layout/extblock.py adds the EXTBlock layer that Magic leaves off rppd):
+
+| Cell | Size (um) | Area (um2) | Matching |
+|---|---|---|---|
+| modvcc | 65.3 x 102.0 | 6,659 | input pairs interleaved common-centroid with dummies; sense diode and copies in one row with their rppd degeneration and cascodes, interleaved, dummies at both ends; guard rings |
+| eres | 32.1 x 9.0 | 288 | each device split in two halves, dummy m1a m2a m2b m1b dummy, every half in its own n-well and ntap ring |
+| cpair | 142.6 x 88.5 | 12,613 | eight units a b b a / b a a b, each with its own rppd and the same wire to its bus; a ring of dummy strips; a vss shield between the n1 and n2 buses |
+
+Each drawn cell has a configuration of its own (signoff/modvcc.toml, eres.toml, cpair.toml):
+the kit's KLayout DRC, LVS by Magic and netgen, capacitance extraction, and one row on the cell
+alone at the three corners (modvcc's x-loop phase margin, eres's HD2, cpair's C1/C2 ratio).
+signoff/winquad.toml simulates the three cells extracted wherever they appear. layout/core.py
+places the cells as the core's floorplan (build/layout/core.gds, 264.1 x 215.9 um, 57,007 um2
+of bounding box; the cells themselves take 27,083 um2: two modvcc, four eres, one cpair) and
+reports the lengths of the nets between them (build/layout/core_nets.txt), from which
+netlist/core.spice takes its wire loads. `make pngs` renders doc/layout_*.png from the GDS.
+
+![core floorplan](doc/layout_core.png)
 
 ## Trim
 
@@ -69,7 +94,9 @@ counts its power-ups, ops and ac points.
 
 | Command | What it does |
 |---|---|
-| `make cells` | schematics and their netlists in build/cells |
+| `make cells` | the schematics' netlists in build/cells |
+| `make layout` | the drawn cells' GDS and the core floorplan's net lengths in build/layout |
+| `make pngs` | doc/layout_*.png from the layout |
 | `make test` | the unit tests of the measurement and trim code (pytest) |
 | `make signoff` | `signoff run` on every configuration in signoff/ |
 | `make crossings` | the block benches at the crossings of the ranges, summary in doc/crossings.md |

@@ -250,3 +250,28 @@ p1_15, so its guesses went to nodes that no longer existed (the typical trim sti
 Fix: the trees' labels are comma lists of the old names; netgen matches the drawing against
 the generator's former netlist.
 
+
+**The modvcc bench stopped on the extracted cell.** It read the headroom of ten devices by name
+(@n.xdut.xnl2...), and the extracted netlist renumbers and splits the devices, so every
+extracted run ended in 'no such device'. Fix: the headroom block is a deck of its own,
+benches/modvcc_hr.sp, run on the schematic by `make crossings`; a capacitance-only extraction
+does not move the operating point, so the margins hold for the extracted cell too. Its control
+level is the 1.0 V that the old deck left set; at 1.22 V (the top of the span) the same deck gave
+-45 mV (the sense cascode at the +80 mV peak) at the crossing of fast transistors with
+high-value passives. That crossing is not a corner of the specification and the level was not
+run at the three corners; it stays open.
+
+**modvcc's own configuration could not measure its row.** Its bench fed the cell from the bias
+cell, which has no layout, and signoff does not measure a row whose bench holds an undrawn cell.
+Fix: a short bench (benches/modvcc_pm.sp) with the bias cell's schematic as a fixture of the
+deck and the drawn eres as the x load.
+
+**The notch fell to 31 dB at typical on the extracted core.** The lead capacitor on x (248 fF)
+had been sized against the schematic's lag, and the extracted sense line dz carries 56 fF
+against the 12 fF estimated (the kd line 84 fF, each z output about 50 fF), about 0.4 deg more
+lag in the copies. Fix: 292 fF (13.7 um square); the trim at the three corners without mismatch
+then gave 64.1, 44.3 and 34.4 dB.
+
+**Open: the follower's n-well on x is not in the extraction.** The kit's MOS model has no well
+junction, and Magic's capacitance extraction leaves the n-well (about 92 um2) to substrate out,
+so x is light by that junction's capacitance. The schematic's old 10 fF estimate on x counted it.
