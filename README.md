@@ -121,51 +121,58 @@ high-value passives, signoff/crossings/crossings.toml) and writes doc/crossings.
 
 ## Results
 
-All figures below come from transistor-level simulation of the schematics with estimated wire
-loads (not an extracted layout, not a model). They were made by the whole `signoff run
-signoff/winquad.toml` on commit 3e799cb (2026-12-24, verdict SIGNOFF OPEN, every row met but
-the model's, which is not built); its table is build/signoff/winquad/spec/table.md and the
-per-code notes are in each bench's command.log.
+All figures below come from transistor-level simulation in the whole `signoff run
+signoff/winquad.toml` of 2026-12-24 on commit 0b7dfe7 with the pending list of the next commit
+(verdict SIGNOFF FAIL then: slow mismatch sample 20 gave no value, see below; 16 min 16 s on 8
+cores, 124 core-minutes for the four configurations). modvcc, eres and cpair are simulated as
+drawn and extracted (capacitance only, Magic), with the core's wiring from the floorplan; bias,
+isplit, the dacs, the control buffers, agnd_buf and zload are schematics with estimated wire
+loads. signoff's table calls such a run "schematic", because not every cell of the macro is
+drawn. Its table is build/signoff/winquad/spec/table.md; the per-code notes are in each bench's
+command.log.
 
 | Row | Limit | Typical | Slow | Fast |
 |---|---|---|---|---|
-| f0 after trim (MHz) | 3.92 to 4.08 | 3.961 | 3.964 | 3.978 |
-| Q after trim | 1.8 to 2.2 | 2.003 | 2.007 | 1.996 |
-| trimmed codes (f, q) | | 15, 16 | 23, 24 | 7, 7 |
-| notch after trim (dB) | >= 30 | 42.7 | 49.6 | 38.0 |
-| bandpass THD, 20 uA p-p (dBc) | <= -40 | -47.7 | -49.3 | -44.9 |
-| untrimmed span, codes 0 to 31 (MHz) | <= 3.2 and >= 5.0 | | 1.91 to 5.57 | 2.81 to 8.19 |
-| carrier gain at 4.0 MHz from power-up (dB) | -1 to +1 | +0.00 | +0.05 | +0.21 |
-| agnd loop phase margin (deg) | >= 45 | 71.8 | 73.9 | 68.4 |
-| x loop phase margin, dvcc 1 / 2, worst of f codes 0, 16, 31 (deg) | >= 45 | 67.5 / 67.8 | 70.0 / 70.1 | 64.6 / 65.0 |
-| port phase at 4 MHz, dvcc 1, f codes 0 / 16 / 31 (deg) | budget +-0.35 | +3.62 / +0.34 / -1.68 | +4.88 / +1.17 / -1.05 | +2.24 / -0.69 / -2.61 |
-| control buffers: worst phase margin (deg) | >= 45 | 51.2 | 52.3 | 48.3 |
-| control buffers: worst Zout at 4 MHz (ohm, deg) | budget < 40, resistive | 20.9, 107 | 16.9, 107 | 33.9, 108 |
+| f0 after trim (MHz) | 3.92 to 4.08 | 3.998 | 4.019 | 3.992 |
+| Q after trim | 1.8 to 2.2 | 2.015 | 2.019 | 2.008 |
+| notch after trim (dB) | >= 30 | 64.1 | 44.3 | 34.4 |
+| bandpass THD, 20 uA p-p (dBc) | <= -40 | -46.4 | -46.8 | -44.2 |
+| untrimmed span, codes 0 to 31 (MHz) | <= 3.2 and >= 5.0 | | 1.93 to 5.67 | 2.81 to 8.27 |
+| carrier gain at 4.0 MHz from power-up (dB) | -1 to +1 | +0.09 | +0.14 | +0.28 |
+| agnd loop phase margin (deg) | >= 45 | 71.9 | 73.9 | 68.5 |
+| x loop phase margin, dvcc 1 / 2, worst of f codes 0, 16, 31 (deg) | >= 45 | 69.5 / 69.9 | 71.7 / 72.0 | 66.6 / 67.2 |
+| port phase at 4 MHz, dvcc 1, f codes 0 / 16 / 31 (deg) | budget +-0.35 | +4.19 / +0.77 / -1.31 | +5.46 / +1.59 / -0.70 | +2.86 / -0.21 / -2.21 |
+| control buffers: worst phase margin (deg) | >= 45 | 51.1 | 52.2 | 48.2 |
 | bias start-up, 10 us ramp (us) | <= 20 | 6.1 | 7.1 | 5.3 |
-| eres HD2 at +-80 mV, 20 mV control asymmetry (dBc) | budget < -50 | -107 | -70 | -87 |
-| power at 3.3 V (mW) | <= 4.0 | 3.79 | | |
-| dynamic range, stretch (dB) | >= 60 | 37.1 | 39.3 | 34.7 |
-| f0 drift, -40 to 125 C, codes held, stretch (%) | <= 10 | 3.02 | | |
+| eres HD2 at +-80 mV, 20 mV control asymmetry (dBc), eres extracted | budget < -50 | -110 | -70 | -87 |
+| power at 3.3 V (mW) | <= 4.0 | 3.81 | | |
+| dynamic range, stretch (dB) | >= 60 | 37.0 | 39.2 | 34.6 |
+| f0 drift, -40 to 125 C, codes held, stretch (%) | <= 10 | 3.43 | | |
 
-Mismatch, slow corner, 20 samples with the trim rerun on each (same run): all 20 meet the f0
-and Q rows. f0 spans 3.960 to 4.042 MHz (sigma 0.029 MHz), Q 1.953 to 2.020 (sigma 0.017) and
-the notch 37.8 to 73.9 dB (sigma 9.3 dB). The worst offset of the six control buffers is 8.73 mV
-(row vcbuf_offset_mismatch, at most 10 mV).
+The drawn cells' own configurations, same run, extracted: modvcc's x-loop phase margin 65.8 to
+66.8 deg, eres's HD2 -70.3 dBc at worst, cpair's C1/C2 - 1 within 0.0014% (limit 0.5%);
+each is clean in the kit's DRC and matches in LVS.
+
+Mismatch, slow corner, 20 samples with the trim rerun on each (same run): sample 20's power-up
+transient stopped at 2.32 us with 'timestep too small' and gave no value, so the rows
+mismatch_yield and notch_mismatch are open (signoff/pending; the same sample powers up with
+modvcc's schematic). The other 19 meet the f0 and Q rows: f0 3.960 to 4.040 MHz (sigma 0.025),
+Q 1.978 to 2.026 (sigma 0.015), notch 33.8 to 64.1 dB (sigma 7.7). The worst offset of the six
+control buffers is 8.68 mV (row vcbuf_offset_mismatch, at most 10 mV).
 
 The port phase at f codes 0 and 31 is outside the +-0.35 deg budget of the plan. The lead of
 Cx/C is held by the trim at the trimmed code only, and at a fixed 4 MHz it grows with R, so it
-cannot be flat over the codes as well. At the trimmed codes the in-place port phase was +0.13
-to +0.45 deg over the corners, read once by a scratch deck of the xloop kind before the dac's
-fine steps were moved (not part of the sign-off run). signoff/pending keeps this row with its
-attempts.
+cannot be flat over the codes as well. signoff/pending keeps this row with its attempts.
 
 ## Status
 
-The circuits are transistors on schematics with estimated wire loads. Every row of the
-specification that runs on them is met at the three corners and under mismatch. Not built yet: the drawn core and its extraction, the Verilog-A
-model, the planted faults and the datasheet. signoff/pending lists these and every figure that is not met yet, with its best
-value. Design failures and their fixes are kept in doc/failures.md, and the design review
-in doc/design_review.rst.
+The core (modvcc, eres, cpair) is drawn and simulated extracted; the other cells are
+schematics with estimated wire loads. Every row of the specification that runs is met at the
+three corners; under mismatch one slow sample does not power up with the extracted modvcc.
+Not built yet: the Verilog-A model, the two planted circuit faults and the datasheet.
+signoff/pending lists these and every figure that is not met yet, with its best value. Design
+failures and their fixes are kept in doc/failures.md, and the design review in
+doc/design_review.rst.
 
 Python 3.11 with NumPy; pytest is installed by .ci/run from PyPI. ngspice 45, xschem and the
 IHP SG13G2 kit are taken from the machine.
