@@ -122,7 +122,7 @@ high-value passives, signoff/crossings/crossings.toml) and writes doc/crossings.
 ## Results
 
 All figures below come from transistor-level simulation in the whole `signoff run
-signoff/winquad.toml` of 2026-12-24 on commit 0b7dfe7 with the pending list of the next commit
+signoff/winquad.toml` of 2026-12-24 on commit aba6523 (the commits after it change documents and signoff/pending only)
 (verdict SIGNOFF FAIL then: slow mismatch sample 20 gave no value, see below; 16 min 16 s on 8
 cores, 124 core-minutes for the four configurations). modvcc, eres and cpair are simulated as
 drawn and extracted (capacitance only, Magic), with the core's wiring from the floorplan; bias,
