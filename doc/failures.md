@@ -275,3 +275,15 @@ then gave 64.1, 44.3 and 34.4 dB.
 **Open: the follower's n-well on x is not in the extraction.** The kit's MOS model has no well
 junction, and Magic's capacitance extraction leaves the n-well (about 92 um2) to substrate out,
 so x is light by that junction's capacitance. The schematic's old 10 fF estimate on x counted it.
+
+**Slow mismatch sample 20 stopped in its power-up with the extracted modvcc.** The tester's
+12 us power-up transient ended at 2.32 us (vdd 1.39 V, the bias not started) with 'timestep
+too small' at iin; the other 19 samples and the three corners power up. With modvcc's
+schematic the same deck runs through. The extracted modvcc holds 27 nodes that connect to
+nothing but capacitors and the extractor's 1e15 ohm to ground; each is the body of an rppd
+(PolyRes and the RES marker, between the resistor's two heads), which the extraction keeps
+apart from the resistor's terminals. With those 27 nodes tied to vss by 1 ohm in a copy of the
+deck, the sample powers up through the whole 12 us. This is how signoff's capacitance
+extraction treats rppd, so the rows stand open with a 'tool:' reason; not mended in the
+layout yet (a body cannot be tied without shorting the resistor).
+
