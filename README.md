@@ -155,8 +155,9 @@ each is clean in the kit's DRC and matches in LVS.
 
 Mismatch, slow corner, 20 samples with the trim rerun on each (same run): sample 20's power-up
 transient stopped at 2.32 us with 'timestep too small' and gave no value, so the rows
-mismatch_yield and notch_mismatch are open (signoff/pending; the same sample powers up with
-modvcc's schematic). The other 19 meet the f0 and Q rows: f0 3.960 to 4.040 MHz (sigma 0.025),
+mismatch_yield and notch_mismatch are open (signoff/pending). The same sample powers up with
+modvcc's schematic, and with the extracted modvcc once the 27 rppd bodies that the extraction
+leaves as nodes of their own are tied down in a copy of the deck (doc/failures.md). The other 19 meet the f0 and Q rows: f0 3.960 to 4.040 MHz (sigma 0.025),
 Q 1.978 to 2.026 (sigma 0.015), notch 33.8 to 64.1 dB (sigma 7.7). The worst offset of the six
 control buffers is 8.68 mV (row vcbuf_offset_mismatch, at most 10 mV).
 
