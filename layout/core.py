@@ -13,7 +13,9 @@ import re
 import sys
 from pathlib import Path
 
-import klayout.db as db
+# klayout.db is imported where the layout is read: the route and capacitance functions are
+# tested with a Python that has no KLayout module
+
 
 PDK_TECH = "ihp-sg13g2/libs.tech/magic/ihp-sg13g2-extract.tech"
 WIRE_UM = 0.4       # width of a core route on metal3
@@ -32,9 +34,8 @@ CONNECT = {
 NETS = ["n1", "n2", "n3", "x1", "x2"]
 
 
-def metal3_af_per_um(pdk_root):
-    """Capacitance of a WIRE_UM wide metal3 line to substrate, aF per um of length."""
-    text = (Path(pdk_root) / PDK_TECH).read_text()
+def metal3_af_per_um(text):
+    """Capacitance of a WIRE_UM wide metal3 line to substrate, aF per um, from the extraction tech's text."""
     area = re.search(r"defaultareacap\s+allm3\s+metal3\s+([0-9.]+)", text)
     fringe = re.search(r"defaultperimeter\s+allm3\s+metal3\s+([0-9.]+)", text)
     if not area or not fringe:
@@ -68,12 +69,23 @@ def floorplan(sizes):
 
 
 def transform(box, x, y, orientation):
+    import klayout.db as db
+
     """The transformation that puts a cell's box at (x, y) in the given orientation."""
     if orientation == "MY":
         return db.DCplxTrans(1, 180, True, db.DVector(x + box.right, y - box.bottom))
     if orientation == "MX":
         return db.DCplxTrans(1, 0, True, db.DVector(x - box.left, y + box.top))
     return db.DCplxTrans(1, 0, False, db.DVector(x - box.left, y - box.bottom))
+
+
+def route_length(points):
+    """Length (um) of a rectilinear route through the pins: half the perimeter of their bounding box."""
+    if len(points) < 2:
+        sys.exit(f"a net needs two pins, not {len(points)}")
+    xs = [x for x, _ in points]
+    ys = [y for _, y in points]
+    return (max(xs) - min(xs)) + (max(ys) - min(ys))
 
 
 def ports(layout, cell):
@@ -87,6 +99,7 @@ def ports(layout, cell):
 
 
 def main(build, pdk_root):
+    import klayout.db as db
     core = db.Layout()
     core.dbu = 0.001
     top = core.create_cell("core")
@@ -114,16 +127,14 @@ def main(build, pdk_root):
             where[net].append((inst, port, point.x, point.y))
     out = Path(build) / "core.gds"
     core.write(str(out))
-    per_um = metal3_af_per_um(pdk_root)
+    per_um = metal3_af_per_um((Path(pdk_root) / PDK_TECH).read_text())
     bbox = top.dbbox()
     print(f"core floorplan: {bbox.width():.1f} x {bbox.height():.1f} um, {bbox.width() * bbox.height():.0f} um2 ({out})")
     print(f"metal3 route {WIRE_UM} um wide: {per_um:.1f} aF/um to substrate (kit's Magic extraction tech)")
     for net in NETS:
-        xs = [p[2] for p in where[net]]
-        ys = [p[3] for p in where[net]]
-        length = (max(xs) - min(xs)) + (max(ys) - min(ys))
+        length = route_length([(x, y) for _, _, x, y in where[net]])
         pinlist = " ".join(f"{inst}.{port}" for inst, port, _, _ in where[net])
-        print(f"net {net}: {len(xs)} pins ({pinlist}), {length:.1f} um, {length * per_um / 1000:.1f} fF")
+        print(f"net {net}: {len(where[net])} pins ({pinlist}), {length:.1f} um, {length * per_um / 1000:.1f} fF")
 
 
 if __name__ == "__main__":
