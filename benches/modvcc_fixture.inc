@@ -1,6 +1,10 @@
 * modvcc as fed in place, for the modvcc decks: supplies, the bias cell with its real load,
 * the eres x load with its control levels, z outputs read at agnd; inputs at agnd, y1 driven
 
+* the bias cell's schematic, for a configuration that does not list it (signoff/modvcc.toml,
+* where bias has no layout); where bias is a listed cell, signoff drops this copy
+.include $ROOT/build/cells/bias.spice
+
 * supplies; the bias cell on its own vddb so that ivdd is the cell's alone
 vvdd vdd 0 dc {vdd} pwl(0 0 10u {vdd})
 vvddb vddb 0 dc {vdd} pwl(0 0 10u {vdd})

@@ -263,8 +263,9 @@ run at the three corners; it stays open.
 
 **modvcc's own configuration could not measure its row.** Its bench fed the cell from the bias
 cell, which has no layout, and signoff does not measure a row whose bench holds an undrawn cell.
-Fix: a short bench (benches/modvcc_pm.sp) with the bias cell's schematic as a fixture of the
-deck and the drawn eres as the x load.
+Fix: the modvcc decks' shared fixture (benches/modvcc_fixture.inc) includes the bias cell's
+schematic, which signoff drops where bias is a listed cell, so signoff/modvcc.toml runs the
+modvcc bench itself, with the drawn eres as the x load.
 
 **The notch fell to 31 dB at typical on the extracted core.** The lead capacitor on x (248 fF)
 had been sized against the schematic's lag, and the extracted sense line dz carries 56 fF
