@@ -150,7 +150,7 @@ command.log.
 | f0 drift, -40 to 125 C, codes held, stretch (%) | <= 10 | 3.43 | | |
 
 The drawn cells' own configurations, extracted: modvcc's x-loop phase margin 66.6 to 67.7 deg
-(`signoff run signoff/modvcc.toml` on the commit that gave it the modvcc bench), eres's HD2 -70.3 dBc at worst, cpair's C1/C2 - 1 within 0.0014% (limit 0.5%), both in the same run as the table;
+(`signoff run signoff/modvcc.toml` of 2026-12-24 on eabe426), eres's HD2 -70.3 dBc at worst, cpair's C1/C2 - 1 within 0.0014% (limit 0.5%), both in the same run as the table;
 each is clean in the kit's DRC and matches in LVS.
 
 Mismatch, slow corner, 20 samples with the trim rerun on each (same run): sample 20's power-up
