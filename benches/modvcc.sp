@@ -1,4 +1,5 @@
-* modvcc bench: x loop margin, port phase, tracking, x resistance and copy gain error
+* modvcc bench: x loop margin, port phase, tracking, x resistance, and the copy gain error where the
+* copies differ (mismatch, or the drawn cell extracted)
 * (headroom is benches/modvcc_hr.sp: it reads devices, which an extracted netlist renumbers)
 
 .include $ROOT/benches/modvcc_fixture.inc
@@ -20,7 +21,7 @@ let gerr2_dc_pct = 0
 let gerr3_dc_pct = 0
 let gerr2_4m_pct = 0
 let gerr3_4m_pct = 0
-let notch_copy_db = 0
+let copy_diff = 0
 
 tran 20n 30u
 let ivdd = 0
@@ -107,14 +108,17 @@ let alpha2 = real(i(vzp2)/i(vix))
 let alpha3 = real(i(vzp3)/i(vix))
 let alphan = real(-i(vzn1)/i(vix))
 echo "copies zp2 $&alpha2 zp3 $&alpha3 zn1 $&alphan"
-* copy gain error against the copy into n3 (zp1): zp3 enters the notch (ibr), zp2 is ibp
+* copy gain error against the copy into n3 (zp1): zp3 enters the notch (ibr), zp2 is ibp. Copies with
+* nothing between them (the schematic without mismatch) agree to the solver's rounding, about 1e-14, and
+* prove nothing; each figure is printed only where the copies differ by more than 1e-9 (1e-7 %, 180 dB):
+* under mismatch, or drawn and extracted, where the copies' wiring differs
 let const.gerr2_dc_pct = 100*(real(i(vzp2)/i(vzp1))-1)
 let const.gerr3_dc_pct = 100*(real(i(vzp3)/i(vzp1))-1)
 ac lin 1 4meg 4meg
 let const.gerr2_4m_pct = 100*(real(i(vzp2)/i(vzp1))-1)
 let const.gerr3_4m_pct = 100*(real(i(vzp3)/i(vzp1))-1)
-* the nominal copies can match exactly, and db(0) stops the deck: a floor of 1e-15 (300 dB)
-let const.notch_copy_db = -db(abs(i(vzp3)/i(vzp1)-1)+1e-15)
+* what the zp3 copy alone leaves of the notch at 4 MHz, phase included
+let const.copy_diff = abs(i(vzp3)/i(vzp1)-1)
 alter @vy1[acmag] = 0
 alter @iix[acmag] = 1
 ac lin 1 1k 1k
@@ -130,11 +134,24 @@ if ok > 0
   print rx_ohm
   print ivdd_ua
   print iu_ua
-  print gerr2_dc_pct
-  print gerr3_dc_pct
-  print gerr2_4m_pct
-  print gerr3_4m_pct
-  print notch_copy_db
+  if abs(gerr2_dc_pct) gt 1e-7
+    print gerr2_dc_pct
+  end
+  if abs(gerr3_dc_pct) gt 1e-7
+    print gerr3_dc_pct
+  end
+  if abs(gerr2_4m_pct) gt 1e-7
+    print gerr2_4m_pct
+  end
+  if abs(gerr3_4m_pct) gt 1e-7
+    print gerr3_4m_pct
+  end
+  if copy_diff gt 1e-9
+    let notch_copy_db = -db(copy_diff)
+    print notch_copy_db
+  else
+    echo "zp3 and zp1 identical to 1e-9 at 4 MHz: no copy notch figure"
+  end
   print zoff_ua
   print xoff_mv
 else

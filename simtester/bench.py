@@ -298,14 +298,168 @@ def main_xloop(tester):
         say(f"phase{port}_deg", worst(phases[port], key=lambda value: -abs(value)))
 
 
+NOISE_SWEEP = "dec 40 10k 100meg"  # the row's band, 10 kHz to 100 MHz; 40 a decade for the in-band figure
+NOISE_POINTS = 161
+# The bandpass's own noise band: 2 to 8 MHz, f0 / 2 to 2 f0 about the 4 MHz target (the trim's check
+# window), integrated from the output density. Chosen over f0 +- ENBW / 2 because the output density is
+# already shaped by the bandpass (a band of its ENBW would count that shape twice) and because a fixed
+# band does not move with a measured Q; at Q = 2 it holds the main lobe down to |H|^2 = 0.1 at its ends.
+INBAND = (2.0e6, 8.0e6)
+MIN_BAND_POINTS = 8
+SOURCES = 5  # the largest sources printed as notes
+ADD_UP = 0.01  # the devices' powers must give the total's within 1%
+
+
+def band_power(freq, density, low, high):
+    """Integral of density**2 from low to high: A^2 from an output noise density in A/sqrt(Hz).
+
+    Each segment between sweep points is a power law in f, as ngspice integrates .noise, so a flat
+    density and one falling as 1/f are integrated exactly. The band must lie inside the sweep and
+    hold MIN_BAND_POINTS points.
+    """
+    freq = np.asarray(freq, dtype=float)
+    power = np.asarray(density, dtype=float) ** 2
+    if freq.ndim != 1 or power.shape != freq.shape or len(freq) < 2:
+        raise measure.SweepError(f"frequencies ({freq.size}) and densities ({power.size}) do not pair up")
+    if not (np.all(np.isfinite(freq)) and np.all(np.isfinite(power))):
+        raise measure.SweepError("the noise sweep has missing or non-finite points")
+    if freq[0] <= 0 or np.any(np.diff(freq) <= 0):
+        raise measure.SweepError("frequencies must be positive and strictly increasing")
+    if np.any(np.asarray(density, dtype=float) < 0):
+        raise measure.SweepError("a noise density is negative")
+    if not low < high:
+        raise measure.SweepError(f"an empty band, {low:.6g} to {high:.6g} Hz")
+    if low < freq[0] * (1 - 1e-9) or high > freq[-1] * (1 + 1e-9):
+        raise measure.SweepError(f"the band {low:.6g} to {high:.6g} Hz is not inside the sweep, "
+                                 f"{freq[0]:.6g} to {freq[-1]:.6g} Hz")
+    inside = np.count_nonzero((freq >= low * (1 - 1e-9)) & (freq <= high * (1 + 1e-9)))
+    if inside < MIN_BAND_POINTS:
+        raise measure.SweepError(f"{inside} sweep points in {low:.6g} to {high:.6g} Hz, at least {MIN_BAND_POINTS} needed")
+    f1, f2, p1, p2 = freq[:-1], freq[1:], power[:-1], power[1:]
+    g1, g2 = np.clip(f1, low, high), np.clip(f2, low, high)  # each segment's part inside the band
+    total = 0.0
+    for a1, a2, b1, b2, q1, q2 in zip(f1, f2, g1, g2, p1, p2):
+        if b2 <= b1:
+            continue
+        if q1 <= 0 or q2 <= 0:  # a power law needs both ends above zero: straight line there
+            slope = (q2 - q1) / (a2 - a1)
+            total += (q1 + slope * ((b1 + b2) / 2 - a1)) * (b2 - b1)
+            continue
+        exponent = math.log(q2 / q1) / math.log(a2 / a1)
+        start = q1 * (b1 / a1) ** exponent  # density**2 at the band's edge
+        if abs(exponent + 1) < 1e-9:
+            total += start * b1 * math.log(b2 / b1)
+        else:
+            total += start * b1 / (exponent + 1) * ((b2 / b1) ** (exponent + 1) - 1)
+    return total
+
+
+def noise_devices(names):
+    """Device names among ngspice's noise vectors onoise_DEVICE, leaving out each device's generators.
+
+    A generator is named after its device and a suffix (onoise_DEV_flicker, onoise_DEV_end 1 ...);
+    the shortest names are the devices.
+    """
+    devices = set()
+    for name in sorted((name for name in names if name.startswith("onoise_") and name != "onoise_spectrum"), key=len):
+        device = name[len("onoise_"):]
+        if not device:
+            continue
+        cuts = [index for index, char in enumerate(device) if char in "_ "]
+        if any(device[:index] in devices for index in cuts):
+            continue
+        devices.add(device)
+    return sorted(devices)
+
+
+def instance_of(device):
+    """The schematic's instance of an ngspice noise device: n.xdut.xmacro.x1.xnl2.nsg13_hv_nmos is xdut.xmacro.x1.xnl2.
+
+    ngspice names a device inside subcircuits TYPE.PATH.ELEMENT; the kit's MOS and rppd cells hold one
+    noisy element each (an 'N' line), which is dropped so that the name is the drawn device's.
+    """
+    parts = device.split(".")
+    if len(parts) < 3 or len(parts[0]) != 1:
+        return device
+    path, element = parts[1:-1], parts[-1]
+    if parts[0] == "n" and path[-1].startswith("x"):
+        return ".".join(path)
+    return ".".join(path + [element])
+
+
+def noise_sources(freq, densities, total_density, low, high):
+    """Each device's share of the output noise power from low to high, largest first, as (name, share).
+
+    The devices are uncorrelated, so their powers add up to the total's; where they do not within
+    ADD_UP, a device is missing or the names were misread, and no share is given.
+    """
+    if not densities:
+        raise measure.SweepError("no device noise densities")
+    total = band_power(freq, total_density, low, high)
+    if total <= 0:
+        raise measure.SweepError("no output noise in the band")
+    powers = {name: band_power(freq, density, low, high) for name, density in densities.items()}
+    added = sum(powers.values())
+    if abs(added / total - 1) > ADD_UP:
+        raise measure.SweepError(f"the devices' noise adds up to {100 * added / total:.1f}% of the total, not 100%")
+    return sorted(((name, power / total) for name, power in powers.items()), key=lambda pair: -pair[1])
+
+
+def noise_plot(spice):
+    """Name of the density plot of the last .noise, the one before the integrated plot that it leaves current."""
+    import ctypes  # the shared library's plot lists, which simtester.spice does not wrap
+
+    spice.lib.ngSpice_CurPlot.restype = ctypes.c_char_p
+    spice.lib.ngSpice_AllPlots.restype = ctypes.POINTER(ctypes.c_char_p)
+    spice.lib.ngSpice_AllVecs.restype = ctypes.POINTER(ctypes.c_char_p)
+    spice.lib.ngSpice_AllVecs.argtypes = [ctypes.c_char_p]
+    plots = _strings(spice.lib.ngSpice_AllPlots())
+    current = (spice.lib.ngSpice_CurPlot() or b"").decode()
+    if len(plots) < 2 or plots[0] != current or not current.startswith("noise"):
+        raise SimulationError(f"the last .noise left no pair of noise plots (plots {', '.join(plots[:3])})")
+    names = _strings(spice.lib.ngSpice_AllVecs(plots[1].encode()))
+    if "onoise_spectrum" not in names or "frequency" not in names:
+        raise SimulationError(f"plot {plots[1]} holds no output noise density")
+    return plots[1], names
+
+
+def _strings(array):
+    values, index = [], 0
+    while array and array[index]:
+        values.append(array[index].decode(errors="replace"))
+        index += 1
+    return values
+
+
 def main_noise(tester):
-    tester.extra = "hsense nsense 0 vibp 1\nrsense nsense 0 1meg"
-    tester.set_codes(16, 16)
-    tester.ac("noise v(nsense) iin dec 20 10k 100meg", 81)
+    """Output noise of ibp at the trimmed codes: over the row's 10 kHz to 100 MHz, in band, and its largest sources."""
+    tester.extra = "hsense nsense 0 vibp 1\nrsense nsense 0 1meg"  # 1 V/A: the density is in A/sqrt(Hz)
+    if trimmed(tester) is None:
+        return
+    # the last number asks ngspice for each device's density (pts_per_summary)
+    tester.ac(f"noise v(nsense) iin {NOISE_SWEEP} 1", NOISE_POINTS)
     total = tester.spice.printed("onoise_total")  # volts rms of a 1 V/A sense: amperes rms
+    plot, names = noise_plot(tester.spice)
+    freq = np.real(tester.spice.vector(f"{plot}.frequency"))
+    density = np.real(tester.spice.vector(f"{plot}.onoise_spectrum"))
+    whole = math.sqrt(band_power(freq, density, freq[0], freq[-1]))
+    if abs(whole / total - 1) > ADD_UP:
+        raise SimulationError(f"the density integrates to {1e9 * whole:.4g} nA rms against ngspice's {1e9 * total:.4g} nA")
+    inband = math.sqrt(band_power(freq, density, *INBAND))
     signal = CARRIER_AMPLITUDE / math.sqrt(2)
     say("noise_na", 1e9 * total)
     say("dr_db", 20 * math.log10(signal / total))
+    say("inband_na", 1e9 * inband)
+    say("dr_inband_db", 20 * math.log10(signal / inband))
+    devices = {device: np.real(tester.spice.vector(f"{plot}.onoise_{device}")) for device in noise_devices(names)}
+    for label, (low, high) in (("2 to 8 MHz", INBAND), ("10 kHz to 100 MHz", (freq[0], freq[-1]))):
+        try:
+            shares = noise_sources(freq, devices, density, low, high)
+        except measure.SweepError as error:
+            note(f"no noise sources {label}: {error}")
+            continue
+        largest = ", ".join(f"{instance_of(name)} {100 * share:.1f}%" for name, share in shares[:SOURCES])
+        note(f"largest noise sources {label} ({len(shares)} devices): {largest}")
 
 
 JOBS = {"trim": main_trim, "thd": main_thd, "tempco": main_tempco, "macro": main_macro, "span": main_span,

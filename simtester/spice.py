@@ -12,6 +12,16 @@ class SimulationError(RuntimeError):
     """ngspice reported an error, or a vector that should be there is not."""
 
 
+class TransientStopped(SimulationError):
+    """A transient that ngspice gave up (timestep too small): when, and the node or device it blamed."""
+
+    def __init__(self, what, time, trouble):
+        self.what, self.time, self.trouble = what, time, trouble
+        node = re.fullmatch(r'node "?([^"]*)"?', trouble)
+        self.node = node[1] if node else None
+        super().__init__(f"{what} stopped at {time * 1e6:.6g} us, timestep too small, trouble with {trouble.replace(chr(34), '')}")
+
+
 class _Complex(ctypes.Structure):
     _fields_ = [("real", ctypes.c_double), ("imag", ctypes.c_double)]
 
@@ -25,6 +35,19 @@ _SEND_CHAR = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_char_p, ctypes.c_int, ctype
 _SEND_STAT = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_char_p, ctypes.c_int, ctypes.c_void_p)
 _EXIT = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_int, ctypes.c_bool, ctypes.c_bool, ctypes.c_int, ctypes.c_void_p)
 _ERROR = re.compile(r"^(stderr )?(Error|ERROR|Fatal)\b|[Tt]imestep too small|simulation\(s\) aborted|no such vector")
+# ngspice's words when it gives a transient up: 'doAnalyses: TRAN:  Timestep too small; time = 2.32e-06,
+# timestep = 1.25e-16: trouble with node "iin"' (or 'trouble with m-instance ...')
+_STOPPED = re.compile(r"[Tt]imestep too small; time = ([^,\s]+)")
+_TROUBLE = re.compile(r"trouble with (.+?)\s*$")
+
+
+def stopped(text, errors):
+    """The TransientStopped that ngspice's error lines tell of, or None."""
+    times = [match[1] for match in map(_STOPPED.search, errors) if match]
+    troubles = [match[1] for match in map(_TROUBLE.search, errors) if match]
+    if not times:
+        return None
+    return TransientStopped(f"'{text}'", float(times[0]), troubles[0] if troubles else "no node named")
 
 
 def _start_up():
@@ -71,7 +94,7 @@ class Ngspice:
         if self.lib.ngSpice_Command(text.encode()) != 0:
             raise SimulationError(f"ngspice refused '{text}'")
         if self.errors:
-            raise SimulationError(f"'{text}': " + " / ".join(self.errors[:3]))
+            raise stopped(text, self.errors) or SimulationError(f"'{text}': " + " / ".join(self.errors[:3]))
 
     def note(self, text):
         if self.log:

@@ -7,11 +7,20 @@ import numpy as np
 
 from trim.measure import Sweep
 
-from .spice import Ngspice, SimulationError
+from .spice import Ngspice, SimulationError, TransientStopped
 
 ROOT = Path(__file__).resolve().parent.parent
 POWER_UP = "12u"
-RAMP = "5u"  # supplies and code pins rise over this in a transient from power-up; dc and ac see the final value
+POWER_UP_STEP = "50n"  # the power-up's step outside the start-up
+RAMP = 5e-6  # supplies and code pins rise over this in a transient from power-up; dc and ac see the final value
+# The bias cell's start-ups fire while vdd rises through about 1 V, 1.5 to 3 us into the ramp at the three
+# corners and the slow samples. There Newton can fail on a 50 ns step with every node inside the rails
+# ('timestep too small' at 2.32 us, slow mismatch sample 20, doc/failures.md), and a 10 ns step passes. A 10 ns
+# step over the whole 12 us would cost four times the steps where nothing moves, so vdd's ramp gets extra
+# corners on its own line through the start-up: each is a breakpoint, which ngspice lands on and leaves at
+# order 1 with a tenth of the spacing, so the step stays under the spacing there and at 50 ns elsewhere.
+START_UP = (1e-6, 4e-6)  # the window of the corners, about 1 us either side of the start-ups seen
+START_UP_SPACING = 10e-9
 DACS = ("f", "xdacf"), ("q", "xdacq")
 BITS = 5
 
@@ -22,9 +31,27 @@ OPTRAN = "optran 1 0 0 0 0 0"
 HOPS = 3  # halvings of a code step before a power-up
 
 
+def start_up_corners():
+    """Times of the extra corners of vdd's ramp, START_UP_SPACING apart through START_UP."""
+    count = round((START_UP[1] - START_UP[0]) / START_UP_SPACING)
+    return [START_UP[0] + k * START_UP_SPACING for k in range(count + 1)]
+
+
+def rise(param, corners=()):
+    """A pwl from 0 V at 0 to {param} at RAMP, through corners on the same line (value param * t / RAMP)."""
+    points = ["0 0"] + [f"{t * 1e6:.6g}u {{{param}*{t / RAMP:.9g}}}" for t in corners] + [f"{RAMP * 1e6:.6g}u {{{param}}}"]
+    lines = [" ".join(points[k:k + 8]) for k in range(0, len(points), 8)]
+    return "pwl(" + "\n+ ".join(lines) + ")"
+
+
+def source(name, param, ramp, corners=()):
+    """A source from node name to ground at {param}; with a ramp, its transient rises from 0 V."""
+    return f"{name} {name} 0 dc {{{param}}}" + (" " + rise(param, corners) if ramp else "")
+
+
 def deck_text(header, netlist, f_code=16, q_code=16, guesses=None, extra="", top="winquad", ramp=False):
-    # a ramp is for a transient from 0 V only: a transient from the op would see the supplies drop to 0 at its start
-    rise = f" pwl(0 0 {RAMP} {{value}})" if ramp else ""
+    # a ramp is for a transient from 0 V only: a transient from the op would see the supplies drop to 0 at its start;
+    # vdd's ramp alone carries the start-up's corners, since a breakpoint holds the step of the whole circuit
     return "\n".join([
         "* winquad on the tester",
         f".include {header}",
@@ -33,13 +60,13 @@ def deck_text(header, netlist, f_code=16, q_code=16, guesses=None, extra="", top
         f".include {ROOT / 'benches/harness.inc'}",
         f"xdut vdd 0 iin ibp ibr ihp agnd f0 f1 f2 f3 f4 q0 q1 q2 q3 q4 {top}",
         f".include {guesses}" if guesses else "",
-        "vdd vdd 0 dc {vdd}" + rise.format(value="{vdd}"),
-        "vddl vddl 0 dc {vdd}" + rise.format(value="{vdd}"),
+        source("vdd", "vdd", ramp, start_up_corners()),
+        source("vddl", "vdd", ramp),
         "iin 0 iin dc 0 ac 1 sin(0 0 4meg)",
         "iring 0 iin dc 0 pulse(0 0 10n 2n 2n 50n 1)",
         f".param fcode={int(f_code)} qcode={int(q_code)}",
         *(f".param code_{pin}{bit}={{vdd*(floor({pin}code/{2**bit})-2*floor({pin}code/{2**(bit + 1)}))}}\n"
-          f"v{pin}{bit} v{pin}{bit} 0 dc {{code_{pin}{bit}}}" + rise.format(value=f"{{code_{pin}{bit}}}")
+          + source(f"v{pin}{bit}", f"code_{pin}{bit}", ramp)
           for pin in "fq" for bit in range(BITS)),
         extra,
         ".end",
@@ -177,9 +204,16 @@ class SimulatedTester:
         self.state = read_state(written)
 
     def _power_up(self):
-        """A transient from 0 V with the supplies ramping, at the present codes."""
+        """A transient from 0 V with the supplies ramping, at the present codes.
+
+        Where ngspice gives it up, the error names the codes, the time and the node that ngspice blamed.
+        """
         self.load_for_power_up()
-        self.spice.command(f"tran 50n {POWER_UP} 0 50n uic")
+        tran = f"tran {POWER_UP_STEP} {POWER_UP} 0 {POWER_UP_STEP} uic"
+        try:
+            self.spice.command(tran)
+        except TransientStopped as stop:
+            raise TransientStopped(f"the power-up at codes {self.codes} ('{tran}')", stop.time, stop.trouble) from None
 
     def load_for_power_up(self):
         """Reload at the present codes without node guesses and with ramped supplies, for a transient from 0 V.

@@ -1,7 +1,7 @@
 import pytest
 
-from simtester.spice import SimulationError
-from simtester.tester import guesses_for, read_state
+from simtester.spice import Ngspice, SimulationError, TransientStopped, stopped
+from simtester.tester import SimulatedTester, deck_text, guesses_for, read_state, start_up_corners
 
 
 def state_file(tmp_path, f_bits, q_bits):
@@ -80,3 +80,92 @@ def test_a_missing_or_garbled_state_fails(tmp_path):
         read_state(path)
     with pytest.raises(FileNotFoundError):
         read_state(tmp_path / "none.ic")
+
+
+# the power-up: vdd's ramp with corners through the start-up, and a transient that ngspice gives up
+
+def pwl_points(deck, name, vdd):
+    """(time in s, value in V) of the pwl of source name in a deck, its parameters at this vdd."""
+    lines = deck.splitlines()
+    first = next(k for k, line in enumerate(lines) if line.startswith(f"{name} "))
+    text = lines[first]
+    for line in lines[first + 1:]:
+        if not line.startswith("+"):
+            break
+        text += " " + line[1:]
+    words = text.split("pwl(")[1].rstrip(")").split()
+    scale = {"u": 1e-6, "n": 1e-9}
+    times = [float(word[:-1]) * scale[word[-1]] if word[-1] in scale else float(word) for word in words[0::2]]
+    values = [eval(word.strip("{}"), {"vdd": vdd, "code_f0": 0.0}) for word in words[1::2]]
+    return list(zip(times, values))
+
+
+def test_vdd_ramp_has_corners_every_10_ns_from_1_to_4_us_on_its_own_line():
+    points = pwl_points(deck_text("h.spice", "n.spice", ramp=True), "vdd", 3.0)
+    times = [time for time, _ in points]
+    assert points[0] == (0.0, 0.0) and points[-1] == pytest.approx((5e-6, 3.0), abs=1e-15)
+    assert all(later > earlier for earlier, later in zip(times, times[1:]))
+    corners = points[1:-1]
+    assert len(corners) == 301
+    assert corners[0][0] == pytest.approx(1e-6, abs=1e-15) and corners[-1][0] == pytest.approx(4e-6, abs=1e-15)
+    assert max(later - earlier for earlier, later in zip(times[1:-1], times[2:-1])) == pytest.approx(10e-9, abs=1e-15)
+    for time, value in points:
+        assert value == pytest.approx(3.0 * time / 5e-6, abs=1e-12)
+    assert dict((round(time * 1e9), value) for time, value in corners)[2320] == pytest.approx(1.392, abs=1e-12)
+
+
+def test_only_vdd_carries_the_corners_and_a_deck_without_ramp_has_no_pwl():
+    deck = deck_text("h.spice", "n.spice", ramp=True)
+    assert sum(pwl_points(deck, "vddl", 3.3), ()) == pytest.approx((0.0, 0.0, 5e-6, 3.3), abs=1e-15)
+    assert sum(pwl_points(deck, "vf0", 3.3), ()) == pytest.approx((0.0, 0.0, 5e-6, 0.0), abs=1e-15)
+    assert "pwl" not in deck_text("h.spice", "n.spice")
+
+
+def test_start_up_corners_are_the_ramps_extra_breakpoints():
+    corners = start_up_corners()
+    assert len(corners) == 301
+    assert corners[232] == pytest.approx(3.32e-6, abs=1e-15)
+
+
+def test_ngspice_words_for_a_transient_given_up_are_read_for_time_and_node():
+    # as slow mismatch sample 20 stopped with 50 ns steps
+    lines = ['stderr doAnalyses: TRAN:  Timestep too small; time = 2.31956e-06, timestep = 6.25e-20: trouble with node "iin"',
+             "stderr tran simulation(s) aborted"]
+    stop = stopped("tran 50n 12u 0 50n uic", lines)
+    assert stop.time == pytest.approx(2.31956e-6, rel=1e-12) and stop.node == "iin"
+    assert str(stop) == "'tran 50n 12u 0 50n uic' stopped at 2.31956 us, timestep too small, trouble with node iin"
+    device = stopped("tran 1n 1u", ["doAnalyses: TRAN:  Timestep too small; time = 7.5e-07, timestep = 1e-20: "
+                                    "trouble with m-instance xdut.m1"])
+    assert device.node is None and device.trouble == "m-instance xdut.m1" and device.time == pytest.approx(7.5e-7)
+    assert stopped("op", ["stderr Error: no such vector x"]) is None
+
+
+def test_a_transient_that_ngspice_gives_up_raises_with_its_time_and_node(tmp_path):
+    deck = tmp_path / "stops.sp"
+    deck.write_text("* from 1 us on no voltage of node b meets the current into it\n"
+                    "i1 0 b pwl(0 0 1u 0 2u 1m)\nr1 b 0 1k\nb1 b 0 i = v(b) > 1 ? 1m : -1m\n.end\n")
+    spice = Ngspice(tmp_path / "ngspice.log")
+    spice.load(deck)
+    with pytest.raises(TransientStopped) as stop:
+        spice.command("tran 10n 2u 0 10n uic")
+    assert stop.value.time == pytest.approx(1e-6, rel=1e-6) and stop.value.node == "b"
+    assert "stopped at 1 us" in str(stop.value) and "trouble with node b" in str(stop.value)
+
+
+class StoppingSpice:
+    """ngspice as far as a power-up sees it, giving the transient up at 2.32 us at node iin."""
+
+    def command(self, text):
+        if text.startswith("tran"):
+            raise TransientStopped(f"'{text}'", 2.32e-6, 'node "iin"')
+
+
+def test_a_power_up_that_stops_names_its_codes_time_and_node(monkeypatch):
+    tester = SimulatedTester.__new__(SimulatedTester)
+    tester.codes, tester.spice = (16, 16), StoppingSpice()
+    monkeypatch.setattr(tester, "load_for_power_up", lambda: None)
+    with pytest.raises(TransientStopped) as stop:
+        tester._power_up()
+    assert stop.value.node == "iin" and stop.value.time == pytest.approx(2.32e-6)
+    assert str(stop.value) == ("the power-up at codes (16, 16) ('tran 50n 12u 0 50n uic') stopped at 2.32 us, "
+                               "timestep too small, trouble with node iin")

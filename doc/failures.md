@@ -278,13 +278,16 @@ junction, and Magic's capacitance extraction leaves the n-well (about 92 um2) to
 so x is light by that junction's capacitance. The schematic's old 10 fF estimate on x counted it.
 
 **Slow mismatch sample 20 stopped in its power-up with the extracted modvcc.** The tester's
-12 us power-up transient ended at 2.32 us (vdd 1.39 V, the bias not started) with 'timestep
-too small' at iin; the other 19 samples and the three corners power up. With modvcc's
-schematic the same deck runs through. The extracted modvcc holds 27 nodes that connect to
-nothing but capacitors and the extractor's 1e15 ohm to ground; each is the body of an rppd
-(PolyRes and the RES marker, between the resistor's two heads), which the extraction keeps
-apart from the resistor's terminals. With those 27 nodes tied to vss by 1 ohm in a copy of the
-deck, the sample powers up through the whole 12 us. This is how signoff's capacitance
-extraction treats rppd, so the rows stand open with a 'tool:' reason; not mended in the
-layout yet (a body cannot be tied without shorting the resistor).
-
+12 us power-up transient ended at 2.32 us (vdd 1.39 V) with 'timestep too small' at iin; the
+other 19 samples and the three corners powered up. A first note blamed the 27 rppd bodies that
+the extraction keeps as nodes of their own (each tied to ground by 1e15 ohm only) and listed the
+rows as a fault of the tool. That was wrong. The same deck also powers up with those bodies left
+floating when their 1e15 ohm is made 1e12 ohm (a change the circuit cannot see), or with the two
+zero-valued input sources removed, or with a 10 ns maximum step. At 2.32 us every node is inside
+the rails and the bias has not started yet: Newton fails on the 50 ns step just as the start-up
+fires, and any small change of the matrix moves the failure. With its bodies floating the sample
+then trims to f0 4.006 MHz, Q 1.991, notch 49.1 dB. Fix (simtester/tester.py): vdd's ramp gets a
+corner every 10 ns from 1 to 4 us, the window where the bias cells start at every corner and
+sample seen; each corner is a breakpoint, which holds the step of the whole circuit under 10 ns
+there and leaves 50 ns elsewhere. A power-up that still stops raises an error naming the codes,
+the time and the node that ngspice blamed (simtester/spice.py), with tests of both.
