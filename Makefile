@@ -50,9 +50,9 @@ signoff: cells layout
 	status=0; for config in signoff/*.toml; do case $$config in *.limits.toml) ;; *) signoff run $$config || status=1;; esac; done; exit $$status
 
 # the crossings of the ranges, outside ci; the summary is committed
-crossings: cells
+crossings: cells layout
 	@mkdir -p build
-	status=0; signoff sim signoff/crossings/crossings.toml bias startup isplit modvcc modvcc_hr vcbuf eres agnd xloop \
+	status=0; signoff sim signoff/crossings/crossings.toml trim bias startup isplit modvcc vcbuf eres agnd xloop \
 		--out build/crossings -j 4 > build/crossings.log 2>&1 || status=$$?; \
 	$(PYTHON) tools/crossings.py build/crossings build/crossings.log $$status > doc/crossings.md
 

@@ -37,15 +37,17 @@ let vt = 1.1 - sq[100]/slope[100]
 op
 let ib = @n.xdut.xn1.nsg13_hv_nmos[ids]
 let it = @n.xdut.xnt.nsg13_hv_nmos[ids]
+* the unit current, into the pb diode (p3), a copy of the beta multiplier's sink
+let iu = @n.xdut.xp3.nsg13_hv_pmos[ids]
 let isu = @n.xdut.xs3.nsg13_hv_nmos[ids]
-let isv = @n.xdut.xs6.nsg13_hv_nmos[ids]
 let hp = v(vhp) - v(agnd)
 let lp = v(vlp) - v(agnd)
 let ln = v(agnd) - v(vln)
 let hn = v(agnd) - v(vhn)
-let ok = (ib gt 3u) and (ib lt 30u) and (it gt 3u) and (it lt 30u) and (abs(isu) lt 0.01*it) and (abs(isv) lt 0.01*ib) and (hp gt lp) and (ln gt 0.3) and (hn gt ln)
+let ok = (iu gt 3u) and (iu lt 30u) and (ib gt 3u) and (ib lt 30u) and (it gt 3u) and (it lt 30u) and (abs(isu) lt 0.01*it) and (hp gt lp) and (ln gt 0.3) and (hn gt ln)
 
 if ok
+  let iunit_ua = iu*1e6
   let ibias_ua = ib*1e6
   let itrack_ua = it*1e6
 * asymmetry of the span about agnd, (vhp - agnd) - (agnd - vhn) and (vlp - agnd) - (agnd - vln)
@@ -61,6 +63,7 @@ if ok
   let inb_ua = -i(vdn)*1e6
   let ipb_ua = -i(vdp)*1e6
   let ivdd_ua = -i(vdut)*1e6
+  print iunit_ua
   print ibias_ua
   print itrack_ua
   print asym_hi_mv

@@ -32,7 +32,7 @@ rg1 vsup ag 200k
 rg2 ag 0 200k
 cg ag 0 10p
 xb vsup 0 ag vhp vlp vln vhn nb pb nc pc bias
-xs vsup 0 in o2 o4 nb pb nc pc isplit
+xs vsup 0 in o2 o4 nb pb nc pc gs gs isplit
 ro2 o2 ag 1k
 ro4 o4 ag 1k
 .ends nextstage

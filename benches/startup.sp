@@ -1,5 +1,6 @@
 * startup: bias from all nodes at 0 V, supply ramps of 0.1 us, 10 us and 10 ms
-* both references are watched: the unit (vgs over rr, xn1) and the span's beta multiplier (xnt)
+* two currents are watched: the beta multiplier's sink (xnt) and the unit line it feeds through
+* the pb diode (xn1, the nb diode); the start-up device is xs3
 .subckt rig vdd agnd
 xdut vdd 0 agnd vhp vlp vln vhn nb pb nc pc bias
 xsp1 vhp vlp 0 rppd w=0.5u l=252u b=0 m=1
@@ -38,30 +39,29 @@ op
 let iref = @n.xref.xdut.xn1.nsg13_hv_nmos[ids]
 let tref = @n.xref.xdut.xnt.nsg13_hv_nmos[ids]
 let refsu = @n.xref.xdut.xs3.nsg13_hv_nmos[ids]
-let refsv = @n.xref.xdut.xs6.nsg13_hv_nmos[ids]
 
 save @n.xfast.xdut.xn1.nsg13_hv_nmos[ids] @n.xfast.xdut.xnt.nsg13_hv_nmos[ids]
-save @n.xfast.xdut.xs3.nsg13_hv_nmos[ids] @n.xfast.xdut.xs6.nsg13_hv_nmos[ids]
+save @n.xfast.xdut.xs3.nsg13_hv_nmos[ids]
 save @n.xmid.xdut.xn1.nsg13_hv_nmos[ids] @n.xmid.xdut.xnt.nsg13_hv_nmos[ids]
-save @n.xmid.xdut.xs3.nsg13_hv_nmos[ids] @n.xmid.xdut.xs6.nsg13_hv_nmos[ids]
+save @n.xmid.xdut.xs3.nsg13_hv_nmos[ids]
 save @n.xslow.xdut.xn1.nsg13_hv_nmos[ids] @n.xslow.xdut.xnt.nsg13_hv_nmos[ids]
-save @n.xslow.xdut.xs3.nsg13_hv_nmos[ids] @n.xslow.xdut.xs6.nsg13_hv_nmos[ids]
+save @n.xslow.xdut.xs3.nsg13_hv_nmos[ids]
 tran 10n 100u 0 20n uic
 let ref = op1.iref
 let tr = op1.tref
 let ifast = @n.xfast.xdut.xn1.nsg13_hv_nmos[ids]
 let tfast = @n.xfast.xdut.xnt.nsg13_hv_nmos[ids]
-let sfast = abs(@n.xfast.xdut.xs3.nsg13_hv_nmos[ids]) + abs(@n.xfast.xdut.xs6.nsg13_hv_nmos[ids])
+let sfast = abs(@n.xfast.xdut.xs3.nsg13_hv_nmos[ids])
 let imid = @n.xmid.xdut.xn1.nsg13_hv_nmos[ids]
 let tmid = @n.xmid.xdut.xnt.nsg13_hv_nmos[ids]
-let smid = abs(@n.xmid.xdut.xs3.nsg13_hv_nmos[ids]) + abs(@n.xmid.xdut.xs6.nsg13_hv_nmos[ids])
+let smid = abs(@n.xmid.xdut.xs3.nsg13_hv_nmos[ids])
 let last = length(time) - 1
 let efast = 100*(ifast[last]/ref - 1)
 let emid = 100*(imid[last]/ref - 1)
 let etfast = 100*(tfast[last]/tr - 1)
 let etmid = 100*(tmid[last]/tr - 1)
-let okfast = (abs(efast) lt 2) and (abs(etfast) lt 2) and (sfast[last] lt 0.01*ref)
-let okmid = (abs(emid) lt 2) and (abs(etmid) lt 2) and (smid[last] lt 0.01*ref)
+let okfast = (abs(efast) lt 2) and (abs(etfast) lt 2) and (sfast[last] lt 0.01*tr)
+let okmid = (abs(emid) lt 2) and (abs(etmid) lt 2) and (smid[last] lt 0.01*tr)
 
 * first time the 10 us ramp's currents both reach 90% of the reference
 let late = time + 1*(imid lt 0.9*ref) + 1*(tmid lt 0.9*tr)
@@ -70,13 +70,13 @@ let t90 = vecmin(late)
 tran 1u 11m 0 uic
 let islow = @n.xslow.xdut.xn1.nsg13_hv_nmos[ids]
 let tslow = @n.xslow.xdut.xnt.nsg13_hv_nmos[ids]
-let sslow = abs(@n.xslow.xdut.xs3.nsg13_hv_nmos[ids]) + abs(@n.xslow.xdut.xs6.nsg13_hv_nmos[ids])
+let sslow = abs(@n.xslow.xdut.xs3.nsg13_hv_nmos[ids])
 let last = length(time) - 1
 let eslow = 100*(islow[last]/tran1.ref - 1)
 let etslow = 100*(tslow[last]/tran1.tr - 1)
-let okslow = (abs(eslow) lt 2) and (abs(etslow) lt 2) and (sslow[last] lt 0.01*tran1.ref)
+let okslow = (abs(eslow) lt 2) and (abs(etslow) lt 2) and (sslow[last] lt 0.01*tran1.tr)
 
-let okref = (op1.iref gt 3u) and (op1.tref gt 3u) and ((abs(op1.refsu) + abs(op1.refsv)) lt 0.01*op1.iref)
+let okref = (op1.iref gt 3u) and (op1.tref gt 3u) and (abs(op1.refsu) lt 0.01*op1.tref)
 if okref
   let iref_ua = op1.iref*1e6
   let itrack_ua = op1.tref*1e6

@@ -4,129 +4,83 @@ K {}
 V {}
 S {}
 E {}
-T {bias: unit bias lines nb, pb, nc, pc from a threshold over rppd; span levels vhp, vlp, vln, vhn from an rppd beta multiplier through eres replicas about agnd} -2600 -640 0 0 0.5 0.5 {}
-T {left: the unit reference (M1, M2, RR) and the span reference (P1, P2A to P2D, RB), each with its start-up; middle: the mirrors that hand out nb, nc, pc; right: the span-level mirrors and replicas} -2600 -590 0 0 0.3 0.3 {}
-T {unit reference start-up} -2440 -480 0 0 0.25 0.25 {}
-T {unit reference, makes pb} -1900 -480 0 0 0.25 0.25 {}
-T {span reference start-up} -1200 -480 0 0 0.25 0.25 {}
-T {span reference, makes pg and nt} -680 -480 0 0 0.25 0.25 {}
+T {bias: one rppd beta multiplier makes the unit bias lines nb, pb, nc, pc (constant gm, about 1/rb) and, through eres replicas about agnd, the span levels vhp, vlp, vln, vhn} -2600 -640 0 0 0.5 0.5 {}
+T {left: the beta multiplier (P1, P2A to P2D, RB) and its start-up; middle: the unit source diode fed from it (N3, P3) and the mirrors that hand out nb, nc, pc; right: the span-level mirrors and replicas} -2600 -590 0 0 0.3 0.3 {}
+T {beta multiplier start-up} -2200 -480 0 0 0.25 0.25 {}
+T {beta multiplier, makes pg and nt} -1680 -480 0 0 0.25 0.25 {}
+T {unit source diode, makes pb} -300 -480 0 0 0.25 0.25 {}
 T {unit bias lines nb, nc, pc} 380 -480 0 0 0.25 0.25 {}
 T {span-level mirrors (pw, nw) and eres replicas} 1640 -480 0 0 0.25 0.25 {}
 T {bias lines and nodes with a label are
 joined by name where they feed gates} -2590 -120 0 0 0.15 0.15 {}
 N -2600 -440 3200 -440 {lab=vdd}
 N -2600 440 3200 440 {lab=vss}
-N -2400 -370 -2400 -440 {lab=vdd}
-N -2400 -340 -2400 -370 {lab=vdd}
-N -2440 -340 -2460 -340 {lab=vss}
-N -2400 -310 -2400 0 {lab=sv}
-N -2400 0 -2400 160 {lab=sv}
-N -2400 160 -2400 310 {lab=sv}
-N -2400 370 -2400 440 {lab=vss}
-N -2400 340 -2400 370 {lab=vss}
-N -2440 340 -2460 340 {lab=nb}
-N -2400 0 -2500 0 {lab=sv}
-N -2500 60 -2500 440 {lab=vss}
-N -2400 160 -2040 160 {lab=sv}
-N -2000 190 -2000 440 {lab=vss}
-N -2000 160 -2000 190 {lab=vss}
-N -2000 130 -2000 -200 {lab=pb}
-N -2000 -200 -1880 -200 {lab=pb}
-N -1880 -370 -1880 -440 {lab=vdd}
-N -1880 -340 -1880 -370 {lab=vdd}
-N -1580 -370 -1580 -440 {lab=vdd}
-N -1580 -340 -1580 -370 {lab=vdd}
-N -1840 -340 -1820 -340 {lab=pb}
-N -1820 -340 -1620 -340 {lab=pb}
-N -1820 -340 -1820 -280 {lab=pb}
-N -1820 -280 -1880 -280 {lab=pb}
-N -1880 -310 -1880 -280 {lab=pb}
-N -1880 -280 -1880 -200 {lab=pb}
-N -1880 -200 -1880 -30 {lab=pb}
-N -1880 0 -1888 0 {lab=vss}
-N -1888 0 -1888 -45 {lab=vss}
-N -1880 30 -1880 90 {lab=x}
-N -1880 90 -1880 190 {lab=x}
-N -1880 250 -1880 440 {lab=vss}
-N -1880 90 -1760 90 {lab=x}
-N -1760 90 -1640 90 {lab=x}
-N -1640 90 -1640 340 {lab=x}
-N -1640 340 -1620 340 {lab=x}
-N -1760 150 -1760 170 {lab=vss}
-N -1580 -310 -1580 -150 {lab=y}
-N -1580 -150 -1580 0 {lab=y}
-N -1580 0 -1580 310 {lab=y}
-N -1580 0 -1840 0 {lab=y}
-N -1580 -150 -1700 -150 {lab=y}
-N -1700 -90 -1700 -70 {lab=vss}
-N -1580 370 -1580 440 {lab=vss}
-N -1580 340 -1580 370 {lab=vss}
-N -1160 -370 -1160 -440 {lab=vdd}
-N -1160 -340 -1160 -370 {lab=vdd}
-N -1200 -340 -1220 -340 {lab=vss}
-N -1160 -310 -1160 0 {lab=su}
-N -1160 0 -1160 160 {lab=su}
-N -1160 160 -1160 310 {lab=su}
-N -1160 370 -1160 440 {lab=vss}
-N -1160 340 -1160 370 {lab=vss}
-N -1200 340 -1220 340 {lab=nt}
-N -1160 0 -1260 0 {lab=su}
-N -1260 60 -1260 440 {lab=vss}
-N -1160 160 -800 160 {lab=su}
-N -760 190 -760 440 {lab=vss}
-N -760 160 -760 190 {lab=vss}
-N -760 130 -760 -200 {lab=pg}
-N -760 -200 -640 -200 {lab=pg}
-N -640 -370 -640 -440 {lab=vdd}
-N -640 -340 -640 -370 {lab=vdd}
-N -680 -340 -700 -340 {lab=pg}
-N -700 -340 -700 -280 {lab=pg}
-N -700 -280 -640 -280 {lab=pg}
-N -640 -310 -640 -280 {lab=pg}
-N -640 -280 -640 -200 {lab=pg}
-N -640 -200 -640 0 {lab=pg}
-N -640 0 -640 310 {lab=pg}
-N -640 0 -540 0 {lab=pg}
-N -540 60 -540 80 {lab=vss}
-N -640 370 -640 440 {lab=vss}
-N -640 340 -640 370 {lab=vss}
-N -600 340 -400 340 {lab=nt}
-N -400 340 -380 340 {lab=nt}
-N -400 340 -400 280 {lab=nt}
-N -400 280 -340 280 {lab=nt}
-N -340 -370 -340 -440 {lab=vdd}
-N -340 -310 -340 -220 {lab=r}
-N -340 -220 -340 -190 {lab=r}
-N -340 -220 -180 -220 {lab=r}
-N -180 -220 -20 -220 {lab=r}
-N -20 -220 140 -220 {lab=r}
-N 140 -220 240 -220 {lab=r}
-N -180 -220 -180 -190 {lab=r}
-N -20 -220 -20 -190 {lab=r}
-N 140 -220 140 -190 {lab=r}
-N -340 -160 -340 -190 {lab=r}
-N -180 -160 -180 -190 {lab=r}
-N -20 -160 -20 -190 {lab=r}
-N 140 -160 140 -190 {lab=r}
-N -380 -160 -400 -160 {lab=pg}
-N -220 -160 -240 -160 {lab=pg}
-N -60 -160 -80 -160 {lab=pg}
-N 100 -160 80 -160 {lab=pg}
-N -340 -130 -340 -100 {lab=nt}
-N -180 -130 -180 -100 {lab=nt}
-N -20 -130 -20 -100 {lab=nt}
-N 140 -130 140 -100 {lab=nt}
-N -340 -100 -180 -100 {lab=nt}
-N -180 -100 -20 -100 {lab=nt}
-N -20 -100 140 -100 {lab=nt}
-N -340 -100 -340 100 {lab=nt}
-N -340 100 -340 280 {lab=nt}
-N -340 280 -340 310 {lab=nt}
-N -340 100 -460 100 {lab=nt}
-N -460 160 -460 180 {lab=vss}
-N -340 370 -340 440 {lab=vss}
-N -340 340 -340 370 {lab=vss}
-N 240 -160 240 440 {lab=vss}
+N -2160 -370 -2160 -440 {lab=vdd}
+N -2160 -340 -2160 -370 {lab=vdd}
+N -2200 -340 -2220 -340 {lab=vss}
+N -2160 -310 -2160 0 {lab=su}
+N -2160 0 -2160 160 {lab=su}
+N -2160 160 -2160 310 {lab=su}
+N -2160 370 -2160 440 {lab=vss}
+N -2160 340 -2160 370 {lab=vss}
+N -2200 340 -2220 340 {lab=nt}
+N -2160 0 -2260 0 {lab=su}
+N -2260 60 -2260 440 {lab=vss}
+N -2160 160 -1800 160 {lab=su}
+N -1760 190 -1760 440 {lab=vss}
+N -1760 160 -1760 190 {lab=vss}
+N -1760 130 -1760 -200 {lab=pg}
+N -1760 -200 -1640 -200 {lab=pg}
+N -1640 -370 -1640 -440 {lab=vdd}
+N -1640 -340 -1640 -370 {lab=vdd}
+N -1680 -340 -1700 -340 {lab=pg}
+N -1700 -340 -1700 -280 {lab=pg}
+N -1700 -280 -1640 -280 {lab=pg}
+N -1640 -310 -1640 -280 {lab=pg}
+N -1640 -280 -1640 -200 {lab=pg}
+N -1640 -200 -1640 0 {lab=pg}
+N -1640 0 -1640 310 {lab=pg}
+N -1640 0 -1540 0 {lab=pg}
+N -1540 60 -1540 80 {lab=vss}
+N -1640 370 -1640 440 {lab=vss}
+N -1640 340 -1640 370 {lab=vss}
+N -1600 340 -1400 340 {lab=nt}
+N -1400 340 -1380 340 {lab=nt}
+N -1400 340 -1400 280 {lab=nt}
+N -1400 280 -1340 280 {lab=nt}
+N -1340 -370 -1340 -440 {lab=vdd}
+N -1340 -310 -1340 -220 {lab=r}
+N -1340 -220 -1340 -190 {lab=r}
+N -1340 -220 -1180 -220 {lab=r}
+N -1180 -220 -1020 -220 {lab=r}
+N -1020 -220 -860 -220 {lab=r}
+N -860 -220 -760 -220 {lab=r}
+N -1180 -220 -1180 -190 {lab=r}
+N -1020 -220 -1020 -190 {lab=r}
+N -860 -220 -860 -190 {lab=r}
+N -1340 -160 -1340 -190 {lab=r}
+N -1180 -160 -1180 -190 {lab=r}
+N -1020 -160 -1020 -190 {lab=r}
+N -860 -160 -860 -190 {lab=r}
+N -1380 -160 -1400 -160 {lab=pg}
+N -1220 -160 -1240 -160 {lab=pg}
+N -1060 -160 -1080 -160 {lab=pg}
+N -900 -160 -920 -160 {lab=pg}
+N -1340 -130 -1340 -100 {lab=nt}
+N -1180 -130 -1180 -100 {lab=nt}
+N -1020 -130 -1020 -100 {lab=nt}
+N -860 -130 -860 -100 {lab=nt}
+N -1340 -100 -1180 -100 {lab=nt}
+N -1180 -100 -1020 -100 {lab=nt}
+N -1020 -100 -860 -100 {lab=nt}
+N -1340 -100 -1340 100 {lab=nt}
+N -1340 100 -1340 280 {lab=nt}
+N -1340 280 -1340 310 {lab=nt}
+N -1340 100 -1460 100 {lab=nt}
+N -1460 160 -1460 180 {lab=vss}
+N -1340 370 -1340 440 {lab=vss}
+N -1340 340 -1340 370 {lab=vss}
+N -760 -160 -760 440 {lab=vss}
 N 420 -370 420 -440 {lab=vdd}
 N 420 -340 420 -370 {lab=vdd}
 N 380 -340 360 -340 {lab=pb}
@@ -270,6 +224,17 @@ N 3200 160 3600 160 {lab=vhn}
 N 3160 340 3140 340 {lab=nw}
 N 3200 370 3200 440 {lab=vss}
 N 3200 340 3200 370 {lab=vss}
+N -180 -370 -180 -440 {lab=vdd}
+N -180 -340 -180 -370 {lab=vdd}
+N -220 -340 -240 -340 {lab=pb}
+N -240 -340 -240 -280 {lab=pb}
+N -240 -280 -180 -280 {lab=pb}
+N -180 -310 -180 -280 {lab=pb}
+N -180 -280 -180 0 {lab=pb}
+N -180 0 -180 310 {lab=pb}
+N -180 370 -180 440 {lab=vss}
+N -180 340 -180 370 {lab=vss}
+N -220 340 -240 340 {lab=nt}
 C {iopin.sym} -2600 -440 0 1 {name=p0 lab=vdd}
 C {iopin.sym} -2600 440 0 1 {name=p1 lab=vss}
 C {ipin.sym} -2600 120 0 0 {name=p2 lab=agnd}
@@ -281,23 +246,15 @@ C {opin.sym} 3600 300 0 0 {name=p7 lab=nb}
 C {opin.sym} 3600 330 0 0 {name=p8 lab=pb}
 C {opin.sym} 3600 360 0 0 {name=p9 lab=nc}
 C {opin.sym} 3600 390 0 0 {name=p10 lab=pc}
-C {sg13g2_pr/sg13_hv_nmos.sym} -1600 340 0 0 {name=M1 w=2u l=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {unit reference, iu = vgs(m1)/rr; w/l 1
-puts 0.3 v of overdrive in vgs, whose
-rise with t offsets vt's fall} -1480 312 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} -1860 0 0 1 {name=M2 w=4u l=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {follower, holds vgs(m1) across rr} -1820 8 0 0 0.15 0.15 {}
-C {lab_pin.sym} -1888 -45 0 0 {name=l1 sig_type=std_logic lab=vss}
-C {sg13g2_pr/rppd.sym} -1880 220 0 1 {name=RR body=vss w=0.5u l=199u b=0 m=1 model=rppd spiceprefix=X}
-T {rr, about 100 kohm, sets iu = 10 ua
-(9.7 to 10.7 ua over the corners)} -1850 205 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} -1860 -340 0 1 {name=P3 w=16u l=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {unit source diode, makes pb} -1960 -368 0 1 0.15 0.15 {}
-C {lab_wire.sym} -1880 -240 1 0 {name=l2 sig_type=std_logic lab=pb}
-C {sg13g2_pr/sg13_hv_pmos.sym} -1600 -340 0 0 {name=P5 w=16u l=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {unit into m1} -1480 -368 0 0 0.15 0.15 {}
-C {lab_wire.sym} -1700 90 0 0 {name=l3 sig_type=std_logic lab=x}
-C {lab_wire.sym} -1680 0 0 0 {name=l4 sig_type=std_logic lab=y}
+C {sg13g2_pr/sg13_hv_pmos.sym} -200 -340 0 0 {name=P3 w=16u l=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {unit source diode, makes pb} -80 -368 0 0 0.15 0.15 {}
+C {lab_wire.sym} -180 -140 1 0 {name=l2 sig_type=std_logic lab=pb}
+C {sg13g2_pr/sg13_hv_nmos.sym} -200 340 0 0 {name=N3 w=4u l=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {unit current, a copy of nt's sink (4/2 as nt):
+iu = it, 1/(k rb^2), so the unit devices' gm
+is about 1/rb over process and temperature;
+10.7 ua (7.5 to 16.5 ua over the corners)} -80 312 0 0 0.15 0.15 {}
+C {lab_pin.sym} -240 340 0 0 {name=l1 sig_type=std_logic lab=nt}
 C {sg13g2_pr/sg13_hv_pmos.sym} 400 -340 0 0 {name=P12 w=16u l=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {unit into the nb diode} 520 -368 0 0 0.15 0.15 {}
 C {lab_pin.sym} 360 -340 0 0 {name=l5 sig_type=std_logic lab=pb}
@@ -313,7 +270,8 @@ T {half cascode diode} 940 92 0 0 0.15 0.15 {}
 C {lab_pin.sym} 848 75 0 1 {name=l9 sig_type=std_logic lab=vss}
 C {lab_wire.sym} 840 175 1 0 {name=l10 sig_type=std_logic lab=xn}
 C {sg13g2_pr/sg13_hv_nmos.sym} 820 340 0 0 {name=N5 w=1u l=6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {triode foot, lifts nc by vdsat plus 0.25 v} 940 335 0 0 0.15 0.15 {}
+T {triode foot, holds the unit sinks' vds near 2.3 vdsat
+(0.16 to 0.32 v above vdsat over the corners)} 940 335 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1240 340 0 0 {name=N6 w=2u l=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {half unit, 5 ua out of the pc stack} 1340 312 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1200 340 0 0 {name=l11 sig_type=std_logic lab=nb}
@@ -324,28 +282,29 @@ C {lab_wire.sym} 1260 100 1 0 {name=l13 sig_type=std_logic lab=pc}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1240 -340 0 0 {name=P7 w=4u l=6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {triode foot} 1340 -368 0 0 0.15 0.15 {}
 C {lab_wire.sym} 1260 -235 1 0 {name=l14 sig_type=std_logic lab=xp}
-C {sg13g2_pr/sg13_hv_pmos.sym} -660 -340 0 0 {name=P1 w=6u l=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {span reference: beta multiplier 1x side,
-eres device so it tracks 1/(k rb^2) of
-eres} -540 -368 0 0 0.15 0.15 {}
-C {lab_wire.sym} -640 -140 1 0 {name=l15 sig_type=std_logic lab=pg}
-C {sg13g2_pr/sg13_hv_pmos.sym} -360 -160 0 0 {name=P2A w=6u l=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {4x side, n-well on its source like eres} -320 -80 0 0 0.15 0.15 {}
-C {lab_pin.sym} -400 -160 0 0 {name=l16 sig_type=std_logic lab=pg}
-C {sg13g2_pr/sg13_hv_pmos.sym} -200 -160 0 0 {name=P2B w=6u l=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} -240 -160 0 0 {name=l17 sig_type=std_logic lab=pg}
-C {sg13g2_pr/sg13_hv_pmos.sym} -40 -160 0 0 {name=P2C w=6u l=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} -80 -160 0 0 {name=l18 sig_type=std_logic lab=pg}
-C {sg13g2_pr/sg13_hv_pmos.sym} 120 -160 0 0 {name=P2D w=6u l=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 80 -160 0 0 {name=l19 sig_type=std_logic lab=pg}
-C {sg13g2_pr/rppd.sym} -340 -340 0 0 {name=RB body=vss w=1u l=72.5u b=0 m=1 model=rppd spiceprefix=X}
-T {rb, about 18 kohm, sets it = 10 ua} -220 -368 0 0 0.15 0.15 {}
-C {lab_wire.sym} -260 -220 0 0 {name=l20 sig_type=std_logic lab=r}
-C {sg13g2_pr/sg13_hv_nmos.sym} -360 340 0 0 {name=NT w=4u l=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {tracking sink diode, makes nt} -240 312 0 0 0.15 0.15 {}
-C {lab_wire.sym} -260 -100 0 0 {name=l21 sig_type=std_logic lab=nt}
-C {sg13g2_pr/sg13_hv_nmos.sym} -620 340 0 1 {name=N2 w=4u l=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {tracking sink, closes the loop} -590 350 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} -1660 -340 0 0 {name=P1 w=6u l=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {beta multiplier, 1x side: the eres
+device, so that it tracks 1/(k rb^2)
+of eres} -1540 -368 0 0 0.15 0.15 {}
+C {lab_wire.sym} -1640 -140 1 0 {name=l15 sig_type=std_logic lab=pg}
+C {sg13g2_pr/sg13_hv_pmos.sym} -1360 -160 0 0 {name=P2A w=6u l=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {4x side, n-well on its source like eres} -1320 -80 0 0 0.15 0.15 {}
+C {lab_pin.sym} -1400 -160 0 0 {name=l16 sig_type=std_logic lab=pg}
+C {sg13g2_pr/sg13_hv_pmos.sym} -1200 -160 0 0 {name=P2B w=6u l=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} -1240 -160 0 0 {name=l17 sig_type=std_logic lab=pg}
+C {sg13g2_pr/sg13_hv_pmos.sym} -1040 -160 0 0 {name=P2C w=6u l=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} -1080 -160 0 0 {name=l18 sig_type=std_logic lab=pg}
+C {sg13g2_pr/sg13_hv_pmos.sym} -880 -160 0 0 {name=P2D w=6u l=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} -920 -160 0 0 {name=l19 sig_type=std_logic lab=pg}
+C {sg13g2_pr/rppd.sym} -1340 -340 0 0 {name=RB body=vss w=1u l=72.5u b=0 m=1 model=rppd spiceprefix=X}
+T {rb, about 18 kohm, sets it = 10 ua;
+with 4x, gm of p1 is 1/rb} -1220 -368 0 0 0.15 0.15 {}
+C {lab_wire.sym} -1260 -220 0 0 {name=l20 sig_type=std_logic lab=r}
+C {sg13g2_pr/sg13_hv_nmos.sym} -1360 340 0 0 {name=NT w=4u l=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {tracking sink diode, makes nt} -1240 312 0 0 0.15 0.15 {}
+C {lab_wire.sym} -1260 -100 0 0 {name=l21 sig_type=std_logic lab=nt}
+C {sg13g2_pr/sg13_hv_nmos.sym} -1620 340 0 1 {name=N2 w=4u l=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {tracking sink, closes the loop} -1590 350 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1660 340 0 0 {name=N7 w=4u l=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {10 ua into the pw diode, shared by both
 hi levels so its error is common} 1760 312 0 0 0.15 0.15 {}
@@ -402,35 +361,25 @@ C {lab_wire.sym} 2100 100 1 0 {name=l32 sig_type=std_logic lab=nw}
 C {sg13g2_pr/sg13_hv_nmos.sym} 3180 340 0 0 {name=N9 w=442.4u l=8u ng=28 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {i_hi plus the dac strings; 442.4 um
 centres vhp - agnd against agnd - vhn
-over the corners (+1.8, 0, -2.0 mV)} 3280 312 0 0 0.15 0.15 {}
+at slow, typical, fast (+1.9, 0, -2.4 mV)} 3280 312 0 0 0.15 0.15 {}
 C {lab_pin.sym} 3140 340 0 0 {name=l33 sig_type=std_logic lab=nw}
-C {sg13g2_pr/sg13_hv_pmos.sym} -1180 -340 0 0 {name=S1 w=0.5u l=60u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {weak pull-up, 0.8 ua} -1060 -368 0 0 0.15 0.15 {}
-C {lab_pin.sym} -1220 -340 0 0 {name=l34 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} -1180 340 0 0 {name=S2 w=4u l=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {holds su low once nt is up} -1060 312 0 0 0.15 0.15 {}
-C {lab_pin.sym} -1220 340 0 0 {name=l35 sig_type=std_logic lab=nt}
-C {lab_wire.sym} -1160 -150 1 0 {name=l36 sig_type=std_logic lab=su}
-C {sg13g2_pr/sg13_hv_nmos.sym} -780 160 0 0 {name=S3 w=1u l=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} -2180 -340 0 0 {name=S1 w=0.5u l=60u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {weak pull-up, 0.8 ua} -2060 -368 0 0 0.15 0.15 {}
+C {lab_pin.sym} -2220 -340 0 0 {name=l34 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} -2180 340 0 0 {name=S2 w=4u l=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {holds su low once nt is up} -2060 312 0 0 0.15 0.15 {}
+C {lab_pin.sym} -2220 340 0 0 {name=l35 sig_type=std_logic lab=nt}
+C {lab_wire.sym} -2160 -150 1 0 {name=l36 sig_type=std_logic lab=su}
+C {sg13g2_pr/sg13_hv_nmos.sym} -1780 160 0 0 {name=S3 w=1u l=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {start-up, pulls pg down from
-the zero state} -815 100 0 1 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} -2420 -340 0 0 {name=S4 w=0.5u l=60u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {weak pull-up, 0.8 ua} -2300 -368 0 0 0.15 0.15 {}
-C {lab_pin.sym} -2460 -340 0 0 {name=l37 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} -2420 340 0 0 {name=S5 w=4u l=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {holds sv low once nb is up} -2300 312 0 0 0.15 0.15 {}
-C {lab_pin.sym} -2460 340 0 0 {name=l38 sig_type=std_logic lab=nb}
-C {lab_wire.sym} -2400 -150 1 0 {name=l39 sig_type=std_logic lab=sv}
-C {sg13g2_pr/sg13_hv_nmos.sym} -2020 160 0 0 {name=S6 w=1u l=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {start-up, pulls pb down from
-the zero state} -2055 100 0 1 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} -540 30 0 0 {name=W1 C=10f model=cparasitic spiceprefix=X}
-T {estimated} -525 96 0 0 0.15 0.15 {}
-C {lab_pin.sym} -540 80 0 1 {name=l40 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 240 -190 0 0 {name=W2 C=10f model=cparasitic spiceprefix=X}
-T {estimated} 255 -156 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} -1260 30 0 0 {name=W3 C=5f model=cparasitic spiceprefix=X}
-T {estimated} -1245 64 0 0 0.15 0.15 {}
+the zero state} -1815 100 0 1 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} -1540 30 0 0 {name=W1 C=10f model=cparasitic spiceprefix=X}
+T {estimated} -1525 96 0 0 0.15 0.15 {}
+C {lab_pin.sym} -1540 80 0 1 {name=l40 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} -760 -190 0 0 {name=W2 C=10f model=cparasitic spiceprefix=X}
+T {estimated} -745 -156 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} -2260 30 0 0 {name=W3 C=5f model=cparasitic spiceprefix=X}
+T {estimated} -2245 64 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cpara.sym} 940 260 0 0 {name=W4 C=5f model=cparasitic spiceprefix=X}
 T {estimated} 985 268 0 0 0.15 0.15 {}
 C {lab_pin.sym} 940 305 0 1 {name=l41 sig_type=std_logic lab=vss}
@@ -441,14 +390,6 @@ C {sg13g2_pr/cap_cpara.sym} 1580 -70 0 0 {name=W6 C=10f model=cparasitic spicepr
 T {estimated} 1595 -36 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cpara.sym} 2000 30 0 0 {name=W7 C=10f model=cparasitic spiceprefix=X}
 T {estimated} 2015 64 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} -1760 120 0 0 {name=W8 C=10f model=cparasitic spiceprefix=X}
-T {estimated} -1725 140 0 0 0.15 0.15 {}
-C {lab_pin.sym} -1760 170 0 1 {name=l43 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} -1700 -120 0 0 {name=W9 C=5f model=cparasitic spiceprefix=X}
-T {estimated} -1685 -52 0 0 0.15 0.15 {}
-C {lab_pin.sym} -1700 -70 0 1 {name=l44 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} -2500 30 0 0 {name=W10 C=5f model=cparasitic spiceprefix=X}
-T {estimated} -2485 64 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} -460 130 0 0 {name=W12 C=10f model=cparasitic spiceprefix=X}
-T {estimated} -445 196 0 0 0.15 0.15 {}
-C {lab_pin.sym} -460 180 0 1 {name=l45 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} -1460 130 0 0 {name=W12 C=10f model=cparasitic spiceprefix=X}
+T {estimated} -1445 196 0 0 0.15 0.15 {}
+C {lab_pin.sym} -1460 180 0 1 {name=l45 sig_type=std_logic lab=vss}

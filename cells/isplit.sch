@@ -17,10 +17,12 @@ N -700 -230 -700 -190 {lab=g}
 N -700 -190 -700 -100 {lab=g}
 N -700 -100 -700 -20 {lab=g}
 N -700 -190 -800 -190 {lab=g}
+N -800 -190 -940 -190 {lab=g}
+N -940 -130 -940 -100 {lab=cz}
+N -940 -40 -940 -20 {lab=vss}
 N -800 -130 -800 -110 {lab=vss}
-N -700 -100 -600 -100 {lab=g}
-N -600 -100 -420 -100 {lab=g}
-N -600 -40 -600 -20 {lab=vss}
+N -700 -100 -540 -100 {lab=g}
+N -480 -100 -420 -100 {lab=gc}
 N -700 40 -700 400 {lab=vss}
 N -700 10 -700 40 {lab=vss}
 N -660 10 -380 10 {lab=iin}
@@ -132,20 +134,37 @@ C {lab_pin.sym} -440 90 0 0 {name=l2 sig_type=std_logic lab=nc}
 C {lab_pin.sym} -372 135 0 1 {name=l3 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} -680 10 0 1 {name=NA w=4u l=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {regulating amplifier, holds iin one
-vgs above vss like a mirror input} -780 -18 0 1 0.15 0.15 {}
+vgs above vss like a mirror input;
+gm 62 us at 10 ua} -720 70 0 1 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} -720 -260 0 0 {name=PA w=16u l=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {amplifier load, 1 x iu} -800 -300 0 1 0.15 0.15 {}
 C {lab_pin.sym} -760 -260 0 0 {name=l4 sig_type=std_logic lab=pb}
-C {sg13g2_pr/cap_cmim.sym} -600 -70 0 0 {name=CC w=10u l=10u m=1 model=cap_cmim spiceprefix=X}
-T {0.15 pf, puts the regulation loop's
-unity gain below the input node's pole
-(0.7 pf with the fixture)} -585 -40 0 0 0.15 0.15 {}
-C {lab_pin.sym} -600 -20 0 0 {name=l5 sig_type=std_logic lab=vss}
-C {lab_wire.sym} -460 -100 0 0 {name=l6 sig_type=std_logic lab=g}
+C {lab_wire.sym} -570 -100 0 0 {name=l6 sig_type=std_logic lab=g}
+C {sg13g2_pr/rppd.sym} -940 -160 0 0 {name=RZ w=0.5u l=77u b=0 m=1 body=vss model=rppd spiceprefix=X}
+T {40 kohm: with cc a zero at 8 mhz, under the
+input pole that 10 pf at iin makes (gm+gmb
+of nc over 10 pf, 9 mhz): 61 deg or more
+at every corner; gm of na x rz = 2.5 keeps
+the loop flat past the zero, and rz with the
+0.1 pf of nc's gate puts a pole at 30 mhz} -965 -215 0 1 0.15 0.15 {}
+C {lab_wire.sym} -940 -115 3 0 {name=l5 sig_type=std_logic lab=cz}
+C {sg13g2_pr/cap_cmim.sym} -940 -70 0 0 {name=CC w=18.2u l=18.2u m=1 model=cap_cmim spiceprefix=X}
+T {0.5 pf, top plate on cz: the dominant
+pole, gm of na / cc near 20 mhz; larger
+than the old 0.15 pf, which gave 24 deg
+with 10 pf at iin} -965 -95 0 1 0.15 0.15 {}
+C {lab_pin.sym} -940 -20 0 0 {name=l35 sig_type=std_logic lab=vss}
+C {opin.sym} -540 -100 0 0 {name=p9 lab=g}
+C {ipin.sym} -480 -100 0 0 {name=p10 lab=gc}
+T {loop break: g and gc are pins joined
+at the level above, so that a bench can
+open the regulation loop (tian probe)} -690 -85 0 0 0.15 0.15 {}
+C {lab_wire.sym} -450 -100 0 0 {name=l34 sig_type=std_logic lab=gc}
 C {sg13g2_pr/sg13_hv_nmos.sym} -400 -100 0 0 {name=NC w=40u l=1u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {regulated common gate, weak inversion
 for gm; carries 35 ua less iin; zin
-about 300 ohm at 4 mhz} -425 -155 0 1 0.15 0.15 {}
+about 500 ohm at 4 mhz with the loop
+compensated (300 ohm before)} -425 -170 0 1 0.15 0.15 {}
 C {lab_pin.sym} -372 -145 0 1 {name=l7 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_hv_pmos.sym} -360 -380 0 1 {name=P1 w=13u l=1.6u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {mirror diode through its cascode; w/l 8

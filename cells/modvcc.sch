@@ -181,8 +181,6 @@ T {cascode, same drain voltage as the z copies' sources} 2610 305 0 0 0.15 0.15 
 N 2480 350 2480 420 {lab=x}
 N 2480 420 2480 490 {lab=x}
 N 2480 420 2700 420 {lab=x}
-N 2700 420 2900 420 {lab=x}
-N 2900 420 2900 490 {lab=x}
 C {lab_wire.sym} 2700 420 0 0 {name=l46 lab=x}
 N 2260 400 2260 520 {lab=g}
 N 2260 520 2440 520 {lab=g}
@@ -229,23 +227,6 @@ term of the copy mismatch by 3 (zp3/zp1 0.46% rms
 at slow over 20 samples, was 3.6%); 80 um2 for
 1.5%.um rsh mismatch} 2610 1000 0 0 0.15 0.15 {}
 N 2480 1090 2480 1200 {lab=vss}
-C {sg13g2_pr/rppd.sym} 2900 520 0 0 {name=RZ body=vss w=0.5u l=19.5u b=0 m=1 value=10.16k model=rppd spiceprefix=X}
-T {10 kohm: above 1/(2 pi rz cx), 64 MHz, x sees rz
-and not cx, so cx adds no pole to the x loop
-(bench margin 66 to 68 deg; a bare 200 fF left
-33 to 41); 0.3% of the lead lost at 4 MHz} 3030 480 0 0 0.15 0.15 {}
-N 2900 550 2900 730 {lab=xz}
-C {lab_wire.sym} 2900 640 0 0 {name=l53 lab=xz}
-C {sg13g2_pr/cap_cmim.sym} 2900 760 0 0 {name=CX w=13.7u l=13.7u m=1 model=cap_cmim spiceprefix=X}
-T {292 fF lead: its current leaves x through mf, so
-every copy carries v(x) s cx; at the trimmed code
-r c is fixed by the trim, so the lead is cx/c at
-every corner, against the lag of the extracted
-follower and copies (the schematic's 2.3 to 2.4 deg
-plus the extracted sense line dz, 56 fF); 248 fF,
-sized on the schematic, left 31 dB of notch on the
-extracted core; rppd leads fall from slow to fast} 3030 720 0 0 0.15 0.15 {}
-N 2900 790 2900 1200 {lab=vss}
 T {sense cascode level kd} 3300 -60 0 0 0.25 0.25 {}
 N 3400 0 3400 110 {lab=vdd}
 N 3400 110 3400 140 {lab=vdd}

@@ -1,8 +1,8 @@
 # cpair: C1 and C2, 5 pF each, as eight 1.25 pF cap_cmim units (28.85 um square) in two rows,
 #   bottom row  c1a c2a c2b c1b      (a b b a)
 #   top row     c2c c1c c1d c2d      (b a a b)
-# so that C1 and C2 share one centroid. Each unit's top plate reaches its own 82 ohm rppd
-# (4/1 um, in the channel between the rows) through a TopMetal1 tab and a via stack; the
+# so that C1 and C2 share one centroid. Each unit's top plate reaches its own lead rppd
+# (RW/RL below, in the channel between the rows) through a TopMetal1 tab and a via stack; the
 # rppd's other end goes to the n1 or n2 bus (metal3) in the middle of the channel, so each
 # unit sees the same wire. Bottom plates (metal5) are vss, joined by straps; each rppd sits
 # in its own ptap guard ring, tied to vss. A ring of dummy units (4 um strips, both plates
@@ -10,15 +10,19 @@
 # Run by make in build/layout/cpair/; writes cpair.mag and cpair.gds.
 
 set CAP 28.85         ;# um, mim side of one unit (schematic)
+set RW 0.5            ;# um, each unit's lead rppd (schematic): width
+set RL 3.07           ;#     and length between its heads
 set PLATE 30.05       ;# its metal5 bottom plate (mim + 0.6 each side)
 set PX [expr {$PLATE + 2.0}]   ;# unit pitch; 2 um keeps the top plates 1.64 um apart (TM1.b)
-set Y1 42.0           ;# bottom of the top row
-set RX 12.5           ;# rppd ring origin within a column (its body centre at 15.06)
+set RX 12.5           ;# rppd ring origin within a column
+# the channel between the rows, from the bottom up: the lower rppd ring (RL + 1.98 um tall),
+# the n1 bus, the shield, the n2 bus, the upper rppd ring, then the top row
 set YRL 31.3          ;# lower rppd ring origin (serves the bottom row)
-set YRU 37.9          ;# upper rppd ring origin (serves the top row)
-set N1 35.2           ;# n1 bus (metal3), 0.6 um
-set SH 36.05          ;# vss shield (metal3, 0.3 um) between the buses, against n1-n2 coupling
-set N2 36.6           ;# n2 bus
+set N1 [expr {$YRL + $RL + 2.9}]   ;# n1 bus (metal3), 0.6 um
+set SH [expr {$N1 + 0.85}]         ;# vss shield (metal3, 0.3 um) between the buses, against n1-n2 coupling
+set N2 [expr {$N1 + 1.4}]          ;# n2 bus
+set YRU [expr {$N1 + 2.7}]         ;# upper rppd ring origin (serves the top row)
+set Y1 [expr {$YRU + $RL + 3.1}]   ;# bottom of the top row
 set XEND [expr {3 * $PX + $PLATE}]
 set YEND [expr {$Y1 + $PLATE}]
 set DUM 4.0           ;# um, mim width of a dummy strip
@@ -37,31 +41,32 @@ proc stack25 {x y} { sq via2 $x $y 0.25; sq via3 $x $y 0.25; sq via4 $x $y 0.25 
 # and the rppd's far contact up (or down) to its bus
 proc unit {cname rname col row bus} {
     set x0 [expr {$col * $::PX}]
-    set xc [expr {$x0 + $::RX + 2.56}]
+    set xc [expr {$x0 + $::RX + 0.56 + $::RW / 2}]   ;# the rppd's centre line: ring margin + half its width
     if {$row == 0} {
         box values ${x0}um 0um ${x0}um 0um
         magic::gencell sg13g2::cap_cmim $cname w $::CAP l $::CAP
         box values [expr {$x0 + $::RX}]um ${::YRL}um [expr {$x0 + $::RX}]um ${::YRL}um
-        magic::gencell sg13g2::rppd $rname w 4 l 1 bar 0
+        magic::gencell sg13g2::rppd $rname w $::RW l $::RL bar 0
         set ynear [expr {$::YRL + 0.75}]   ;# bottom contact (R2), towards the cap
-        set yfar [expr {$::YRL + 2.23}]    ;# top contact (R1), towards the buses
+        set yfar [expr {$::YRL + 1.23 + $::RL}]    ;# top contact (R1), towards the buses
         rect metal6 [expr {$xc - 0.9}] 28.5 [expr {$xc + 0.9}] [expr {$ynear + 0.85}]
-        set xv [expr {$xc - 1.3}]
+        set xv [expr {$xc - 0.8}]   ;# the riser left of the centre line, the upper unit's right of it
     } else {
         box values ${x0}um ${::Y1}um ${x0}um ${::Y1}um
         magic::gencell sg13g2::cap_cmim $cname w $::CAP l $::CAP
         box values [expr {$x0 + $::RX}]um ${::YRU}um [expr {$x0 + $::RX}]um ${::YRU}um
-        magic::gencell sg13g2::rppd $rname w 4 l 1 bar 0
-        set ynear [expr {$::YRU + 2.23}]   ;# top contact (R1), towards the cap
+        magic::gencell sg13g2::rppd $rname w $::RW l $::RL bar 0
+        set ynear [expr {$::YRU + 1.23 + $::RL}]   ;# top contact (R1), towards the cap
         set yfar [expr {$::YRU + 0.75}]    ;# bottom contact (R2), towards the buses
         rect metal6 [expr {$xc - 0.9}] [expr {$ynear - 0.85}] [expr {$xc + 0.9}] [expr {$::Y1 + 1.5}]
-        set xv [expr {$xc + 1.3}]
+        set xv [expr {$xc + 0.8}]
     }
     # top plate: TopVia1 onto a metal5 island, then metal4 to metal2 onto the contact
     rect metal5 [expr {$xc - 0.75}] [expr {$ynear - 0.75}] [expr {$xc + 0.75}] [expr {$ynear + 0.75}]
     sq via5 $xc $ynear 0.65
     stack25 $xc $ynear
-    # far contact to the bus: a metal2 riser and a via2 onto the bus
+    # far contact to the bus: a metal2 jog off the contact, a riser and a via2 onto the bus
+    rect metal2 [expr {min($xc, $xv) - 0.2}] [expr {$yfar - 0.15}] [expr {max($xc, $xv) + 0.2}] [expr {$yfar + 0.15}]
     set yb [expr {$bus + 0.3}]
     if {$yb > $yfar} { rect metal2 [expr {$xv - 0.2}] [expr {$yfar - 0.15}] [expr {$xv + 0.2}] [expr {$yb + 0.25}] } \
     else { rect metal2 [expr {$xv - 0.2}] [expr {$yb - 0.25}] [expr {$xv + 0.2}] [expr {$yfar + 0.15}] }
@@ -125,7 +130,7 @@ rect metal5 $XEND -$DG [expr {$XEND + $DG}] [expr {$YEND + $DG}]
 rect metal5 0 -$DG $XEND 0
 rect metal5 0 $YEND $XEND [expr {$YEND + $DG}]
 set xr [expr {3 * $PX + $RX + 5.2}]
-foreach y [list [expr {$YRL}] [expr {$YRU + 2.98}]] {
+foreach y [list [expr {$YRL}] [expr {$YRU + 1.98 + $RL}]] {
     rect metal1 -2.5 [expr {$y - 0.15}] $xr [expr {$y + 0.15}]
     sq via1 -2.0 $y 0.3
     stack25 -2.0 $y

@@ -10,7 +10,7 @@
 #            the follower mf to the right in its own well, body on its source
 #   nk       copy cascodes 48/1 as four 12/1 fingers, A..G G..A twice, a dummy at each end
 #   nc       sense diode and copies 12/0.5 as two 6/0.5 fingers, A..G G..A, a dummy at each end
-#   rr       their rppd 2/40 as two 2/20 halves in series, A..G G..A, a dummy at each end; cx over it
+#   rr       their rppd 2/40 as two 2/20 halves in series, A..G G..A, a dummy at each end
 # A = n5, B = nr, C = n4, D = n2, E = n3, F = n1, G = nd: the sense diode is at the centre of each row.
 # Metal2 is the devices' own vertical strips, metal3 runs along the rows, metal4 between them.
 # Rings are drawn 0.8 um off the diffusion: the generator's own ring, with no bottom gate contact,
@@ -381,7 +381,7 @@ hbus metal3 [expr {$nly - 0.3}] 41.06 42.66; via 2 41.21 [expr {$nly - 0.3}]; vi
 # nb to the top edge
 via 2 48.38 [expr {$nly + 2.125}]; vbus metal3 48.38 [expr {$nly + 2.0}] $ytop 0.3
 
-# ---------------------------------------------------------------- kd replica, its rppd lift, x lead, capacitors
+# ---------------------------------------------------------------- kd replica, its rppd lift, the compensation capacitor
 put [mk NKD sg13_hv_nmos w 8 l 1 nf 1 guard 0 botc 0] XNKD 47.0 35.0
 ring p 45.36 30.105 48.64 39.775
 # rkd 0.5/200 as ten 0.5/20 segments in series at 1.2 um, joined at alternate ends; both ends at the top
@@ -392,14 +392,11 @@ for {set k 0} {$k < 9} {incr k} {
     if {$k % 2 == 0} {set y1 6.615} else {set y1 27.095}
     rect metal1 [expr {$xa - 0.23}] $y1 [expr {$xa + 1.2 + 0.23}] [expr {$y1 + 0.29}]
 }
-put [mk RZ rppd w 0.5 l 19.5 guard 0 bar 0] XRZ 59.4 17.0
 # the 0.5 um rppd's contact pads grown outwards to minimum metal2 area
 foreach x [list 45.8 47.0 48.2 49.4 50.6 51.8 53.0 54.2 55.4 56.6] {
     rect metal2 [expr {$x - 0.18}] 6.4 [expr {$x + 0.18}] 6.945
     rect metal2 [expr {$x - 0.18}] 27.055 [expr {$x + 0.18}] 27.6
 }
-rect metal2 59.22 6.6 59.58 7.195
-rect metal2 59.22 26.805 59.58 27.4
 # kd: the nkd diode (drain and gate) from the kd trunk
 rect metal3 46.16 38.35 56.15 39.27
 via 2 46.31 38.55; gpad 47.0 39.125; via 3 56.0 38.8
@@ -407,22 +404,12 @@ via 2 46.31 38.55; gpad 47.0 39.125; via 3 56.0 38.8
 vbus metal2 56.6 27.2 32.15 0.3
 hbus metal3 32.0 47.54 56.75; via 2 56.6 32.0; via 2 47.69 32.0
 tie 45.8 27.3 30.15 0.23
-# x: follower source down to rz
-via 3 59.4 $ypd; vbus metal4 59.4 27.03 $ypd
-via 2 59.4 27.03; land metal3 59.4 27.03; via 3 59.4 27.03
 # dz: nk drain bus, follower drains, cc bottom plate
 via 3 60.9 [lindex $ndy 6]; via 3 60.9 60.1; vbus metal4 60.9 [lindex $ndy 6] 74.0
 land metal4 60.9 74.0; via 4 60.9 74.0
 put [mk CC cap_cmim w 3 l 3] XCC 59.0 74.0
 rect metal6 59.0 73.18 62.5 74.82
 topvia 61.8 74.0; land metal4 61.8 74.0; via 4 61.8 74.0; vbus metal4 61.8 73.7 $yg
-# cx over the rr row: bottom plate to vss through a second half's top, top plate to rz (xz) ; 13.7 um, 292 fF: the lead sized on the extracted cell (schematic)
-put [mk CX cap_cmim w 13.7 l 13.7] XCX $rrx 20.5
-set xb [px 8]
-via 2 $xb 27.28; land metal3 $xb 27.28; via 3 $xb 27.28; land metal4 $xb 27.28; via 4 $xb 27.28
-rect metal6 [expr {$rrx + 3.4}] 14.68 60.22 16.32
-rect metal6 58.58 6.15 60.22 16.32
-via 2 59.4 6.97; land metal3 59.4 6.97; via 3 59.4 6.97; land metal4 59.4 6.97; via 4 59.4 6.97; topvia 59.4 6.97
 
 # ---------------------------------------------------------------- supplies
 # vss: bottom rail, right rail and ties between the p-tap rings; the n-tap rings (vdd) share their edges

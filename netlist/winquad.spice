@@ -22,7 +22,7 @@ xbn2 vdd vss tnf vcn2 fbn2 nb pb nc pc vcbufn
 xbp3 vdd vss tpq vcp3 fbp3 nb pb nc pc vcbufp
 xbn3 vdd vss tnq vcn3 fbn3 nb pb nc pc vcbufn
 
-xsplit vdd vss iin i2 ibr nb pb nc pc isplit
+xsplit vdd vss iin i2 ibr nb pb nc pc gsp gsp isplit
 xcore vdd vss agnd x1 xfb1 x2 xfb2 vcp1 vcn1 vcp2 vcn2 vcp3 vcn3 nb pb nc pc i2 ibp ibr ihp core_open
 
 * wiring, estimated

@@ -19,7 +19,7 @@ from . import waveform
 from .loop import LoopError, phase_margin
 from .post import worst
 from .spice import SimulationError
-from .tester import ROOT, OperatingPointError, SimulatedTester
+from .tester import BITS, ROOT, OperatingPointError, SimulatedTester
 
 F0, Q = 4.0e6, 2.0
 F0_LIMITS, Q_LIMITS = (3.92e6, 4.08e6), (1.8, 2.2)
@@ -92,6 +92,16 @@ def main_trim(tester):
     say("f_code", result.f_code)
     say("q_code", result.q_code)
     say("pass", 1 if ok else 0)
+    # the notch one f code either side of the trimmed one, q code held: a part trimmed to either
+    # neighbour (a step of the dac's resolution) must still reject the carrier
+    for step, name in ((-1, "notch_fm1_db"), (1, "notch_fp1_db")):
+        code = result.f_code + step
+        if not 0 <= code < 2 ** BITS:
+            note(f"f code {code} is outside the dac, so no {name}")
+            continue
+        tester.set_codes(code, result.q_code)
+        side = measure.read_notch(tester.sweep(result.reading.notch_hz / 1.25, result.reading.notch_hz * 1.25, 201))
+        say(name, side.depth_db)
 
 
 def main_thd(tester):
@@ -163,7 +173,10 @@ def main_macro(tester):
     agnd = reference["agnd"]
     say("x1_mv", 1e3 * (tester.value("xdut.x1") - agnd))
     say("x2_mv", 1e3 * (tester.value("xdut.x2") - agnd))
-    start, settle, periods = 20e-6, 3e-6, 8
+    # the carrier starts where the tester's own power-up ends and trusts the state (12 us, the bias
+    # cells' start-ups are over by 7.4 us at every corner and crossing); 2 us to settle is twelve time
+    # constants of the bandpass's envelope (Q / (pi f0) = 0.16 us) before 8 periods are read
+    start, settle, periods = 12e-6, 2e-6, 8
     stop = start + settle + periods / CARRIER
     run = power_up(tester, stop, 4e-9, carrier_start=start)
     misses = settled(reference, run, stop - periods / CARRIER, stop)

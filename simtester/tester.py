@@ -11,16 +11,14 @@ from .spice import Ngspice, SimulationError, TransientStopped
 
 ROOT = Path(__file__).resolve().parent.parent
 POWER_UP = "12u"
-POWER_UP_STEP = "50n"  # the power-up's step outside the start-up
+# The power-up's largest step, then the one it is retried with where ngspice gives the first up. The bias
+# cell's start-up fires while vdd rises through about 1 V; there Newton can fail on a 50 ns step with every
+# node inside the rails ('timestep too small' at 2.32 us, slow mismatch sample 20 of the drawn core,
+# doc/failures.md), and the same deck passes with a 10 ns step. A 10 ns step over every power-up would cost
+# about half again as many steps (vdd's ramp given 10 ns corners through the start-up cost 1500 of 2900 at
+# typical), so the finer step runs only where the first one stopped.
+POWER_UP_STEPS = ("50n", "10n")
 RAMP = 5e-6  # supplies and code pins rise over this in a transient from power-up; dc and ac see the final value
-# The bias cell's start-ups fire while vdd rises through about 1 V, 1.5 to 3 us into the ramp at the three
-# corners and the slow samples. There Newton can fail on a 50 ns step with every node inside the rails
-# ('timestep too small' at 2.32 us, slow mismatch sample 20, doc/failures.md), and a 10 ns step passes. A 10 ns
-# step over the whole 12 us would cost four times the steps where nothing moves, so vdd's ramp gets extra
-# corners on its own line through the start-up: each is a breakpoint, which ngspice lands on and leaves at
-# order 1 with a tenth of the spacing, so the step stays under the spacing there and at 50 ns elsewhere.
-START_UP = (1e-6, 4e-6)  # the window of the corners, about 1 us either side of the start-ups seen
-START_UP_SPACING = 10e-9
 DACS = ("f", "xdacf"), ("q", "xdacq")
 BITS = 5
 
@@ -31,27 +29,18 @@ OPTRAN = "optran 1 0 0 0 0 0"
 HOPS = 3  # halvings of a code step before a power-up
 
 
-def start_up_corners():
-    """Times of the extra corners of vdd's ramp, START_UP_SPACING apart through START_UP."""
-    count = round((START_UP[1] - START_UP[0]) / START_UP_SPACING)
-    return [START_UP[0] + k * START_UP_SPACING for k in range(count + 1)]
+def rise(param):
+    """A pwl from 0 V at 0 to {param} at RAMP."""
+    return f"pwl(0 0 {RAMP * 1e6:.6g}u {{{param}}})"
 
 
-def rise(param, corners=()):
-    """A pwl from 0 V at 0 to {param} at RAMP, through corners on the same line (value param * t / RAMP)."""
-    points = ["0 0"] + [f"{t * 1e6:.6g}u {{{param}*{t / RAMP:.9g}}}" for t in corners] + [f"{RAMP * 1e6:.6g}u {{{param}}}"]
-    lines = [" ".join(points[k:k + 8]) for k in range(0, len(points), 8)]
-    return "pwl(" + "\n+ ".join(lines) + ")"
-
-
-def source(name, param, ramp, corners=()):
+def source(name, param, ramp):
     """A source from node name to ground at {param}; with a ramp, its transient rises from 0 V."""
-    return f"{name} {name} 0 dc {{{param}}}" + (" " + rise(param, corners) if ramp else "")
+    return f"{name} {name} 0 dc {{{param}}}" + (" " + rise(param) if ramp else "")
 
 
 def deck_text(header, netlist, f_code=16, q_code=16, guesses=None, extra="", top="winquad", ramp=False):
-    # a ramp is for a transient from 0 V only: a transient from the op would see the supplies drop to 0 at its start;
-    # vdd's ramp alone carries the start-up's corners, since a breakpoint holds the step of the whole circuit
+    # a ramp is for a transient from 0 V only: a transient from the op would see the supplies drop to 0 at its start
     return "\n".join([
         "* winquad on the tester",
         f".include {header}",
@@ -60,7 +49,7 @@ def deck_text(header, netlist, f_code=16, q_code=16, guesses=None, extra="", top
         f".include {ROOT / 'benches/harness.inc'}",
         f"xdut vdd 0 iin ibp ibr ihp agnd f0 f1 f2 f3 f4 q0 q1 q2 q3 q4 {top}",
         f".include {guesses}" if guesses else "",
-        source("vdd", "vdd", ramp, start_up_corners()),
+        source("vdd", "vdd", ramp),
         source("vddl", "vdd", ramp),
         "iin 0 iin dc 0 ac 1 sin(0 0 4meg)",
         "iring 0 iin dc 0 pulse(0 0 10n 2n 2n 50n 1)",
@@ -146,7 +135,7 @@ class SimulatedTester:
         self.state = None  # node voltages of the last op
         self.codes = None
         self.loaded = False
-        self.counts = {"power-ups": 0, "ops": 0, "failed Newton ops": 0, "ac points": 0}
+        self.counts = {"power-ups": 0, "power-ups retried": 0, "ops": 0, "failed Newton ops": 0, "ac points": 0}
 
     def set_codes(self, f_code, q_code, again=False):
         """Load the macro at these codes and find its operating point.
@@ -206,14 +195,21 @@ class SimulatedTester:
     def _power_up(self):
         """A transient from 0 V with the supplies ramping, at the present codes.
 
-        Where ngspice gives it up, the error names the codes, the time and the node that ngspice blamed.
+        Where ngspice gives it up, it is run again from 0 V with the finer step; where that stops
+        too, the error names the codes, the time and the node that ngspice blamed.
         """
-        self.load_for_power_up()
-        tran = f"tran {POWER_UP_STEP} {POWER_UP} 0 {POWER_UP_STEP} uic"
-        try:
-            self.spice.command(tran)
-        except TransientStopped as stop:
-            raise TransientStopped(f"the power-up at codes {self.codes} ('{tran}')", stop.time, stop.trouble) from None
+        for step in POWER_UP_STEPS:
+            self.load_for_power_up()
+            tran = f"tran {step} {POWER_UP} 0 {step} uic"
+            try:
+                self.spice.command(tran)
+                return
+            except TransientStopped as stop:
+                self.counts["power-ups retried"] += 1
+                self.spice.note(f"the power-up at codes {self.codes} ('{tran}') stopped at {stop.time * 1e6:.6g} us, "
+                                f"trouble with {stop.trouble}")
+                last = TransientStopped(f"the power-up at codes {self.codes} ('{tran}')", stop.time, stop.trouble)
+        raise last
 
     def load_for_power_up(self):
         """Reload at the present codes without node guesses and with ramped supplies, for a transient from 0 V.

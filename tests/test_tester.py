@@ -1,7 +1,7 @@
 import pytest
 
 from simtester.spice import Ngspice, SimulationError, TransientStopped, stopped
-from simtester.tester import SimulatedTester, deck_text, guesses_for, read_state, start_up_corners
+from simtester.tester import POWER_UP_STEPS, SimulatedTester, deck_text, guesses_for, read_state
 
 
 def state_file(tmp_path, f_bits, q_bits):
@@ -82,17 +82,12 @@ def test_a_missing_or_garbled_state_fails(tmp_path):
         read_state(tmp_path / "none.ic")
 
 
-# the power-up: vdd's ramp with corners through the start-up, and a transient that ngspice gives up
+# the power-up: the supplies' ramp, and a transient that ngspice gives up
 
 def pwl_points(deck, name, vdd):
     """(time in s, value in V) of the pwl of source name in a deck, its parameters at this vdd."""
     lines = deck.splitlines()
-    first = next(k for k, line in enumerate(lines) if line.startswith(f"{name} "))
-    text = lines[first]
-    for line in lines[first + 1:]:
-        if not line.startswith("+"):
-            break
-        text += " " + line[1:]
+    text = next(line for line in lines if line.startswith(f"{name} "))
     words = text.split("pwl(")[1].rstrip(")").split()
     scale = {"u": 1e-6, "n": 1e-9}
     times = [float(word[:-1]) * scale[word[-1]] if word[-1] in scale else float(word) for word in words[0::2]]
@@ -100,31 +95,12 @@ def pwl_points(deck, name, vdd):
     return list(zip(times, values))
 
 
-def test_vdd_ramp_has_corners_every_10_ns_from_1_to_4_us_on_its_own_line():
-    points = pwl_points(deck_text("h.spice", "n.spice", ramp=True), "vdd", 3.0)
-    times = [time for time, _ in points]
-    assert points[0] == (0.0, 0.0) and points[-1] == pytest.approx((5e-6, 3.0), abs=1e-15)
-    assert all(later > earlier for earlier, later in zip(times, times[1:]))
-    corners = points[1:-1]
-    assert len(corners) == 301
-    assert corners[0][0] == pytest.approx(1e-6, abs=1e-15) and corners[-1][0] == pytest.approx(4e-6, abs=1e-15)
-    assert max(later - earlier for earlier, later in zip(times[1:-1], times[2:-1])) == pytest.approx(10e-9, abs=1e-15)
-    for time, value in points:
-        assert value == pytest.approx(3.0 * time / 5e-6, abs=1e-12)
-    assert dict((round(time * 1e9), value) for time, value in corners)[2320] == pytest.approx(1.392, abs=1e-12)
-
-
-def test_only_vdd_carries_the_corners_and_a_deck_without_ramp_has_no_pwl():
+def test_supplies_and_code_pins_ramp_from_0_to_their_value_in_5_us_and_only_with_a_ramp():
     deck = deck_text("h.spice", "n.spice", ramp=True)
-    assert sum(pwl_points(deck, "vddl", 3.3), ()) == pytest.approx((0.0, 0.0, 5e-6, 3.3), abs=1e-15)
-    assert sum(pwl_points(deck, "vf0", 3.3), ()) == pytest.approx((0.0, 0.0, 5e-6, 0.0), abs=1e-15)
+    assert pwl_points(deck, "vdd", 3.0) == [(0.0, 0.0), (pytest.approx(5e-6, abs=1e-15), 3.0)]
+    assert pwl_points(deck, "vddl", 3.6) == [(0.0, 0.0), (pytest.approx(5e-6, abs=1e-15), 3.6)]
+    assert pwl_points(deck, "vf0", 3.3) == [(0.0, 0.0), (pytest.approx(5e-6, abs=1e-15), 0.0)]
     assert "pwl" not in deck_text("h.spice", "n.spice")
-
-
-def test_start_up_corners_are_the_ramps_extra_breakpoints():
-    corners = start_up_corners()
-    assert len(corners) == 301
-    assert corners[232] == pytest.approx(3.32e-6, abs=1e-15)
 
 
 def test_ngspice_words_for_a_transient_given_up_are_read_for_time_and_node():
@@ -153,19 +129,53 @@ def test_a_transient_that_ngspice_gives_up_raises_with_its_time_and_node(tmp_pat
 
 
 class StoppingSpice:
-    """ngspice as far as a power-up sees it, giving the transient up at 2.32 us at node iin."""
+    """ngspice as far as a power-up sees it: each transient with a step in stops gives up at 2.32 us at node iin."""
+
+    def __init__(self, stops):
+        self.stops, self.commands, self.notes = stops, [], []
 
     def command(self, text):
-        if text.startswith("tran"):
+        self.commands.append(text)
+        if text.startswith("tran") and text.split()[1] in self.stops:
             raise TransientStopped(f"'{text}'", 2.32e-6, 'node "iin"')
 
+    def note(self, text):
+        self.notes.append(text)
 
-def test_a_power_up_that_stops_names_its_codes_time_and_node(monkeypatch):
+
+def stopping_tester(monkeypatch, stops):
     tester = SimulatedTester.__new__(SimulatedTester)
-    tester.codes, tester.spice = (16, 16), StoppingSpice()
-    monkeypatch.setattr(tester, "load_for_power_up", lambda: None)
+    tester.codes, tester.spice = (16, 16), StoppingSpice(stops)
+    tester.counts = {"power-ups retried": 0}
+    loads = []
+    monkeypatch.setattr(tester, "load_for_power_up", lambda: loads.append(1))
+    return tester, loads
+
+
+def test_power_up_steps_are_50_ns_then_10_ns():
+    assert POWER_UP_STEPS == ("50n", "10n")
+
+
+def test_a_power_up_that_passes_runs_once_on_the_coarse_step(monkeypatch):
+    tester, loads = stopping_tester(monkeypatch, stops=())
+    tester._power_up()
+    assert tester.spice.commands == ["tran 50n 12u 0 50n uic"] and len(loads) == 1
+    assert tester.counts["power-ups retried"] == 0
+
+
+def test_a_power_up_that_stops_on_the_coarse_step_is_run_again_from_0_v_on_the_fine_one(monkeypatch):
+    tester, loads = stopping_tester(monkeypatch, stops=("50n",))
+    tester._power_up()
+    assert tester.spice.commands == ["tran 50n 12u 0 50n uic", "tran 10n 12u 0 10n uic"] and len(loads) == 2
+    assert tester.counts["power-ups retried"] == 1
+    assert tester.spice.notes == ["the power-up at codes (16, 16) ('tran 50n 12u 0 50n uic') stopped at 2.32 us, "
+                                  "trouble with node \"iin\""]
+
+
+def test_a_power_up_that_stops_on_both_steps_names_its_codes_time_and_node(monkeypatch):
+    tester, _ = stopping_tester(monkeypatch, stops=("50n", "10n"))
     with pytest.raises(TransientStopped) as stop:
         tester._power_up()
     assert stop.value.node == "iin" and stop.value.time == pytest.approx(2.32e-6)
-    assert str(stop.value) == ("the power-up at codes (16, 16) ('tran 50n 12u 0 50n uic') stopped at 2.32 us, "
+    assert str(stop.value) == ("the power-up at codes (16, 16) ('tran 10n 12u 0 10n uic') stopped at 2.32 us, "
                                "timestep too small, trouble with node iin")

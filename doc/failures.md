@@ -286,8 +286,12 @@ floating when their 1e15 ohm is made 1e12 ohm (a change the circuit cannot see),
 zero-valued input sources removed, or with a 10 ns maximum step. At 2.32 us every node is inside
 the rails and the bias has not started yet: Newton fails on the 50 ns step just as the start-up
 fires, and any small change of the matrix moves the failure. With its bodies floating the sample
-then trims to f0 4.006 MHz, Q 1.991, notch 49.1 dB. Fix (simtester/tester.py): vdd's ramp gets a
-corner every 10 ns from 1 to 4 us, the window where the bias cells start at every corner and
-sample seen; each corner is a breakpoint, which holds the step of the whole circuit under 10 ns
-there and leaves 50 ns elsewhere. A power-up that still stops raises an error naming the codes,
-the time and the node that ngspice blamed (simtester/spice.py), with tests of both.
+then trims to f0 4.006 MHz, Q 1.991, notch 49.1 dB. A first fix gave vdd's ramp a corner every
+10 ns from 1 to 4 us, the window where the bias cells had started; each corner is a breakpoint,
+which holds the step of the whole circuit there. It cost 1500 of the power-up's 2900 steps at
+typical (ngspice leaves each breakpoint at a tenth of the spacing), half of every power-up, and
+with the constant-gm bias the start-up moved to 4 to 5 us, outside the window. Fix
+(simtester/tester.py): the power-up runs on a 50 ns step, and where ngspice gives it up it is run
+again from 0 V on a 10 ns step; a power-up that stops on both raises an error naming the codes,
+the time and the node that ngspice blamed (simtester/spice.py), with tests of each case. The
+tester's log notes each retry and counts them.
