@@ -10,12 +10,19 @@
 # Run by make in build/layout/cpair/; writes cpair.mag and cpair.gds.
 
 set CAP 28.85         ;# um, mim side of one unit (schematic)
-set RW 0.5            ;# um, each unit's lead rppd (schematic): width
-set RL 3.07           ;#     and length between its heads
+# each unit's rppd (schematic), width and length between its heads: C1's carry the lead of
+# both integrators, C2's are short (the bandpass takes its current from C2's node, and a lead
+# there would turn it against the input's copy and move the notch off the peak)
+set RW1 0.5
+set RL1 6.27
+set RW2 4.0
+set RL2 1.0
+set RL [expr {max($RL1, $RL2)}]   ;# the longer sets the channel
 set PLATE 30.05       ;# its metal5 bottom plate (mim + 0.6 each side)
 set PX [expr {$PLATE + 2.0}]   ;# unit pitch; 2 um keeps the top plates 1.64 um apart (TM1.b)
 set RX 12.5           ;# rppd ring origin within a column
-# the channel between the rows, from the bottom up: the lower rppd ring (RL + 1.98 um tall),
+# the channel between the rows, from the bottom up: the lower rppd rings (up to RL + 1.98 um tall,
+# their bottoms in line),
 # the n1 bus, the shield, the n2 bus, the upper rppd ring, then the top row
 set YRL 31.3          ;# lower rppd ring origin (serves the bottom row)
 set N1 [expr {$YRL + $RL + 2.9}]   ;# n1 bus (metal3), 0.6 um
@@ -39,27 +46,28 @@ proc stack25 {x y} { sq via2 $x $y 0.25; sq via3 $x $y 0.25; sq via4 $x $y 0.25 
 
 # one unit: its cap, its rppd, the top plate tab down (or up) to the rppd's near contact,
 # and the rppd's far contact up (or down) to its bus
-proc unit {cname rname col row bus} {
+proc unit {cname rname col row bus rw rl} {
     set x0 [expr {$col * $::PX}]
-    set xc [expr {$x0 + $::RX + 0.56 + $::RW / 2}]   ;# the rppd's centre line: ring margin + half its width
+    set xc [expr {$x0 + $::RX + 0.56 + $rw / 2}]   ;# the rppd's centre line: ring margin + half its width
     if {$row == 0} {
         box values ${x0}um 0um ${x0}um 0um
         magic::gencell sg13g2::cap_cmim $cname w $::CAP l $::CAP
         box values [expr {$x0 + $::RX}]um ${::YRL}um [expr {$x0 + $::RX}]um ${::YRL}um
-        magic::gencell sg13g2::rppd $rname w $::RW l $::RL bar 0
+        magic::gencell sg13g2::rppd $rname w $rw l $rl bar 0
         set ynear [expr {$::YRL + 0.75}]   ;# bottom contact (R2), towards the cap
-        set yfar [expr {$::YRL + 1.23 + $::RL}]    ;# top contact (R1), towards the buses
+        set yfar [expr {$::YRL + 1.23 + $rl}]    ;# top contact (R1), towards the buses
         rect metal6 [expr {$xc - 0.9}] 28.5 [expr {$xc + 0.9}] [expr {$ynear + 0.85}]
-        set xv [expr {$xc - 0.8}]   ;# the riser left of the centre line, the upper unit's right of it
+        set xv [expr {$x0 + $::RX + 0.81}]   ;# the riser on the narrow rppd's centre line, the upper unit's 1.5 um right of it
     } else {
         box values ${x0}um ${::Y1}um ${x0}um ${::Y1}um
         magic::gencell sg13g2::cap_cmim $cname w $::CAP l $::CAP
-        box values [expr {$x0 + $::RX}]um ${::YRU}um [expr {$x0 + $::RX}]um ${::YRU}um
-        magic::gencell sg13g2::rppd $rname w $::RW l $::RL bar 0
-        set ynear [expr {$::YRU + 1.23 + $::RL}]   ;# top contact (R1), towards the cap
-        set yfar [expr {$::YRU + 0.75}]    ;# bottom contact (R2), towards the buses
+        set yr [expr {$::YRU + $::RL - $rl}]   ;# ring tops in line, on the strap
+        box values [expr {$x0 + $::RX}]um ${yr}um [expr {$x0 + $::RX}]um ${yr}um
+        magic::gencell sg13g2::rppd $rname w $rw l $rl bar 0
+        set ynear [expr {$yr + 1.23 + $rl}]   ;# top contact (R1), towards the cap
+        set yfar [expr {$yr + 0.75}]    ;# bottom contact (R2), towards the buses
         rect metal6 [expr {$xc - 0.9}] [expr {$ynear - 0.85}] [expr {$xc + 0.9}] [expr {$::Y1 + 1.5}]
-        set xv [expr {$xc + 0.8}]
+        set xv [expr {$x0 + $::RX + 2.3}]
     }
     # top plate: TopVia1 onto a metal5 island, then metal4 to metal2 onto the contact
     rect metal5 [expr {$xc - 0.75}] [expr {$ynear - 0.75}] [expr {$xc + 0.75}] [expr {$ynear + 0.75}]
@@ -90,14 +98,14 @@ proc dummy {name x y w l dir} {
 
 load cpair -force
 snap internal
-unit xc1a xr1a 0 0 $N1
-unit xc2a xr2a 1 0 $N2
-unit xc2b xr2b 2 0 $N2
-unit xc1b xr1b 3 0 $N1
-unit xc2c xr2c 0 1 $N2
-unit xc1c xr1c 1 1 $N1
-unit xc1d xr1d 2 1 $N1
-unit xc2d xr2d 3 1 $N2
+unit xc1a xr1a 0 0 $N1 $RW1 $RL1
+unit xc2a xr2a 1 0 $N2 $RW2 $RL2
+unit xc2b xr2b 2 0 $N2 $RW2 $RL2
+unit xc1b xr1b 3 0 $N1 $RW1 $RL1
+unit xc2c xr2c 0 1 $N2 $RW2 $RL2
+unit xc1c xr1c 1 1 $N1 $RW1 $RL1
+unit xc1d xr1d 2 1 $N1 $RW1 $RL1
+unit xc2d xr2d 3 1 $N2 $RW2 $RL2
 
 # buses
 rect metal3 -0.5 $N1 $XEND [expr {$N1 + 0.6}]

@@ -21,8 +21,8 @@ xc n1 n2 vss cpair
 
 * wiring between the cells: lengths from the floorplan (layout/core.py, build/layout/core_nets.txt)
 * times 67.5 aF/um of 0.4 um metal3 over substrate; the cells' own wiring is in their extraction
-xw1 n1 vss cparasitic C=6.5f ; 96 um: modvcc 1 zp1, modvcc 2 y1, cpair n1
-xw2 n2 vss cparasitic C=9.5f ; 141 um: modvcc 1 y1, modvcc 2 zn1, cpair n2
+xw1 n1 vss cparasitic C=6.1f ; 91 um: modvcc 1 zp1, modvcc 2 y1, cpair n1
+xw2 n2 vss cparasitic C=9.1f ; 136 um: modvcc 1 y1, modvcc 2 zn1, cpair n2
 xw3 n3 vss cparasitic C=7.7f ; 113 um: modvcc 1 y2, modvcc 2 zp1, both r3 halves
 xwx1 x1 vss cparasitic C=1.3f ; 19 um: modvcc 1 x, r1
 xwx2 x2 vss cparasitic C=1.6f ; 24 um: modvcc 2 x, r2

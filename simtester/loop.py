@@ -13,8 +13,10 @@ def phase_margin(freq, gain, start_phase=(-45.0, 45.0)):
 
     The phase is unwrapped from the lowest frequency, where it must lie within start_phase:
     near 0 for a loop swept from below its poles, nearer -90 for one swept from above its
-    dominant pole. A loop with no crossing, with |T| below one at the lowest frequency or
-    with more than one crossing is refused.
+    dominant pole. A loop with no crossing or with |T| below one at the lowest frequency is
+    refused. Where |T| passes through one more than once (a ripple about unity, as a small
+    resonance near the crossing makes), the margin is taken at every passage and the least is
+    returned with its frequency.
     """
     freq, gain = np.asarray(freq, dtype=float), np.asarray(gain, dtype=complex)
     if freq.ndim != 1 or freq.shape != gain.shape or len(freq) < 21:
@@ -28,15 +30,14 @@ def phase_margin(freq, gain, start_phase=(-45.0, 45.0)):
     if not start_phase[0] <= first <= start_phase[1]:
         raise LoopError(f"T starts at {first:.1f} deg: positive feedback or a sign slip")
     level = np.log(magnitude)
-    crossings = np.nonzero((level[:-1] > 0) & (level[1:] <= 0))[0]
-    rises = np.nonzero((level[:-1] <= 0) & (level[1:] > 0))[0]
-    if len(crossings) == 0:
+    passages = np.nonzero((level[:-1] > 0) != (level[1:] > 0))[0]
+    if len(passages) == 0:
         raise LoopError("|T| never falls through one in the sweep")
-    if len(crossings) > 1 or len(rises) > 0:
-        raise LoopError("|T| crosses one more than once")
     phase = np.unwrap(np.angle(gain))
-    k = crossings[0]
-    share = level[k] / (level[k] - level[k + 1])
-    crossing = math.exp(math.log(freq[k]) + share * (math.log(freq[k + 1]) - math.log(freq[k])))
-    at = phase[k] + share * (phase[k + 1] - phase[k])
-    return 180 + math.degrees(at), crossing
+    margins = []
+    for k in passages:
+        share = level[k] / (level[k] - level[k + 1])
+        crossing = math.exp(math.log(freq[k]) + share * (math.log(freq[k + 1]) - math.log(freq[k])))
+        at = phase[k] + share * (phase[k + 1] - phase[k])
+        margins.append((180 + math.degrees(at), crossing))
+    return min(margins)

@@ -11,13 +11,15 @@ from .spice import Ngspice, SimulationError, TransientStopped
 
 ROOT = Path(__file__).resolve().parent.parent
 POWER_UP = "12u"
-# The power-up's largest step, then the one it is retried with where ngspice gives the first up. The bias
-# cell's start-up fires while vdd rises through about 1 V; there Newton can fail on a 50 ns step with every
-# node inside the rails ('timestep too small' at 2.32 us, slow mismatch sample 20 of the drawn core,
-# doc/failures.md), and the same deck passes with a 10 ns step. A 10 ns step over every power-up would cost
-# about half again as many steps (vdd's ramp given 10 ns corners through the start-up cost 1500 of 2900 at
-# typical), so the finer step runs only where the first one stopped.
-POWER_UP_STEPS = ("50n", "10n")
+# The power-up's tolerance and largest step, tried in turn until one runs through. The bias cell's
+# start-up fires while vdd rises through about 1 V, and the input node iin, on 1 Mohm and 0.5 pF
+# until the regulation loop wakes, is where ngspice gives up ('timestep too small'). At the
+# project's reltol of 1e-4 a 20 ns step carries the typical corner through in 35 s where 1e-5 and
+# 50 ns took 58 s (plain ngspice, 2026-12-25), but 1e-4 stopped some slow power-ups at 4 to
+# 10 us; 1e-5 with 50 ns is the long-proven setting, and 10 ns passed slow mismatch sample 20 of
+# the drawn core where 50 ns stopped at 2.32 us (doc/failures.md). A failed try costs only the
+# time up to where it stopped.
+POWER_UP_TRIES = (("1e-4", "20n"), ("1e-5", "50n"), ("1e-5", "10n"))
 RAMP = 5e-6  # supplies and code pins rise over this in a transient from power-up; dc and ac see the final value
 DACS = ("f", "xdacf"), ("q", "xdacq")
 BITS = 5
@@ -195,31 +197,33 @@ class SimulatedTester:
     def _power_up(self):
         """A transient from 0 V with the supplies ramping, at the present codes.
 
-        Where ngspice gives it up, it is run again from 0 V with the finer step; where that stops
-        too, the error names the codes, the time and the node that ngspice blamed.
+        Where ngspice gives it up, it is run again from 0 V with the next tolerance and step of
+        POWER_UP_TRIES; where the last stops too, the error names the codes, the time and the
+        node that ngspice blamed.
         """
-        for step in POWER_UP_STEPS:
-            self.load_for_power_up()
+        for reltol, step in POWER_UP_TRIES:
+            self.load_for_power_up(reltol)
             tran = f"tran {step} {POWER_UP} 0 {step} uic"
             try:
                 self.spice.command(tran)
                 return
             except TransientStopped as stop:
                 self.counts["power-ups retried"] += 1
-                self.spice.note(f"the power-up at codes {self.codes} ('{tran}') stopped at {stop.time * 1e6:.6g} us, "
-                                f"trouble with {stop.trouble}")
-                last = TransientStopped(f"the power-up at codes {self.codes} ('{tran}')", stop.time, stop.trouble)
+                self.spice.note(f"the power-up at codes {self.codes} (reltol {reltol}, '{tran}') stopped at "
+                                f"{stop.time * 1e6:.6g} us, trouble with {stop.trouble}")
+                last = TransientStopped(f"the power-up at codes {self.codes} (reltol {reltol}, '{tran}')",
+                                        stop.time, stop.trouble)
         raise last
 
-    def load_for_power_up(self):
+    def load_for_power_up(self, reltol="1e-5"):
         """Reload at the present codes without node guesses and with ramped supplies, for a transient from 0 V.
 
         ngspice applies .nodeset lines to a uic transient too, which then fails at once. The
         project-wide reltol of 1e-4 stops a power-up at 4 to 10 us at the slow corner (timestep
-        too small) at some codes; 1e-5 carries it through.
+        too small) at some codes; 1e-5 carries it through, and is the default here.
         """
         self.counts["power-ups"] += 1
-        self._load(ramp=True, extra="\n.option reltol=1e-5")
+        self._load(ramp=True, extra=f"\n.option reltol={reltol}")
 
     def _load(self, guesses=None, ramp=False, extra=""):
         temp = f".temp {self.temp}" if self.temp is not None else ""  # a later .temp overrides the header's

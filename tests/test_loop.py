@@ -62,3 +62,26 @@ def test_a_sweep_from_above_the_dominant_pole():
     with pytest.raises(LoopError, match="sign"):
         phase_margin(freq[above], -gain[above], start_phase=(-135, 10))
 
+
+
+def test_a_ripple_about_unity_gives_the_least_margin_of_its_passages():
+    # a two-pole loop whose gain is lifted above its 7.86 MHz crossing by a narrow resonance at 9.5 MHz:
+    # |T| passes through one three times; the least margin of the three passages is returned
+    freq = np.geomspace(1e2, 1e10, 40001)
+    s = 1j * freq
+    gain = 1000.0 / ((1 + s / 1e4) * (1 + s / 1e7))
+    resonance = 1 + 0.5 / (1 + 1j * 20 * (freq / 9.5e6 - 9.5e6 / freq))
+    rippled = gain * resonance
+    edges = np.nonzero(np.diff(np.abs(rippled) > 1))[0]
+    assert len(edges) == 3
+    phase = np.degrees(np.unwrap(np.angle(rippled)))
+    margins = [180 + phase[k] for k in edges]
+    pm, crossing = phase_margin(freq, rippled)
+    assert pm == pytest.approx(min(margins), abs=0.5)
+    assert crossing == pytest.approx(freq[edges[int(np.argmin(margins))]], rel=0.01)
+    # with the resonance's phase turned over, another passage is the worst: the one returned moves
+    turned = gain * np.conj(resonance)
+    edges2 = np.nonzero(np.diff(np.abs(turned) > 1))[0]
+    phase2 = np.degrees(np.unwrap(np.angle(turned)))
+    assert phase_margin(freq, turned)[0] == pytest.approx(min(180 + phase2[k] for k in edges2), abs=0.5)
+    assert phase_margin(freq, turned)[1] < 0.97 * crossing

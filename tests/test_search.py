@@ -57,14 +57,24 @@ def test_trim_lands_within_limits_at_the_corners(f_scale):
     assert tester.sweeps < 40
 
 
-def test_trim_corrects_a_peak_above_the_notch():
-    # bandpass peak 1.5% above the notch: the trim must aim the peak, not the notch
-    tester = SectionTester(peak_shift=0.015)
+@pytest.mark.parametrize("shift", [0.015, 0.03, 0.04, 0.05])
+def test_trim_puts_the_carrier_between_a_notch_below_and_a_peak_above(shift):
+    # bandpass peak above the notch: aiming the peak would leave the notch a whole gap below the
+    # carrier, aiming the notch the peak a whole gap above; the trim aims their centre
+    tester = SectionTester(peak_shift=shift)
     result = Trim(tester).run()
     tester.set_codes(result.f_code, result.q_code)
-    f0, _ = tester.truth()
-    assert abs(f0 * 1.015 / 4.0e6 - 1) < 0.02
-    assert result.reading.gap == pytest.approx(0.015, abs=0.003)
+    notch, _ = tester.truth()
+    peak = notch * (1 + shift)
+    assert abs(math.sqrt(notch * peak) / 4.0e6 - 1) < 0.0115  # half a 2.17% code step
+    assert abs(notch / 4.0e6 - 1) < shift / 2 + 0.0115
+    assert abs(peak / 4.0e6 - 1) < shift / 2 + 0.0115
+    assert result.reading.gap == pytest.approx(shift, abs=0.003)
+    # and no other f code read at the final q code puts the measured centre nearer the carrier
+    def off(reading):
+        return abs(math.log(math.sqrt(reading.notch_hz * reading.peak_hz) / 4.0e6))
+    others = [r for r in result.trace if r.q_code == result.q_code and r.f_code != result.f_code]
+    assert others and all(off(r) >= off(result.reading) for r in others)
 
 
 def test_trim_out_of_range_reports_no_convergence():

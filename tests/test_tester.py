@@ -1,7 +1,7 @@
 import pytest
 
 from simtester.spice import Ngspice, SimulationError, TransientStopped, stopped
-from simtester.tester import POWER_UP_STEPS, SimulatedTester, deck_text, guesses_for, read_state
+from simtester.tester import POWER_UP_TRIES, SimulatedTester, deck_text, guesses_for, read_state
 
 
 def state_file(tmp_path, f_bits, q_bits):
@@ -148,34 +148,35 @@ def stopping_tester(monkeypatch, stops):
     tester.codes, tester.spice = (16, 16), StoppingSpice(stops)
     tester.counts = {"power-ups retried": 0}
     loads = []
-    monkeypatch.setattr(tester, "load_for_power_up", lambda: loads.append(1))
+    monkeypatch.setattr(tester, "load_for_power_up", lambda reltol="1e-5": loads.append(reltol))
     return tester, loads
 
 
-def test_power_up_steps_are_50_ns_then_10_ns():
-    assert POWER_UP_STEPS == ("50n", "10n")
+def test_power_up_tries_loose_and_coarse_first_then_the_proven_setting_then_a_finer_step():
+    assert POWER_UP_TRIES == (("1e-4", "20n"), ("1e-5", "50n"), ("1e-5", "10n"))
 
 
-def test_a_power_up_that_passes_runs_once_on_the_coarse_step(monkeypatch):
+def test_a_power_up_that_passes_runs_once_on_the_first_try(monkeypatch):
     tester, loads = stopping_tester(monkeypatch, stops=())
     tester._power_up()
-    assert tester.spice.commands == ["tran 50n 12u 0 50n uic"] and len(loads) == 1
+    assert tester.spice.commands == ["tran 20n 12u 0 20n uic"] and loads == ["1e-4"]
     assert tester.counts["power-ups retried"] == 0
 
 
-def test_a_power_up_that_stops_on_the_coarse_step_is_run_again_from_0_v_on_the_fine_one(monkeypatch):
-    tester, loads = stopping_tester(monkeypatch, stops=("50n",))
+def test_a_power_up_that_stops_is_run_again_from_0_v_with_the_next_try(monkeypatch):
+    tester, loads = stopping_tester(monkeypatch, stops=("20n", "50n"))
     tester._power_up()
-    assert tester.spice.commands == ["tran 50n 12u 0 50n uic", "tran 10n 12u 0 10n uic"] and len(loads) == 2
-    assert tester.counts["power-ups retried"] == 1
-    assert tester.spice.notes == ["the power-up at codes (16, 16) ('tran 50n 12u 0 50n uic') stopped at 2.32 us, "
-                                  "trouble with node \"iin\""]
+    assert tester.spice.commands == ["tran 20n 12u 0 20n uic", "tran 50n 12u 0 50n uic", "tran 10n 12u 0 10n uic"]
+    assert loads == ["1e-4", "1e-5", "1e-5"]
+    assert tester.counts["power-ups retried"] == 2
+    assert tester.spice.notes[0] == ("the power-up at codes (16, 16) (reltol 1e-4, 'tran 20n 12u 0 20n uic') stopped at "
+                                     "2.32 us, trouble with node \"iin\"")
 
 
-def test_a_power_up_that_stops_on_both_steps_names_its_codes_time_and_node(monkeypatch):
-    tester, _ = stopping_tester(monkeypatch, stops=("50n", "10n"))
+def test_a_power_up_that_stops_on_every_try_names_its_codes_time_and_node(monkeypatch):
+    tester, _ = stopping_tester(monkeypatch, stops=("20n", "50n", "10n"))
     with pytest.raises(TransientStopped) as stop:
         tester._power_up()
     assert stop.value.node == "iin" and stop.value.time == pytest.approx(2.32e-6)
-    assert str(stop.value) == ("the power-up at codes (16, 16) ('tran 10n 12u 0 10n uic') stopped at 2.32 us, "
+    assert str(stop.value) == ("the power-up at codes (16, 16) (reltol 1e-5, 'tran 10n 12u 0 10n uic') stopped at 2.32 us, "
                                "timestep too small, trouble with node iin")

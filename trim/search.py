@@ -1,4 +1,10 @@
-"""The production trim: f code from the notch, corrected by the notch-to-peak gap, then q code from the width.
+"""The production trim: f code from the centre between the notch and the bandpass peak, then q code from the width.
+
+The copies that form ibr lag the input's copy a little, so the notch sits 1 to 2.4% below the
+bandpass peak (core extracted, five corners). The f code puts the carrier at the geometric
+centre of the two, so that the bandpass peak and the notch lie equally near it: the peak within
+half the gap plus half a code step (about 1.1%) of 4.0 MHz, and ibr at the carrier 20 dB or more
+below iin.
 
 The tester (trim.interface.Tester) gives two things: set_codes(f_code, q_code) and
 sweep(start, stop, points), the complex ibr / iin at those frequencies. Nothing else of
@@ -55,6 +61,11 @@ class Trim:
         if (f_code, q_code) not in self.readings:
             self.readings[f_code, q_code] = self._read(f_code, q_code)
         return self.readings[f_code, q_code]
+
+    def centre(self, f_code, q_code):
+        """The geometric centre of the notch and the bandpass peak at these codes."""
+        reading = self.read(f_code, q_code)
+        return math.sqrt(reading.notch_hz * reading.peak_hz)
 
     def _read(self, f_code, q_code):
         """A fine sweep around the expected notch, widened once if the notch lies outside it."""
@@ -126,11 +137,11 @@ class Trim:
             self.guess = coarse.notch_hz
         except NotchAtEdge as edge:
             self.guess = edge.frequency
-        f_code, _, f_inside = self._search(lambda code: (self.read(code, q_code).peak_hz, self.read(code, q_code)), self.f0, 16)
+        f_code, _, f_inside = self._search(lambda code: (self.centre(code, q_code), self.read(code, q_code)), self.f0, 16)
         q_code, _, q_inside = self._search(lambda code: (self.read(f_code, code).q, self.read(f_code, code)), self.q, f_code)
 
         # the q code moves the peak a little: walk the f code again at the new q code
-        f_code, best, f_inside = self._search(lambda code: (self.read(code, q_code).peak_hz, self.read(code, q_code)), self.f0,
+        f_code, best, f_inside = self._search(lambda code: (self.centre(code, q_code), self.read(code, q_code)), self.f0,
                                               f_code, predict=False)
         converged = f_inside and q_inside
         why = "" if converged else "the target lies beyond the code range"

@@ -28,11 +28,11 @@ alone.
 
 | Cell | Ports | Function |
 |---|---|---|
-| modvcc | vdd vss ref y1 y2 x xfb zp1 zp2 zp3 zn1 nb pb nc pc | V(x) = V(ref) + V(y1) - V(y2); three copies of I(x) out, one inverted; copies degenerated in rppd for matching; 292 fF lead capacitor on x |
+| modvcc | vdd vss ref y1 y2 x xfb zp1 zp2 zp3 zn1 nb pb nc pc | V(x) = V(ref) + V(y1) - V(y2); three copies of I(x) out, one inverted; copies degenerated in rppd for matching |
 | eres | a vcp vcn | R = 1 / (4 k Vov); R3 is two in parallel |
-| cpair | n1 n2 vss | C1 = C2 = 5 pF, four interleaved units each, 21 ohm rppd in series |
-| isplit | vdd vss iin o2 o4 nb pb nc pc | class-A input splitter, 35 uA, regulated common-gate input, two inverted copies of iin |
-| bias | vdd vss agnd vhp vlp vln vhn nb pb nc pc | unit current from a threshold voltage over rppd for the signal path; beta multiplier on rppd for the span levels (eres replicas); a start-up for each |
+| cpair | n1 n2 vss | C1 = C2 = 5 pF, four interleaved units each, each unit with an rppd in series: the loop's lead on C1 (840 ohm), 21 ohm on C2 |
+| isplit | vdd vss iin o2 o4 nb pb nc pc g gc | class-A input splitter, regulated common-gate input (its loop's two ends g and gc joined at the level above), two inverted copies of iin |
+| bias | vdd vss agnd vhp vlp vln vhn nb pb nc pc | one beta multiplier on rppd (constant gm, about 1/RB) with its start-up: the unit current of the signal path (10.7 uA typical, 7.5 to 16.5 uA over the corners) and the span levels through eres replicas |
 | agnd_buf | vdd vss out fb nb pb | rppd divider and two-stage Miller follower |
 | dac | vdd vss vhp vlp vln vhn b0..b4 tp tn | mirrored rppd strings, 5-bit single-device switch trees as instance arrays (string segments typed in by tools/dacgen.py) |
 | vcbufp, vcbufn | vdd vss in out fb nb pb nc pc | control-line buffers, one per control node |
@@ -47,11 +47,15 @@ ibr ihp agnd f0..f4 q0..q4.
 
 The input splitter's copies are inverted, so from pin to pin the bandpass is in phase with
 iin at f0 (the plan's sign convention gives 180 deg); the macro bench checks 0 +- 10 deg. The
-follower and copies of each modvcc lag about 2.4 deg at 4 MHz, which would limit the notch to
-about 21 dB. A 292 fF capacitor on x (through 10 kohm, outside the x loop) draws a current that
-the z copies carry, a lead of Cx/C; it was 248 fF on the schematic and grew with the extracted
-sense line. The trim sets R C, so this lead is the same at every
-corner, where an rppd lead in series with the capacitors moves by about 19%.
+follower and copies of each modvcc lag about 3 deg at 4 MHz in place (core extracted), which
+would limit the notch to about 20 dB. The lead that cancels it is an rppd in series with C1 (cpair): rs C w, twice 3.06 deg at
+typical, the whole loop's. It follows rppd times cap_cmim, and so does the x loops' lag, whose
+transconductance comes from the beta multiplier on rppd (gm about 1/RB) and whose compensation
+is cap_cmim. C2 carries only 21 ohm: the bandpass output is C2's current, and a lead there
+turned it against the input's copy in ibr and moved the notch 1.3 to 2.4% below the peak. What
+the lag does beyond rppd times cap_cmim, with temperature at a given process, no lead on rppd
+and cap_cmim follows; the lead is set where the notch at slow_hot and fast_cold meet
+(doc/failures.md).
 
 ## Layout
 
@@ -63,11 +67,11 @@ layout/extblock.py adds the EXTBlock layer that Magic leaves off rppd):
 |---|---|---|---|
 | modvcc | 65.3 x 102.0 | 6,659 | input pairs interleaved common-centroid with dummies; sense diode and copies in one row with their rppd degeneration and cascodes, interleaved, dummies at both ends; guard rings |
 | eres | 32.1 x 9.0 | 288 | each device split in two halves, dummy m1a m2a m2b m1b dummy, every half in its own n-well and ntap ring |
-| cpair | 142.6 x 88.5 | 12,613 | eight units a b b a / b a a b, each with its own rppd and the same wire to its bus; a ring of dummy strips; a vss shield between the n1 and n2 buses |
+| cpair | 142.6 x 99.0 | 14,116 | eight units a b b a / b a a b, each with its own rppd and the same wire to its bus; a ring of dummy strips; a vss shield between the n1 and n2 buses |
 
 Each drawn cell has a configuration of its own (signoff/modvcc.toml, eres.toml, cpair.toml):
 the kit's KLayout DRC, LVS by Magic and netgen, capacitance extraction, and one row on the cell
-alone at the three corners (modvcc's x-loop phase margin, eres's HD2, cpair's C1/C2 ratio).
+alone at the five corners (modvcc's x-loop phase margin, eres's HD2, cpair's C1/C2 ratio).
 signoff/winquad.toml simulates the three cells extracted wherever they appear. layout/core.py
 places the cells as the core's floorplan (build/layout/core.gds, 264.1 x 215.9 um, 57,007 um2
 of bounding box; the cells themselves take 27,083 um2: two modvcc, four eres, one cpair) and
@@ -80,8 +84,8 @@ netlist/core.spice takes its wire loads. `make pngs` renders doc/layout_*.png fr
 
 trim/ is the production trim. It touches only iin, ibr, the code pins and the supplies. It
 sweeps ibr / iin, fits a notch section with a common gain and delay, and reads the notch, the
-bandpass peak (from ibr - iin) and the notch width. The f code is searched on the peak
-against 4.0 MHz, predicted from the dac's nominal steps and then walked until two neighbouring
+bandpass peak (from ibr - iin) and the notch width. The f code is searched on the geometric centre of
+the notch and the peak against 4.0 MHz, predicted from the dac's nominal steps and then walked until two neighbouring
 codes bracket the target; the q code follows from the Q read off the notch. A trim that
 cannot converge reports pass = 0 with its best codes. trim/interface.py is what the trim needs of
 a tester. simtester/ is the simulated tester, the only part a real tester replaces: one ngspice
@@ -99,7 +103,7 @@ counts its power-ups, ops and ac points.
 | `make pngs` | doc/layout_*.png from the layout |
 | `make test` | the unit tests of the measurement and trim code (pytest) |
 | `make signoff` | `signoff run` on every configuration in signoff/ |
-| `make crossings` | the block benches at the crossings of the ranges, summary in doc/crossings.md |
+| `make crossings` | the trim and the block benches at the crossings of the ranges, summary in doc/crossings.md |
 | `.ci/run` | all of the above but the crossings from a clean tree, then the run's wall and CPU time and the open items |
 
 The test command is `make test`. The sign-off is the machine's `signoff` command, which this
@@ -115,9 +119,12 @@ bench at one corner while designing:
 
     signoff sim signoff/winquad.toml trim --corner typical --samples 0
 
-`make crossings` runs each block's shortest bench at the crossings of the ranges (slow and cold
-at 3.0 V, fast and hot at 3.0 V, slow transistors with low-value passives and fast ones with
-high-value passives, signoff/crossings/crossings.toml) and writes doc/crossings.md.
+`make crossings` trims the macro and runs each block's shortest bench at the eight crossings of
+ss and ff with 3.0 and 3.6 V and -40 and 125 C (ss with high-value passives, ff with low-value,
+as in the locked corners) and at the two pairings the other way round
+(signoff/crossings/crossings.toml), and writes the notch, f0 and Q of each trim and every
+block figure into doc/crossings.md. signoff/headroom.toml runs modvcc's headroom deck, which
+reads devices by name, on the schematics at the five corners.
 
 ## Results
 

@@ -149,6 +149,80 @@ fine steps (2.2%) ran only from code 5 to 27 and the slow corner trims near code
 steps of 2.17% from code 2 to 30, with the coarse steps moved to the string's ends (11.3% and
 15.4%), so the span ends do not move (tools/dacgen.py).
 
+**The notch fell to 19.4 dB at slow_hot and 23.3 dB at fast_cold (ss and ff with the opposite
+temperature).** The lead of Cx/C (292 fF on x) is fixed by the trim, while the lag it cancels,
+the x follower loop and the z copies, follows the transistors' speed; the three old corners pair
+slow with cold and fast with hot, where the two partly cancel. Trimmed at the crossings (landed
+f8d4e67, core extracted) f0 and Q met their rows everywhere. Attempts, each trimmed at the five
+corners with the core extracted:
+
+1. Earlier, with the unit bias from a threshold over rppd: an rppd lead in series with each
+   capacitor, 150, 230 and 320 ohm. The lead follows rppd times cap_cmim (up 19% at slow, down
+   17% at fast) and the lag did not: the notch fell to 26 to 28 dB at one end or the other.
+2. Cx/C on x (292 fF, landed): 64.1, 44.3 and 34.4 dB at typical, slow and fast, 19.4 dB at
+   slow_hot and 23.3 dB at fast_cold.
+3. Kept. The unit bias lines come from the rppd beta multiplier (constant gm, gm about 1/RB),
+   so that the x loop's lag at the trimmed 4.0 MHz follows RB times its cap_cmim compensation;
+   Cx and its 10 kohm go, and the lead is an rppd in series with the capacitor units (first on
+   both capacitors, 0.5/3.07 um, 1.72 kohm a unit, 430 ohm a capacitor, 3.06 deg at typical,
+   1.19 and 0.83 times that at the slow and fast corners; then all on C1, see the next entry). With 1.72 deg (962 ohm a unit) the notch was 21.8, 18.8, 22.4,
+   18.0 and 26.2 dB (typical, slow, fast, slow_hot, fast_cold); with 3.44 deg (schematic
+   capacitors) 31.6, 38.5, 34.4, 46.8 and 27.2 dB. From the two, each corner's best lead in
+   typical units is 3.02, 3.28, 3.09, 3.38 and 2.63 deg: the lag also moves with temperature at
+   a given process (fast against fast_cold), which no lead on rppd and cap_cmim follows, so the
+   lead is set where slow_hot and fast_cold meet. Trimmed with it: 54.7, 37.3, 51.9, 32.1 and
+   33.1 dB. The specification's 30 dB is met at the five corners; the 35 dB that would leave
+   room for what a simulation misses is not, at slow_hot and fast_cold (row notch_margin,
+   signoff/pending).
+
+**With the lead on both capacitors the notch sat 1.3 to 2.4% below the bandpass peak.** The
+carrier then fell off the notch once the trim put the peak on 4.0 MHz: at slow ibr at the
+carrier was only 17.9 dB below iin and ibp 10.7 deg off iin, so the function row had no value.
+Cause: the bandpass output is C2's current, and a lead in series with C2 turns it by about
+3 deg against the input's copy in ibr; with Q = 2 that moves the notch by about 3 / (2 Q) deg
+in frequency, 1.3%. Fix: the whole lead (twice 3.06 deg) in series with C1, only the old 21 ohm
+on C2; the loop sees the same total lead. Gap then 0.3 to 0.7%, notch 56.5, 34.6, 44.1, 32.1
+and 34.8 dB (typical, slow, fast, slow_hot, fast_cold, core extracted). The trim also puts the
+carrier at the geometric centre of the notch and the peak rather than on the peak
+(trim/search.py), so that what gap is left splits between the two.
+
+**The input's regulation loop rang with the receive coil's front end on iin.** Opened in place
+by Tian's probe between the regulation amplifier's output and the common-gate device's gate,
+isplit's loop had 70 deg of margin with 0.5 pF at iin and 24 deg with 10 pF; a 10 uA step into
+10 pF overshot 50%. Cause: 0.15 pF of compensation put the loop's crossing above the input
+node's pole, which 10 pF brings down to about 9 MHz. Fix: 0.5 pF with 40 kohm in series, a zero
+at 8 MHz under that pole: 61.8 to 69.4 deg with 10 pF at the five corners. Cost at 4 MHz: the
+input impedance rises from about 300 to about 500 ohm (550 to 740 ohm with 10 pF), and with
+10 pF at iin the current into the filter is 1.10 to 1.14 times iin at -5.8 to -10.1 deg. Two
+ways to open the loop from the bench alone failed: ngspice's .probe does not reach inside a
+subcircuit ('Could not find the instance line'), and a deck that edits a copy of the netlist
+with a shell command was cut up by ngspice's control parser. The loop now has its two ends as
+pins (g, gc) joined at the level above, as the other loops of the macro.
+
+**The unit bias tracked nothing.** The threshold-over-rppd reference's gm falls when hot, so
+the x loops' lag did not follow the rppd lead of the capacitors. Fix: the unit current comes
+from the beta multiplier (7.5 to 16.5 uA over the corners, 10.7 uA typical), and its own
+reference and start-up are gone. Costs: modvcc draws up to 431 uA at fast, and the cascoded
+outputs need 0.1 to 0.2 V more room at the hot corners (nc and vdd - pc rise). The bias bench
+first printed a negative unit current: the kit's model gives a PMOS's ids as a positive number.
+
+**THD at slow fell to -39.4 dBc (limit -40) with the constant-gm bias.** The unit current at
+slow is 7.5 uA against 10.0 uA before, so the x branch's class-A current (three units) is
+modulated by the 10 uA of signal more deeply; the same deck with modvcc's schematic in place of
+the drawn cell gives -44.2 dBc, so the drawn modvcc costs about 5 dB there. Attempts (thd bench
+at slow): isplit's standing current x1.33, -39.0 dBc; the control buffers' currents x1.33,
+-39.1; modvcc without its compensation capacitor cc, -45.8 on the schematic against -44.2, but
+its x-loop margin falls to 34 to 46 deg (row 45). modvcc's own currents x1.33 give -47.6 on the
+schematic, and the whole bias x1.33 -47.7 extracted, but either puts the typical power over its
+4.0 mW (3.86 mW now). Open (signoff/pending).
+
+**modvcc's headroom at the top of the span.** Run at the five corners with its x load at 1.0 V,
+at 1.22 V and at the bias cell's own top (signoff/headroom.toml, schematic), the zn1 copy's
+inverter cascode pek leaves saturation at the +80 mV peak on y1 at fast (-129 mV, with the
+beta-multiplier bias), and the kl level's cascode nl2k at the -80 mV peak at slow_hot (-27 mV).
+Both grew with the constant-gm bias, whose current rises when hot. Not repaired yet
+(signoff/pending).
+
 ## Simulation
 
 **Every op ran gmin stepping and every code pair powered the macro up.** The tester's
@@ -273,9 +347,14 @@ against the 12 fF estimated (the kd line 84 fF, each z output about 50 fF), abou
 lag in the copies. Fix: 292 fF (13.7 um square); the trim at the three corners without mismatch
 then gave 64.1, 44.3 and 34.4 dB.
 
-**Open: the follower's n-well on x is not in the extraction.** The kit's MOS model has no well
-junction, and Magic's capacitance extraction leaves the n-well (about 92 um2) to substrate out,
-so x is light by that junction's capacitance. The schematic's old 10 fF estimate on x counted it.
+**The follower's n-well on x was in neither the schematic nor the extraction.** The kit's MOS
+model has no well junction, and Magic's capacitance extraction leaves n-well to substrate out,
+so x was light by that junction's capacitance, and so were n3 and the control lines (the eres
+halves' wells). Fix: each well's junction, from its drawn area and perimeter and the kit's
+n-well junction figures, stands as a capacitance on its net in netlist/core.spice, beside the
+wire loads, so that schematic and extracted runs both carry it: 30.8 fF on x1 and x2 (the
+follower's 94 um2 well and r1's or r2's two a wells), 28.4 fF on n3, 25.1 fF on vcp1 and vcp2,
+50.2 fF on vcp3. The lead of the capacitors was re-centred with them in.
 
 **Slow mismatch sample 20 stopped in its power-up with the extracted modvcc.** The tester's
 12 us power-up transient ended at 2.32 us (vdd 1.39 V) with 'timestep too small' at iin; the
@@ -291,7 +370,10 @@ then trims to f0 4.006 MHz, Q 1.991, notch 49.1 dB. A first fix gave vdd's ramp 
 which holds the step of the whole circuit there. It cost 1500 of the power-up's 2900 steps at
 typical (ngspice leaves each breakpoint at a tenth of the spacing), half of every power-up, and
 with the constant-gm bias the start-up moved to 4 to 5 us, outside the window. Fix
-(simtester/tester.py): the power-up runs on a 50 ns step, and where ngspice gives it up it is run
-again from 0 V on a 10 ns step; a power-up that stops on both raises an error naming the codes,
+(simtester/tester.py): the power-up is tried at the project's reltol of 1e-4 with a 20 ns step
+(35 s at typical in plain ngspice, against 58 s at 1e-5 and 50 ns); where ngspice gives a try
+up (at 1e-4 and 50 ns the typical corner stops at 2.04 us, again at iin, the node on 1 Mohm and
+0.5 pF until the input's regulation loop wakes), it is run again from 0 V at 1e-5 with 50 ns,
+then at 1e-5 with 10 ns; a power-up that stops on every try raises an error naming the codes,
 the time and the node that ngspice blamed (simtester/spice.py), with tests of each case. The
 tester's log notes each retry and counts them.
