@@ -6,7 +6,8 @@ plan, and again later from the plan and the specification alone. Each finding be
 failing case worked through the plan. The right-hand column names the bench or test that
 covers it and says where that is not built yet or not met. Benches are in signoff/winquad.toml
 and run on transistors: modvcc, eres and cpair drawn and extracted (capacitance only), the other
-cells as schematics. Figures are from the whole signoff run of 2026-12-24 on aba6523 (README).
+cells as schematics. Figures of DR and R1 to R3 rows are from the whole signoff run of 2026-12-24 on
+aba6523; those of the R4 rows from the runs of 2026-12-25 named in the README.
 
 .. list-table::
    :header-rows: 1
@@ -21,13 +22,12 @@ cells as schematics. Figures are from the whole signoff run of 2026-12-24 on aba
      - Excess phase of the two integrator loops leaves a notch floor of about Q times the
        total lag; 1.15 deg a port gives 22 dB after the Q trim.
      - high
-     - Net port phase arg(I(z)/V(y)) budgeted. A 292 fF capacitor on x (248 fF on the
-       schematic; the extracted sense line lags more), whose current the z copies carry, leads
-       by Cx/C, which the trim holds at every corner; rppd leads in series with the capacitors
-       moved by about 19% over the corners and were replaced.
-     - Notch row at every corner (64.1, 44.3 and 34.4 dB, core extracted) and at 19 of the 20
-       slow samples (33.8 dB or more; sample 20 does not power up, signoff/pending). xloop prints the port phase in place at f codes 0, 16 and 31; it is outside
-       the +-0.35 deg budget at codes 0 and 31 (signoff/pending, port_phase).
+     - Net port phase arg(I(z)/V(y)) budgeted. The loop's lag is cancelled as a whole by an
+       rppd in series with C1, which follows rppd times cap_cmim as the lag does with the unit
+       bias from the rppd beta multiplier (R4-1); earlier a 292 fF capacitor on x.
+     - Notch row at the five corners (core extracted, R4-1) and at the 20 slow samples
+       (notch_mismatch, open in signoff/pending). xloop prints the port phase in place at f
+       codes 0, 16 and 31 (signoff/pending, port_phase).
    * - DR-2
      - Body effect in the electronic resistor gives HD2 of -32 to -36 dBc at ibp.
      - high
@@ -178,3 +178,51 @@ cells as schematics. Figures are from the whole signoff run of 2026-12-24 on aba
      - high
      - R3-5; the THD transient is 16 periods.
      - .ci/run prints the wall time and the CPU time of the whole signoff run.
+   * - R4-1
+     - The notch fell to 19.4 dB at slow_hot and 23.3 dB at fast_cold (ss and ff with the
+       opposite temperature): the lead Cx/C is fixed by the trim, while the lag it cancels
+       follows the transistors' speed.
+     - high
+     - The unit bias from the rppd beta multiplier (gm about 1/RB), so the x loops' lag follows
+       RB times their cap_cmim compensation; the lead an rppd in series with C1 (twice 3.06 deg
+       at typical), which follows rppd times cap_cmim; Cx gone. Set where slow_hot and
+       fast_cold meet. The trim prints the notch one f code either side.
+     - trim bench at the five corners (core extracted): 56.5, 34.6, 44.1, 32.1 and 34.8 dB,
+       30.8 dB at worst one f code off; make crossings (doc/crossings.md) at the eight
+       crossings. The 35 dB margin row notch_margin and the mismatch row notch_mismatch are
+       open with their attempts (signoff/pending).
+   * - R4-2
+     - Slow mismatch sample 20 stopped in its power-up, and its open rows blamed the
+       extraction's rppd bodies.
+     - medium
+     - Newton failed on the 50 ns step as the bias start-up fired (at iin); the tester tries
+       the power-up at reltol 1e-4 with 20 ns, then 1e-5 with 50 ns, then 1e-5 with 10 ns, and a
+       power-up that stops on every try names its codes, time and node.
+     - tests/test_tester.py; the whole signoff run trims all 20 slow samples.
+   * - R4-3
+     - isplit's regulation loop had 24 deg of margin with 10 pF at iin (the coil's front end
+       puts 0.5 to 10 pF there); a 10 uA step overshot 50%.
+     - high
+     - 0.5 pF with 40 kohm in series at the regulation amplifier's output (a zero at 8 MHz);
+       the loop's two ends are pins joined at the level above.
+     - isplit bench: Tian's probe with 10 pF, row isplit_pm 61.8 to 69.4 deg at the five
+       corners; it prints Zin (430 to 740 ohm with 10 pF) and the current into the filter
+       (1.10 to 1.14, -5.8 to -10.1 deg) at 4 MHz.
+   * - R4-4
+     - The n-wells on signal nets (the x follower's 94 um2, the eres halves' on x, n3 and the
+       control lines) were in neither the schematic nor the extraction.
+     - medium
+     - Each well's junction from its drawn area and perimeter and the kit's n-well junction
+       figures stands as a capacitance on its net in netlist/core.spice (30.8 fF on x1 and x2,
+       28.4 fF on n3, 25 to 50 fF on the vcp lines); the lead was re-centred with them.
+     - Every bench of the whole macro, schematic and extracted.
+   * - R4-5
+     - The noise bench ran at fixed codes; modvcc figures from identical copies (about 290 dB)
+       proved nothing; modvcc's headroom was not run at the top of the span at every corner.
+     - medium
+     - noise at the trimmed codes, with the in-band (2 to 8 MHz) figure and the largest
+       sources; copy figures printed only where the copies differ; signoff/headroom.toml runs
+       the headroom deck at the five corners at 1.0 V, 1.22 V and the bias cell's top.
+     - noise bench (row dynamic_range, stretch); headroom row open at fast and slow_hot
+       (signoff/pending).
+

@@ -128,55 +128,67 @@ reads devices by name, on the schematics at the five corners.
 
 ## Results
 
-All figures below come from transistor-level simulation in the whole `signoff run
-signoff/winquad.toml` of 2026-12-24 on commit aba6523 (the commits after it change documents and signoff/pending only)
-(verdict SIGNOFF FAIL then: slow mismatch sample 20 gave no value, see below; 16 min 16 s on 8
-cores, 124 core-minutes for the four configurations). modvcc, eres and cpair are simulated as
-drawn and extracted (capacitance only, Magic), with the core's wiring from the floorplan; bias,
-isplit, the dacs, the control buffers, agnd_buf and zload are schematics with estimated wire
-loads. signoff's table calls such a run "schematic", because not every cell of the macro is
-drawn. Its table is build/signoff/winquad/spec/table.md; the per-code notes are in each bench's
-command.log.
+All figures below come from transistor-level simulation in the whole sign-off run of
+2026-12-25 on commit dd92608, as `.ci/run` runs it from a clean clone (`make signoff`: every
+configuration in signoff/; 17 min 53 s on 8 cores, 135.4 core-minutes; verdict SIGNOFF OPEN
+for winquad and headroom, every failing row on signoff/pending, SIGNOFF PASS for modvcc, eres
+and cpair). Commits after it change documents only. modvcc, eres and cpair are simulated as
+drawn and extracted (capacitance only, Magic), with the core's wiring from the floorplan and the
+n-wells' junctions on their nets; bias, isplit, the dacs, the control buffers, agnd_buf and
+zload are schematics with estimated wire loads. signoff's table calls such a run "schematic",
+because not every cell of the macro is drawn. Its table is build/signoff/winquad/spec/table.md;
+the per-code notes are in each bench's command.log.
 
-| Row | Limit | Typical | Slow | Fast |
-|---|---|---|---|---|
-| f0 after trim (MHz) | 3.92 to 4.08 | 3.998 | 4.019 | 3.992 |
-| Q after trim | 1.8 to 2.2 | 2.015 | 2.019 | 2.008 |
-| notch after trim (dB) | >= 30 | 64.1 | 44.3 | 34.4 |
-| bandpass THD, 20 uA p-p (dBc) | <= -40 | -46.4 | -46.8 | -44.2 |
-| untrimmed span, codes 0 to 31 (MHz) | <= 3.2 and >= 5.0 | | 1.93 to 5.67 | 2.81 to 8.27 |
-| carrier gain at 4.0 MHz from power-up (dB) | -1 to +1 | +0.09 | +0.14 | +0.28 |
-| agnd loop phase margin (deg) | >= 45 | 71.9 | 73.9 | 68.5 |
-| x loop phase margin, dvcc 1 / 2, worst of f codes 0, 16, 31 (deg) | >= 45 | 69.5 / 69.9 | 71.7 / 72.0 | 66.6 / 67.2 |
-| port phase at 4 MHz, dvcc 1, f codes 0 / 16 / 31 (deg) | budget +-0.35 | +4.19 / +0.77 / -1.31 | +5.46 / +1.59 / -0.70 | +2.86 / -0.21 / -2.21 |
-| control buffers: worst phase margin (deg) | >= 45 | 51.1 | 52.2 | 48.2 |
-| bias start-up, 10 us ramp (us) | <= 20 | 6.1 | 7.1 | 5.3 |
-| eres HD2 at +-80 mV, 20 mV control asymmetry (dBc), eres extracted | budget < -50 | -110 | -70 | -87 |
-| power at 3.3 V (mW) | <= 4.0 | 3.81 | | |
-| dynamic range, stretch (dB) | >= 60 | 37.0 | 39.2 | 34.6 |
-| f0 drift, -40 to 125 C, codes held, stretch (%) | <= 10 | 3.43 | | |
+| Row | Limit | Typical | Slow | Fast | Slow, hot | Fast, cold |
+|---|---|---|---|---|---|---|
+| f0 after trim (MHz) | 3.92 to 4.08 | 3.984 | 4.016 | 4.050 | 3.974 | 4.048 |
+| Q after trim | 1.8 to 2.2 | 1.996 | 1.982 | 2.019 | 2.001 | 2.014 |
+| notch after trim (dB) | >= 30 | 56.5 | 34.6 | 44.1 | 32.1 | 34.8 |
+| notch one f code below / above the trimmed one (dB) | printed | 45.6 / 53.0 | 36.7 / 32.9 | 52.0 / 40.1 | 33.6 / 30.8 | 33.2 / 36.7 |
+| notch margin, project row (dB) | >= 35 | 56.5 | 34.6 | 44.1 | 32.1 | 34.8 |
+| bandpass THD, 20 uA p-p (dBc) | <= -40 | -47.3 | -39.4 | -43.4 | -50.7 | -49.2 |
+| untrimmed span, codes 0 to 31 (MHz) | <= 3.2 and >= 5.0 | | 1.95 to 5.60 | 2.81 to 7.85 | | |
+| carrier gain at 4.0 MHz from power-up (dB) | -1 to +1 | +0.08 | +0.36 | +0.16 | +0.34 | -0.08 |
+| agnd loop phase margin (deg) | >= 45 | 72.0 | 72.0 | 71.1 | 76.5 | 70.4 |
+| x loop phase margin, dvcc 1 / 2, worst of f codes 0, 16, 31 (deg) | >= 45 | 61.8 / 62.7 | 63.8 / 64.2 | 59.6 / 60.6 | 62.4 / 62.7 | 61.8 / 63.6 |
+| control buffers: worst phase margin (deg) | >= 45 | 51.1 | 52.2 | 48.6 | 53.4 | 45.7 |
+| isplit regulation loop, 10 pF at iin (deg) | >= 45 | 65.5 | 68.3 | 63.1 | 69.4 | 61.8 |
+| bias start-up, 10 us ramp (us) | <= 20 | 4.7 | 5.4 | 4.4 | 4.9 | 5.1 |
+| eres HD2 at +-80 mV, 20 mV control asymmetry (dBc), eres extracted | budget < -50 | -110 | -70 | -87 | -109 | -84 |
+| power at 3.3 V (mW) | <= 4.0 | 3.86 | | | | |
+| dynamic range, 10 kHz to 100 MHz, stretch (dB) | >= 60 | 37.8 | 38.2 | 37.1 | 36.4 | 39.5 |
+| f0 drift, -40 to 125 C, codes held, stretch (%) | <= 10 | 4.06 | | | | |
 
-The drawn cells' own configurations, extracted: modvcc's x-loop phase margin 66.6 to 67.7 deg
-(`signoff run signoff/modvcc.toml` of 2026-12-24 on eabe426), eres's HD2 -70.3 dBc at worst, cpair's C1/C2 - 1 within 0.0014% (limit 0.5%), both in the same run as the table;
-each is clean in the kit's DRC and matches in LVS.
+The noise bench runs at the trimmed codes: at typical 90.6 nA rms from 10 kHz to 100 MHz and
+53.3 nA in the bandpass's own 2 to 8 MHz (dynamic range 42.5 dB there); the largest sources in
+band are the bias cell's beta-multiplier devices (nt 6.7%, rb 2.9%) and agnd_buf's input pair.
 
-Mismatch, slow corner, 20 samples with the trim rerun on each (same run): sample 20's power-up
-transient stopped at 2.32 us with 'timestep too small' and gave no value, so the rows
-mismatch_yield and notch_mismatch are open (signoff/pending). The same sample powers up with
-modvcc's schematic, and with the extracted modvcc once the 27 rppd bodies that the extraction
-leaves as nodes of their own are tied down in a copy of the deck (doc/failures.md). The other 19 meet the f0 and Q rows: f0 3.960 to 4.040 MHz (sigma 0.025),
-Q 1.978 to 2.026 (sigma 0.015), notch 33.8 to 64.1 dB (sigma 7.7). The worst offset of the six
-control buffers is 8.68 mV (row vcbuf_offset_mismatch, at most 10 mV).
+The drawn cells' own configurations, extracted, in the same run: modvcc's x-loop phase margin,
+eres's HD2 and cpair's C1/C2 - 1 (-0.19% at worst against 0.5%, the capacitance read through
+each plate's lead) at the five corners; each is clean in the kit's DRC and matches in LVS.
+signoff/headroom.toml (schematic): modvcc's worst margin vds - vdsat is -128.5 mV at fast (pek
+at the +80 mV peak with its x load at the bias cell's top of the span), open in signoff/pending.
 
-The port phase at f codes 0 and 31 is outside the +-0.35 deg budget of the plan. The lead of
-Cx/C is held by the trim at the trimmed code only, and at a fixed 4 MHz it grows with R, so it
-cannot be flat over the codes as well. signoff/pending keeps this row with its attempts.
+Mismatch, slow corner, 20 samples with the trim rerun on each (same run): all 20 meet the f0
+and Q rows, f0 3.965 to 4.051 MHz (sigma 0.027), Q 1.981 to 2.020 (sigma 0.012); the notch is
+25.3 to 68.6 dB (mean 37.9, sigma 10.2), under 30 dB at 3 samples (row notch_mismatch, open).
+The worst offset of the six control buffers is 6.82 mV (row vcbuf_offset_mismatch, at most 10
+mV).
+
+Between the corners, the trim bench on the same commit with `signoff sim signoff/winquad.toml
+trim --corner slow_hot --at temp=27,80` and the same at fast_cold (ss with high-value passives at
+3.0 V, ff with low-value ones at 3.6 V): notch 34.5 and 33.1 dB for ss at 27 and 80 C, 35.2 and
+38.6 dB for ff, so the notch moves between its corner values. The eight crossings of ss and ff
+with 3.0 and 3.6 V and -40 and 125 C and the two opposite pairings of the passives are trimmed by
+`make crossings` (doc/crossings.md, same commit): f0 3.974 to 4.050 MHz, Q 1.981 to 2.026, notch
+32.1 to 44.1 dB at the trimmed code and 30.8 dB at worst one code off.
 
 ## Status
 
 The core (modvcc, eres, cpair) is drawn and simulated extracted; the other cells are
-schematics with estimated wire loads. Every row of the specification that runs is met at the
-three corners; under mismatch one slow sample does not power up with the extracted modvcc.
+schematics with estimated wire loads. At the five corners every row of the specification that
+runs is met but THD at slow (-39.4 dBc against -40), which stands open with three attempts. The
+project's own rows notch_margin (35 dB) and notch_mismatch (30 dB at every sample) are open too.
 Not built yet: the Verilog-A model, the two planted circuit faults and the datasheet.
 signoff/pending lists these and every figure that is not met yet, with its best value. Design
 failures and their fixes are kept in doc/failures.md, and the design review in

@@ -182,7 +182,8 @@ Cause: the bandpass output is C2's current, and a lead in series with C2 turns i
 3 deg against the input's copy in ibr; with Q = 2 that moves the notch by about 3 / (2 Q) deg
 in frequency, 1.3%. Fix: the whole lead (twice 3.06 deg) in series with C1, only the old 21 ohm
 on C2; the loop sees the same total lead. Gap then 0.3 to 0.7%, notch 56.5, 34.6, 44.1, 32.1
-and 34.8 dB (typical, slow, fast, slow_hot, fast_cold, core extracted). The trim also puts the
+and 34.8 dB (typical, slow, fast, slow_hot, fast_cold, core extracted; whole signoff run of
+2026-12-25 on dd92608), 32.1 to 44.1 dB at the ten crossings of doc/crossings.md. The trim also puts the
 carrier at the geometric centre of the notch and the peak rather than on the peak
 (trim/search.py), so that what gap is left splits between the two.
 
