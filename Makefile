@@ -12,8 +12,8 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUTS := $(basename $(notdir $(wildcard layout/*.tcl)))
 DRAWN := $(LAYOUTS) core
 
-.PHONY: all cells layout pngs test signoff crossings clean
-all: cells layout
+.PHONY: all cells layout model pngs test signoff crossings records clean
+all: cells layout model
 
 cells: $(NETLISTS)
 
@@ -46,7 +46,14 @@ pngs: $(DRAWN:%=build/layout/%.gds) layout/png.py
 test: cells
 	$(PYTHON) -m pytest -q tests
 
-signoff: cells layout
+# the Verilog-A model, compiled for ngspice; the model bench loads build/winquad.osdi
+model: build/winquad.osdi
+
+build/winquad.osdi: model/winquad.va
+	@mkdir -p build
+	openvaf model/winquad.va -o $@
+
+signoff: cells layout model
 	status=0; for config in signoff/*.toml; do case $$config in *.limits.toml) ;; *) signoff run $$config || status=1;; esac; done; exit $$status
 
 # the crossings of the ranges, outside ci; the summary is committed
@@ -55,6 +62,18 @@ crossings: cells layout
 	status=0; signoff sim signoff/crossings/crossings.toml trim bias startup isplit modvcc vcbuf eres agnd xloop \
 		--out build/crossings -j 4 > build/crossings.log 2>&1 || status=$$?; \
 	$(PYTHON) tools/crossings.py build/crossings build/crossings.log $$status > doc/crossings.md
+
+# the records too long for ci: the model at every code and corner and over temperature, THD against
+# amplitude on transistors; the summary is committed
+records: cells layout model
+	@mkdir -p build
+	status=0; { signoff sim signoff/records/records.toml model_records --corner typical,slow,fast,slow_hot,fast_cold \
+		--samples 0 -j 5 --out build/records/codes && \
+	signoff sim signoff/records/records.toml model_records --corner typical --at temp=-40,0,27,85,125 \
+		--samples 0 -j 5 --out build/records/temp && \
+	signoff sim signoff/records/records.toml thd_sweep --corner typical --samples 0 --out build/records/thd; } \
+		> build/records.log 2>&1 || status=$$?; \
+	$(PYTHON) tools/records.py build/records $$status > doc/model_records.md
 
 clean:
 	rm -rf build

@@ -79,8 +79,12 @@ aba6523; those of the R4 rows from the runs of 2026-12-25 named in the README.
    * - DR-10
      - Static model parameters put the model 5 to 8% off at code 31.
      - medium
-     - Port dynamics in the model.
-     - Not built yet: the model is pending.
+     - Port dynamics in the model: each output's alpha with its own first-order all-pass delay,
+       the x follower's delay, Rx and its series inductance, fitted at each corner from the
+       modvcc fixture as a two-port over 2 to 8 MHz; each capacitor with its own lead.
+     - model bench (row model_f0) at the five corners; at the model bench's first runs the
+       worst was 0.55% at fast_cold (f code 31); without the port and copy delays the model fell
+       7.4% low at code 31.
    * - DR-11
      - CI time at risk.
      - medium

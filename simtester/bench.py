@@ -122,6 +122,27 @@ def main_thd(tester):
     say("fundamental_ua", 1e6 * abs(waveform.phasors(time, current, f0)[0]))
 
 
+THD_AMPLITUDES_UA_PP = (5, 10, 20, 30, 40)  # the record of THD against input amplitude (make records)
+
+
+def main_thd_sweep(tester):
+    """Bandpass THD at f0 after trim against input amplitude, 5 to 40 uA p-p, as the thd bench runs it."""
+    if trimmed(tester) is None:
+        return
+    f0, _, falls = bandpass(tester)
+    if not falls:
+        note("the phase of ibp does not fall through its peak")
+        return
+    period = 1 / f0
+    for app in THD_AMPLITUDES_UA_PP:
+        tester.spice.command(f"alter @iin[sin] = [ 0 {app * 0.5e-6:g} {f0:.8g} 0 0 0 ]")
+        tester.spice.command("save vibp#branch")
+        tester.spice.command(f"tran {period / 200:.6g} {16 * period:.6g} 0 {period / 200:.6g}")
+        time = np.real(tester.spice.vector("time"))
+        current = np.real(tester.spice.vector("vibp#branch"))
+        say(f"thd_{app}ua_dbc", waveform.thd_dbc(time, current, f0))
+
+
 def main_tempco(tester):
     result = trimmed(tester)
     if result is None:
@@ -475,7 +496,7 @@ def main_noise(tester):
         note(f"largest noise sources {label} ({len(shares)} devices): {largest}")
 
 
-JOBS = {"trim": main_trim, "thd": main_thd, "tempco": main_tempco, "macro": main_macro, "span": main_span,
+JOBS = {"trim": main_trim, "thd": main_thd, "thd_sweep": main_thd_sweep, "tempco": main_tempco, "macro": main_macro, "span": main_span,
         "power": main_power, "agnd": main_agnd, "xloop": main_xloop, "noise": main_noise}
 
 

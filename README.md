@@ -57,6 +57,20 @@ the lag does beyond rppd times cap_cmim, with temperature at a given process, no
 and cap_cmim follows; the lead is set where the notch at slow_hot and fast_cold meet
 (doc/failures.md).
 
+## Model
+
+model/winquad.va is the macro's behavioural view in Verilog-A, compiled by OpenVAF (`make
+model`; build/winquad.osdi is not committed) and wired as the macro in
+benches/model_winquad.inc. It reads like its equations: each MO-DVCC with its tracking errors
+alpha (one for each z output) and beta, its x resistance and its port dynamics as first-order
+all-pass delays; each electronic resistor as its conductance against the control voltage; each
+dac as its taps' step law; the buffers, analog ground and span levels; the two capacitors with
+their series leads. It is continuous-time only. The model bench (simtester/model.py, `model` in
+signoff/winquad.toml) fits its parameters from block benches at each corner (modvcc in its
+fixture, eres over the span, cpair, isplit, the control path), runs the compiled model, and
+compares its bandpass f0 with the transistor macro's at f codes 0, 16 and 31 (row model_f0,
+3%).
+
 ## Layout
 
 The core's leaf cells are drawn, each by a short Magic Tcl script in layout/ that places the
@@ -100,10 +114,12 @@ counts its power-ups, ops and ac points.
 |---|---|
 | `make cells` | the schematics' netlists in build/cells |
 | `make layout` | the drawn cells' GDS and the core floorplan's net lengths in build/layout |
+| `make model` | the Verilog-A model compiled by OpenVAF into build/winquad.osdi |
 | `make pngs` | doc/layout_*.png from the layout |
 | `make test` | the unit tests of the measurement and trim code (pytest) |
 | `make signoff` | `signoff run` on every configuration in signoff/ |
 | `make crossings` | the trim and the block benches at the crossings of the ranges, summary in doc/crossings.md |
+| `make records` | the model's f0 and Q at every code and corner and over temperature, THD against amplitude on transistors, summary in doc/model_records.md |
 | `.ci/run` | all of the above but the crossings from a clean tree, then the run's wall and CPU time and the open items |
 
 The test command is `make test`. The sign-off is the machine's `signoff` command, which this
@@ -118,6 +134,13 @@ macro's operating point is found from a power-up and not from nothing (doc/failu
 bench at one corner while designing:
 
     signoff sim signoff/winquad.toml trim --corner typical --samples 0
+
+signoff's faults check plants three slips in a copy of the project and needs each caught, each a
+patch in tests/faults/ that says in its first lines that it is a deliberate test bug: in eres's
+layout, a half wired with its strips swapped (signoff/eres.toml, LVS); in isplit, the o4 copy's
+mirror device drawn 14 um wide for 13 um, which moves the model's input copy gain (row
+isplit_copy_match); in the bias cell, the start-up device's drain on nt for pg (row
+bias_startup).
 
 `make crossings` trims the macro and runs each block's shortest bench at the eight crossings of
 ss and ff with 3.0 and 3.6 V and -40 and 125 C (ss with high-value passives, ff with low-value,

@@ -378,3 +378,27 @@ up (at 1e-4 and 50 ns the typical corner stops at 2.04 us, again at iin, the nod
 then at 1e-5 with 10 ns; a power-up that stops on every try raises an error naming the codes,
 the time and the node that ngspice blamed (simtester/spice.py), with tests of each case. The
 tester's log notes each retry and counts them.
+
+## Model
+
+**The compiled model crashed ngspice on loading (exit 139).** ngspice 45's shared library
+crashes in remcirc on a circuit that was loaded before an osdi command. Fix: the model bench
+destroys and removes the circuit first, then loads build/winquad.osdi.
+
+**The eres law was 0.53% off at the low end of the span.** The plain square law with mobility
+reduction misses moderate inversion there. Fix: a smooth overdrive in the law, within 0.05% over
+the span at every corner.
+
+**The control path's fit took 257 s.** Each of the 32 codes' ops started from nothing and ran
+gmin stepping. Fix: ops at f codes 0 and 31 only, with the dac's own step law between them; the
+transistor taps meet the law within 0.1 mV.
+
+**No f0 at f code 31 at fast_cold, and the figure was taken over the other two codes.** With q
+code 16 at f code 31 the bandpass's Q is near 1 and its -3 dB band reached past the 12 MHz of the
+wide window, for the model and the transistors alike, and the error figure compared only the
+codes that both had. Fixes: the wide window runs to 24 MHz, and f0_err_pct is printed only when
+all three codes have an f0 on both sides (tests/test_model.py).
+
+**A single lead for both capacitors.** The model first carried one series resistance for C1 and
+C2; the drawn pair has 840 ohm on C1 and 21 ohm on C2. Fix: each capacitor has its own capacitance
+and lead, fitted from its own plate.
