@@ -12,7 +12,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUTS := $(basename $(notdir $(wildcard layout/*.tcl)))
 DRAWN := $(LAYOUTS) core
 
-.PHONY: all cells layout model pngs test signoff crossings records clean
+.PHONY: all cells layout model pngs plots test signoff crossings records clean
 all: cells layout model
 
 cells: $(NETLISTS)
@@ -62,6 +62,15 @@ crossings: cells layout
 	status=0; signoff sim signoff/crossings/crossings.toml trim bias startup isplit modvcc vcbuf eres agnd xloop \
 		--out build/crossings -j 4 > build/crossings.log 2>&1 || status=$$?; \
 	$(PYTHON) tools/crossings.py build/crossings build/crossings.log $$status > doc/crossings.md
+
+# the datasheet's plots from transistor runs, outside ci (about 15 min on 3 cores; matplotlib from pypi);
+# only the PNGs are committed
+plots: cells layout
+	@mkdir -p build/plots
+	$(PYTHON) tools/plots.py config signoff/winquad.toml > build/plots/plots.toml
+	signoff sim build/plots/plots.toml plots --corner typical,slow,fast,slow_hot,fast_cold --samples 0 \
+		--out build/plots/run -j 3 > build/plots/run.log 2>&1 || { tail -20 build/plots/run.log; exit 1; }
+	$(PYTHON) tools/plots.py draw build/plots/run doc
 
 # the records too long for ci: the model at every code and corner and over temperature, THD against
 # amplitude on transistors; the summary is committed

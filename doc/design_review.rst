@@ -129,8 +129,10 @@ aba6523; those of the R4 rows from the runs of 2026-12-25 named in the README.
      - The class-A signal path ran on the span-tracking current (6.96 uA at slow), so the THD
        at slow was -36.1 dBc; isplit's input diode swung 68 mV and lagged the macro.
      - high
-     - nb, pb, nc and pc come from a threshold voltage over rppd (9.7 to 11 uA over the
-       corners); the beta multiplier sets only the span levels. isplit has a regulated
+     - nb, pb, nc and pc came from a threshold voltage over rppd (9.7 to 11 uA over the
+       corners), the beta multiplier setting only the span levels; R4-1 took the unit current
+       back to the beta multiplier (7.5 to 16.5 uA), for the lead to track the x loops' lag,
+       and THD at slow is -39.4 dBc again (open, signoff/pending). isplit has a regulated
        common-gate input (about 300 ohm at 4 MHz, 6 mV p-p for 20 uA p-p).
      - bias and isplit benches at the three corners; thd bench (typical -46.4, slow -46.8, fast
        -44.2 dBc); macro bench (carrier phase -3.8 deg at slow).

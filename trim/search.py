@@ -1,10 +1,10 @@
 """The production trim: f code from the centre between the notch and the bandpass peak, then q code from the width.
 
-The copies that form ibr lag the input's copy a little, so the notch sits 1 to 2.4% below the
-bandpass peak (core extracted, five corners). The f code puts the carrier at the geometric
-centre of the two, so that the bandpass peak and the notch lie equally near it: the peak within
-half the gap plus half a code step (about 1.1%) of 4.0 MHz, and ibr at the carrier 20 dB or more
-below iin.
+What lag the copies that form ibr keep against the input's copy leaves the notch below the
+bandpass peak (0.3 to 0.7% after trim with the core extracted; 1.3 to 2.4% while C2 carried half
+the loop's lead). The f code puts the carrier at the geometric centre of the two, so that the
+bandpass peak and the notch lie equally near it: the peak within half the gap plus half a code
+step (about 1.1%) of 4.0 MHz.
 
 The tester (trim.interface.Tester) gives two things: set_codes(f_code, q_code) and
 sweep(start, stop, points), the complex ibr / iin at those frequencies. Nothing else of

@@ -119,6 +119,7 @@ counts its power-ups, ops and ac points.
 | `make test` | the unit tests of the measurement and trim code (pytest) |
 | `make signoff` | `signoff run` on every configuration in signoff/ |
 | `make crossings` | the trim and the block benches at the crossings of the ranges, summary in doc/crossings.md |
+| `make plots` | the datasheet's plots (doc/plot_*.png) from transistor runs at the five corners; needs matplotlib (`python3 -m pip install matplotlib`) |
 | `make records` | the model's f0 and Q at every code and corner and over temperature, THD against amplitude on transistors, summary in doc/model_records.md |
 | `.ci/run` | all of the above but the crossings from a clean tree, then the run's wall and CPU time and the open items |
 
@@ -160,7 +161,12 @@ drawn and extracted (capacitance only, Magic), with the core's wiring from the f
 n-wells' junctions on their nets; bias, isplit, the dacs, the control buffers, agnd_buf and
 zload are schematics with estimated wire loads. signoff's table calls such a run "schematic",
 because not every cell of the macro is drawn. Its table is build/signoff/winquad/spec/table.md;
-the per-code notes are in each bench's command.log.
+the per-code notes are in each bench's command.log. The last two rows of the table below come
+from the whole sign-off run of 2026-12-25 on a2ed86e (the Verilog-A model, model/, and the copy
+match row came in with it; 25 min 12 s on 8 cores, 3 of them busy with the datasheet's plots for
+most of it, 157.1 core-minutes, signoff's faults check passing with its two circuit faults), the
+model row's figure from the model against the transistors; every other figure is from
+transistors.
 
 | Row | Limit | Typical | Slow | Fast | Slow, hot | Fast, cold |
 |---|---|---|---|---|---|---|
@@ -181,6 +187,8 @@ the per-code notes are in each bench's command.log.
 | power at 3.3 V (mW) | <= 4.0 | 3.86 | | | | |
 | dynamic range, 10 kHz to 100 MHz, stretch (dB) | >= 60 | 37.8 | 38.2 | 37.1 | 36.4 | 39.5 |
 | f0 drift, -40 to 125 C, codes held, stretch (%) | <= 10 | 4.06 | | | | |
+| isplit o4 against o2 copy gain - 1 (%) | -1 to +1 | 0.068 | 0.070 | 0.080 | 0.084 | 0.063 |
+| model f0 against the transistors, worst of f codes 0, 16, 31 (%), model | <= 3 | 0.32 | 0.21 | 0.45 | 0.20 | 0.55 |
 
 The noise bench runs at the trimmed codes: at typical 90.6 nA rms from 10 kHz to 100 MHz and
 53.3 nA in the bandpass's own 2 to 8 MHz (dynamic range 42.5 dB there); the largest sources in
@@ -209,13 +217,21 @@ with 3.0 and 3.6 V and -40 and 125 C and the two opposite pairings of the passiv
 ## Status
 
 The core (modvcc, eres, cpair) is drawn and simulated extracted; the other cells are
-schematics with estimated wire loads. At the five corners every row of the specification that
-runs is met but THD at slow (-39.4 dBc against -40), which stands open with three attempts. The
-project's own rows notch_margin (35 dB) and notch_mismatch (30 dB at every sample) are open too.
-Not built yet: the Verilog-A model, the two planted circuit faults and the datasheet.
-signoff/pending lists these and every figure that is not met yet, with its best value. Design
-failures and their fixes are kept in doc/failures.md, and the design review in
-doc/design_review.rst.
+schematics with estimated wire loads. At the five corners every row of the specification is met
+but THD at slow (-39.4 dBc against -40), which stands open with three attempts. The project's
+own rows notch_margin (35 dB) and notch_mismatch (30 dB at every sample) are open too. The
+Verilog-A model meets the transistors within 0.55% (row 3%); signoff's faults check catches the
+three planted faults; doc/datasheet.md gives the macro's datasheet with its plots (`make plots`),
+and doc/model_records.md the records too long for CI (`make records`). signoff/pending lists
+every figure that is not met, with its best value. Design failures and their fixes are kept in
+doc/failures.md, and the design review in doc/design_review.rst.
 
-Python 3.11 with NumPy; pytest is installed by .ci/run from PyPI. ngspice 45, xschem and the
+`signoff run --release` (the release bars, where nothing may be open) was tried on 2026-12-25:
+signoff/cpair.toml, eres.toml and modvcc.toml pass it; signoff/headroom.toml is refused for its
+open row modvcc_hr_min (-128.5 mV at fast). signoff/winquad.toml's release run (on a2ed86e with
+the datasheet's files alongside, 17 min of spec on 8 cores) fails for its three open rows, thd
+(-39.4 dBc at slow), notch_margin (32.1 dB at slow_hot) and notch_mismatch (25.3 dB at slow
+sample 11); its lock and faults checks pass, and its other 19 rows are met.
+
+Python 3.11 with NumPy; pytest is installed by .ci/run from PyPI, matplotlib only for `make plots`. ngspice 45, xschem and the
 IHP SG13G2 kit are taken from the machine.
