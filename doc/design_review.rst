@@ -232,3 +232,12 @@ aba6523; those of the R4 rows from the runs of 2026-12-25 named in the README.
      - noise bench (row dynamic_range, stretch); headroom row open at fast and slow_hot
        (signoff/pending).
 
+   * - R4-6
+     - With the model bench and the faults' reruns in, the whole signoff run took 25 min 1 s on
+       8 cores and 177.0 core-minutes (clean clone of fa1fc88), over 25 minutes and 170.
+     - high
+     - Each code pair solved once (the ac's own op; an op of its own only where node voltages
+       are read or Newton needs the long way); THD at T/100 (0.013 dB from T/200); ring-downs of
+       12 periods; the control buffers' deck 12 us. No row or sample dropped (doc/failures.md).
+     - .ci/run prints both times; tests/test_tester.py tests the op logic with a stand-in
+       ngspice (a walk that stops halfway, a power-up at the asked codes).

@@ -59,6 +59,7 @@ def run_trim(tester):
         best = min(trim.trace, key=lambda reading: abs(math.log(reading.peak_hz / F0)))
         result = Result(best.f_code, best.q_code, best, False, str(error), trim.trace)
     tester.set_codes(result.f_code, result.q_code)
+    tester.settle()  # the op at the trimmed codes, checked: every figure is read there
     return result
 
 
@@ -105,19 +106,10 @@ def main_trim(tester):
 
 
 def main_thd(tester):
-    if trimmed(tester) is None:
+    f0 = trimmed_f0(tester)
+    if f0 is None:
         return
-    f0, _, falls = bandpass(tester)
-    if not falls:
-        note("the phase of ibp does not fall through its peak")
-        return
-    period = 1 / f0
-    tester.spice.command(f"alter @iin[sin] = [ 0 {CARRIER_AMPLITUDE:g} {f0:.8g} 0 0 0 ]")
-    # 16 periods: 8 to settle from the op, 8 read
-    tester.spice.command("save vibp#branch")
-    tester.spice.command(f"tran {period / 200:.6g} {16 * period:.6g} 0 {period / 200:.6g}")
-    time = np.real(tester.spice.vector("time"))
-    current = np.real(tester.spice.vector("vibp#branch"))
+    current, time = carrier_transient(tester, f0, CARRIER_AMPLITUDE)
     say("thd_dbc", waveform.thd_dbc(time, current, f0))
     say("fundamental_ua", 1e6 * abs(waveform.phasors(time, current, f0)[0]))
 
@@ -127,20 +119,37 @@ THD_AMPLITUDES_UA_PP = (5, 10, 20, 30, 40)  # the record of THD against input am
 
 def main_thd_sweep(tester):
     """Bandpass THD at f0 after trim against input amplitude, 5 to 40 uA p-p, as the thd bench runs it."""
-    if trimmed(tester) is None:
+    f0 = trimmed_f0(tester)
+    if f0 is None:
         return
+    for app in THD_AMPLITUDES_UA_PP:
+        current, time = carrier_transient(tester, f0, app * 0.5e-6)
+        say(f"thd_{app}ua_dbc", waveform.thd_dbc(time, current, f0))
+
+
+def trimmed_f0(tester):
+    """The bandpass peak after trim, or None (with a note) where there is no trim or no resonance."""
+    if trimmed(tester) is None:
+        return None
     f0, _, falls = bandpass(tester)
     if not falls:
         note("the phase of ibp does not fall through its peak")
-        return
+        return None
+    return f0
+
+
+def carrier_transient(tester, f0, amplitude):
+    """ibp and time over 16 periods of a carrier at f0 from the op: 8 to settle, 8 read.
+
+    The step is T/100: against T/200 the THD moved by 0.013 dB at typical (-47.318 against
+    -47.331 dBc) and 0.003 dB at slow (core extracted, trimmed codes, 2026-12-25), and the
+    fundamental by 0.05%; the phasors need at most T/72 for the ninth harmonic.
+    """
     period = 1 / f0
-    for app in THD_AMPLITUDES_UA_PP:
-        tester.spice.command(f"alter @iin[sin] = [ 0 {app * 0.5e-6:g} {f0:.8g} 0 0 0 ]")
-        tester.spice.command("save vibp#branch")
-        tester.spice.command(f"tran {period / 200:.6g} {16 * period:.6g} 0 {period / 200:.6g}")
-        time = np.real(tester.spice.vector("time"))
-        current = np.real(tester.spice.vector("vibp#branch"))
-        say(f"thd_{app}ua_dbc", waveform.thd_dbc(time, current, f0))
+    tester.spice.command(f"alter @iin[sin] = [ 0 {amplitude:g} {f0:.8g} 0 0 0 ]")
+    tester.spice.command("save vibp#branch")
+    tester.spice.command(f"tran {period / 100:.6g} {16 * period:.6g} 0 {period / 100:.6g}")
+    return np.real(tester.spice.vector("vibp#branch")), np.real(tester.spice.vector("time"))
 
 
 def main_tempco(tester):
@@ -243,6 +252,7 @@ def main_span(tester):
     ratios = []
     for f_code, q_code in ((0, 31), (31, 0), (0, 0), (31, 31)):
         tester.set_codes(f_code, q_code)
+        tester.settle()  # the transient's own op gets no second try
         ratio = ring_down(tester, peaks[f_code])
         ratios.append(ratio)
         note(f"ring-down at codes ({f_code}, {q_code}): late over early envelope {ratio:.3g}")
@@ -260,7 +270,9 @@ def ring_down(tester, f0):
     """Envelope of ibp over the last four periods of a ring-down against four periods early, after a 50 ns pulse."""
     tester.spice.command(f"alter @iring[pulse] = [ 0 {CARRIER_AMPLITUDE:g} 10n 2n 2n 50n 1 ]")
     period = 1 / f0
-    stop = 30 * period  # at q 4 the envelope falls by about 1e-9 in 26 periods
+    # 12 periods: a decaying ring falls by exp(-pi n / q) in n periods, 0.04 from the early window to
+    # the late one at q 4 and 0.2 at q 8, where a ring that holds or grows gives 1 or more
+    stop = 12 * period
     tester.spice.command("save vibp#branch")
     tester.spice.command(f"tran {period / 40:.6g} {stop:.6g} 0 {period / 40:.6g}")
     time = np.real(tester.spice.vector("time"))

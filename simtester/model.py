@@ -111,13 +111,18 @@ def fit_delay(freq, ratio, band=BAND):
     return gain, tau, spread
 
 
+def _in_band(freq, response, band):
+    """freq and response as arrays (both finite), the band's points and their angular frequencies."""
+    freq = np.asarray(freq, dtype=float)
+    response = np.asarray(response, dtype=complex)
+    _finite(freq, response)
+    inside = _band(freq, *band)
+    return freq, response, inside, 2 * np.pi * freq[inside]
+
+
 def fit_series(freq, impedance, band=BAND):
     """(r, l) of impedance = r + s l over the band, least squares on each part."""
-    freq = np.asarray(freq, dtype=float)
-    impedance = np.asarray(impedance, dtype=complex)
-    _finite(freq, impedance)
-    inside = _band(freq, *band)
-    omega = 2 * np.pi * freq[inside]
+    freq, impedance, inside, omega = _in_band(freq, impedance, band)
     r = float(np.mean(impedance[inside].real))
     l = float(np.sum(impedance[inside].imag * omega) / np.sum(omega ** 2))
     return r, l
@@ -125,11 +130,7 @@ def fit_series(freq, impedance, band=BAND):
 
 def fit_capacitance(freq, admittance, band=BAND):
     """(g, c) of admittance = g + s c: g at LOW, c least squares over the band."""
-    freq = np.asarray(freq, dtype=float)
-    admittance = np.asarray(admittance, dtype=complex)
-    _finite(freq, admittance)
-    inside = _band(freq, *band)
-    omega = 2 * np.pi * freq[inside]
+    freq, admittance, inside, omega = _in_band(freq, admittance, band)
     g = float(np.real(at(freq, admittance, LOW)))
     c = float(np.sum(admittance[inside].imag * omega) / np.sum(omega ** 2))
     return g, c
@@ -137,13 +138,9 @@ def fit_capacitance(freq, admittance, band=BAND):
 
 def fit_series_rc(freq, admittance, band=BAND):
     """(rs, c) of admittance = 1 / (rs + 1 / (s c)) over the band."""
-    freq = np.asarray(freq, dtype=float)
-    admittance = np.asarray(admittance, dtype=complex)
-    _finite(freq, admittance)
+    freq, admittance, inside, omega = _in_band(freq, admittance, band)
     if np.any(admittance == 0):
         raise FitError("an admittance of zero")
-    inside = _band(freq, *band)
-    omega = 2 * np.pi * freq[inside]
     impedance = 1 / admittance[inside]
     rs = float(np.mean(impedance.real))
     elastance = -impedance.imag * omega  # 1 / c at each point
@@ -678,22 +675,30 @@ def record_pairs():
     return [(code, Q_CODE) for code in range(32)] + [(16, code) for code in range(32) if code != Q_CODE] + [HELD]
 
 
+def fitted_model(spice, workdir, header, netlist, vdd, temp):
+    """The model's cards (written to the run folder), the wire loads and the splitter's figures, from the block benches."""
+    control, eres, modvcc, cpair, isplit = fit_blocks(Blocks(spice, workdir, header, netlist, vdd), temp)
+    loads = wire_loads([path.read_text() for path in WIRE_FILES], cpair["factor"])
+    cards = workdir / "model_cards.inc"
+    cards.write_text(model_cards(control, eres, modvcc, cpair, isplit))
+    return cards, loads, isplit
+
+
+def run_setting():
+    """The run folder, header, netlist, supply and temperature that signoff gives a bench."""
+    return (Path(os.environ.get("SIGNOFF_DIR", ".")), os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
+            float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"]))
+
+
 def main_records():
-    workdir = Path(os.environ.get("SIGNOFF_DIR", "."))
-    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    temp = float(os.environ["SIGNOFF_TEMP"])
+    workdir, header, netlist, vdd, temp = run_setting()
     try:
         tester = SimulatedTester(workdir)
         spice = tester.spice
-        blocks = Blocks(spice, workdir, header, netlist, vdd)
         try:
-            control, eres, modvcc, cpair, isplit = fit_blocks(blocks, temp)
-            loads = wire_loads([path.read_text() for path in WIRE_FILES], cpair["factor"])
+            cards, loads, isplit = fitted_model(spice, workdir, header, netlist, vdd, temp)
         except FitError as error:
             sys.exit(f"model records failed: no model parameters: {error}")
-        cards = workdir / "model_cards.inc"
-        cards.write_text(model_cards(control, eres, modvcc, cpair, isplit))
         load_model(spice)
         found = model_response(spice, workdir, cards, loads, vdd, temp, isplit["vin"], record_pairs())
     except SimulationError as error:
@@ -708,10 +713,7 @@ def main():
         main_records()
         return
     started = time.time()
-    workdir = Path(os.environ.get("SIGNOFF_DIR", "."))
-    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    temp = float(os.environ["SIGNOFF_TEMP"])
+    workdir, header, netlist, vdd, temp = run_setting()
     try:
         # one ngspice for the whole bench: the tester's, used for the blocks and the model after it
         tester = SimulatedTester(workdir)
@@ -722,15 +724,11 @@ def main():
             transistors = {}
         note(f"tester: {tester.summary()}")
         spice = tester.spice
-        blocks = Blocks(spice, workdir, header, netlist, vdd)
         try:
-            control, eres, modvcc, cpair, isplit = fit_blocks(blocks, temp)
-            loads = wire_loads([path.read_text() for path in WIRE_FILES], cpair["factor"])
+            cards, loads, isplit = fitted_model(spice, workdir, header, netlist, vdd, temp)
         except FitError as error:
             note(f"no model parameters, so no model figures: {error}")
             return
-        cards = workdir / "model_cards.inc"
-        cards.write_text(model_cards(control, eres, modvcc, cpair, isplit))
         models = model_f0(spice, workdir, cards, loads, vdd, temp, isplit["vin"])
     except SimulationError as error:
         sys.exit(f"model failed: {error}")

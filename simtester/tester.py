@@ -122,7 +122,7 @@ class OperatingPointError(SimulationError):
 
 
 class SimulatedTester:
-    """One ngspice process for a whole trim: one load an op, each op Newton first from the last one's state."""
+    """One ngspice process for a whole trim: one load a code pair, each op Newton first from the last one's state."""
 
     def __init__(self, workdir, header=None, netlist=None, vdd=None, extra="", top="winquad"):
         self.workdir = Path(workdir)
@@ -134,45 +134,73 @@ class SimulatedTester:
         self.temp = None
         self.spice = Ngspice(self.workdir / "tester.log")
         self.deck = self.workdir / "tester.sp"
-        self.state = None  # node voltages of the last op
-        self.codes = None
+        self.state = None  # node voltages of the last op that was written out
+        self.state_codes = None  # the codes of that op
+        self.codes = None  # the codes of the deck in ngspice
         self.loaded = False
+        self.solved = False  # an analysis has found the op of the deck in ngspice
+        self.fresh = False  # self.state is that op, checked
         self.counts = {"power-ups": 0, "power-ups retried": 0, "ops": 0, "failed Newton ops": 0, "ac points": 0}
 
     def set_codes(self, f_code, q_code, again=False):
-        """Load the macro at these codes and find its operating point.
+        """Load the macro at these codes; the next analysis finds its operating point.
 
-        Newton starts from the last op's state with the dacs' nodes set from the codes. Where
-        that fails, the macro is walked there through the midpoint codes; with no last state,
-        or where the walk fails too, it is powered up from 0 V at these codes and the op starts
-        from the transient's last point. An op from nothing is not tried: with no Newton
-        limiting in the kit's compact models, gmin and source stepping fail on the whole macro
-        at the fast corner and at some mismatch samples, after minutes.
+        The deck carries the last op's state as .nodeset lines, with the dacs' nodes set from
+        the codes, and the next analysis (an ac, or settle()) finds the op by Newton from them:
+        every ac solves its own op, so an op before it would be a second Newton solve of the
+        same deck. Where that Newton fails, the macro is walked there through the midpoint
+        codes; with no last state, or where the walk fails too, it is powered up from 0 V at
+        these codes and the op starts from the transient's last point. An op from nothing is
+        not tried: with no Newton limiting in the kit's compact models, gmin and source stepping
+        fail on the whole macro at the fast corner and at some mismatch samples, after minutes.
         """
-        if (f_code, q_code) == self.codes and self.state is not None and not again:
-            return
-        if self.state is not None and self._walk(self.codes, (f_code, q_code), HOPS):
+        if (f_code, q_code) == self.codes and self.loaded and not again:
             return
         self.codes = (f_code, q_code)
-        self._power_up()
-        self.spice.command(f"wrnodev {self.workdir / 'power_up.ic'}")
-        self.state = read_state(self.workdir / "power_up.ic")
+        if self.state is None:
+            self._power_up_to_op()
+            return
+        self._load(guesses=self._guesses(self.state))
+
+    def settle(self):
+        """The op at the present codes, checked and written out: what value() reads."""
+        if self.fresh:
+            return
+        try:
+            self._op()
+            self.check_operating_point()
+        except SimulationError as error:
+            self._failed(error)
+            self._recover()
+
+    def _failed(self, error):
+        self.counts["failed Newton ops"] += 1
+        self.spice.note(f"op at codes {self.codes} from the state at codes {self.state_codes} failed ({error})")
+
+    def _recover(self):
+        """The op at the present codes the long way: walked from the last state's codes, else powered up."""
+        target = self.codes
+        if self.state_codes is None or not self._walk(self.state_codes, target, HOPS):
+            self.codes = target  # a walk that stopped halfway leaves its last step's codes
+            self._power_up_to_op()
+
+    def _power_up_to_op(self):
+        self.state = read_state(self.power_up())
         self._load(guesses=self._guesses(self.state))
         self._op()
         self.check_operating_point()
 
     def _walk(self, start, end, hops):
         """Newton from the last state to the end codes, halving the step where it fails."""
-        self.codes, previous = end, self.state
+        self.codes, previous, previous_codes = end, self.state, self.state_codes
         try:
             self._load(guesses=self._guesses(previous))
             self._op()
             self.check_operating_point()
             return True
         except SimulationError as error:
-            self.state = previous
-            self.counts["failed Newton ops"] += 1
-            self.spice.note(f"op at codes {end} from codes {start} failed ({error})")
+            self.state, self.state_codes, self.fresh = previous, previous_codes, False
+            self._failed(error)
         middle = ((start[0] + end[0]) // 2, (start[1] + end[1]) // 2)
         if hops == 0 or middle in (start, end):
             return False
@@ -192,7 +220,15 @@ class SimulatedTester:
         self.spice.command("op")
         written = self.workdir / "state.ic"
         self.spice.command(f"wrnodev {written}")
-        self.state = read_state(written)
+        self.state, self.state_codes = read_state(written), self.codes
+        self.solved = self.fresh = True
+
+    def power_up(self):
+        """A power-up at the present codes; returns the file of its last node voltages (wrnodev)."""
+        self._power_up()
+        path = self.workdir / "power_up.ic"
+        self.spice.command(f"wrnodev {path}")
+        return path
 
     def _power_up(self):
         """A transient from 0 V with the supplies ramping, at the present codes.
@@ -232,6 +268,7 @@ class SimulatedTester:
         if self.loaded:
             self.spice.command("destroy all")
             self.spice.command("remcirc")
+        self.solved = self.fresh = False
         self.spice.load(self.deck)
         self.loaded = True
         self.spice.command(OPTRAN)
@@ -256,8 +293,10 @@ class SimulatedTester:
             raise OperatingPointError(f"codes {self.codes}: " + ", ".join(faults))
 
     def value(self, node):
-        """A node voltage of the last op."""
-        if self.state is None or node not in self.state:
+        """A node voltage of the op at the present codes (settle() first)."""
+        if not self.fresh:
+            raise SimulationError(f"no op at the present codes {self.codes} has been written out, so no value of {node}")
+        if node not in self.state:
             raise SimulationError(f"no operating point value of {node}")
         return self.state[node]
 
@@ -271,9 +310,21 @@ class SimulatedTester:
         return Sweep(freq, response, start, stop)
 
     def ac(self, command, points):
-        """An ac analysis; ngspice repeats the op first, Newton from the deck's guesses."""
+        """An ac (or noise) analysis; ngspice solves the op first, Newton from the deck's guesses.
+
+        The first analysis after a load is where that Newton may fail: the op is then found the
+        long way (a walk, else a power-up) and the analysis run again.
+        """
         self.counts["ops"] += 1
         self.counts["ac points"] += points
+        if not self.solved:
+            try:
+                self.spice.command(command)
+                self.solved = True
+                return
+            except SimulationError as error:
+                self._failed(error)
+                self._recover()
         self.spice.command(command)
 
     def summary(self):

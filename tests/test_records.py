@@ -7,39 +7,28 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tools"))
 import records  # noqa: E402
 
-LOG = """model_records typical: f0_q16_f0_mhz=2.3342, f0_q16_q=3.146, f16_q16_f0_mhz=4.0743, f16_q16_q=1.98
-model_records slow: f0_q16_f0_mhz=1.9436, f0_q16_q=3.2
-model_records typical temp=-40.0: f15_q15_f0_mhz=4.15, f15_q15_q=2.01
-model_records typical temp=125.0: f15_q15_f0_mhz=3.84, f15_q15_q=1.97
-thd_sweep typical: thd_5ua_dbc=-55.1, thd_40ua_dbc=-31.2
-row model_f0, met: 0.3 % at typical
-"""
+TYPICAL = {"f0_q16_f0_mhz": 2.3342, "f0_q16_q": 3.146, "f16_q16_f0_mhz": 4.0743, "f16_q16_q": 1.98}
 
 
-def test_corners_and_temperature_points_are_told_apart():
-    found = records.figures(LOG, "model_records")
-    assert set(found) == {"typical", "slow", "typical temp=-40.0", "typical temp=125.0"}
-    codes = records.by_codes(found["typical"])
+def test_figures_by_codes_keep_f_and_q_apart():
+    codes = records.by_codes(TYPICAL)
     assert codes[(0, 16)] == {"f0_mhz": 2.3342, "q": 3.146}
     assert codes[(16, 16)]["q"] == 1.98
-    assert records.figures(LOG, "thd_sweep")["typical"]["thd_40ua_dbc"] == -31.2
 
 
 def test_a_code_without_a_peak_is_said_so_and_the_codes_keep_their_order():
-    table = records.code_table({"typical": records.figures(LOG, "model_records")["typical"]}, "f")
+    table = records.code_table({"typical": TYPICAL}, "f")
     assert table[2].startswith("| 0 | 2.334 | 3.146 | no peak | no peak |")
     assert table[2 + 16].startswith("| 16 | 4.074 | 1.980 |")
     # f code and q code are not swapped: f0 at (f 0, q 16) is not in the q-code table's row 0
-    assert records.code_table({"typical": records.figures(LOG, "model_records")["typical"]}, "q")[2].startswith("| 0 | no peak")
+    assert records.code_table({"typical": TYPICAL}, "q")[2].startswith("| 0 | no peak")
 
 
-def test_garbled_lines_fail():
-    with pytest.raises(ValueError):
-        records.figures("model_records typical: f0_q16_f0_mhz 2.3\n", "model_records")
+def test_garbled_figures_fail():
     with pytest.raises(ValueError):
         records.by_codes({"f0_mhz": 2.3})
     with pytest.raises(ValueError):
-        records.figures("thd_sweep typical: thd_5ua_dbc=abc\n", "thd_sweep")
+        records.run_figures("thd_5ua_dbc = abc\n")
 
 
 def test_thd_points_in_order_of_amplitude_and_garbled_names_fail():

@@ -180,3 +180,111 @@ def test_a_power_up_that_stops_on_every_try_names_its_codes_time_and_node(monkey
     assert stop.value.node == "iin" and stop.value.time == pytest.approx(2.32e-6)
     assert str(stop.value) == ("the power-up at codes (16, 16) (reltol 1e-5, 'tran 10n 12u 0 10n uic') stopped at 2.32 us, "
                                "timestep too small, trouble with node iin")
+
+
+class CodeSpice:
+    """ngspice as the tester's op logic sees it: an op or an ac fails while the loaded codes are in fails."""
+
+    def __init__(self, tester, fails):
+        self.tester, self.fails, self.commands, self.notes = tester, set(fails), [], []
+
+    def command(self, text):
+        self.commands.append((text.split()[0], self.tester.codes))
+        if text.split()[0] in ("op", "ac") and self.tester.codes in self.fails:
+            raise SimulationError(f"'{text}': op simulation(s) aborted")
+
+    def note(self, text):
+        self.notes.append(text)
+
+
+def code_tester(monkeypatch, tmp_path, fails=()):
+    """A tester whose loads, power-ups and written states are stand-ins: a state is the codes it was solved at."""
+    tester = SimulatedTester.__new__(SimulatedTester)
+    tester.workdir, tester.vdd = tmp_path, 3.3
+    tester.state = tester.state_codes = tester.codes = None
+    tester.loaded = tester.solved = tester.fresh = False
+    tester.counts = {"power-ups": 0, "power-ups retried": 0, "ops": 0, "failed Newton ops": 0, "ac points": 0}
+    tester.spice = CodeSpice(tester, fails)
+    loads = []
+
+    def load(guesses=None, ramp=False, extra=""):
+        loads.append(tester.codes)
+        tester.loaded, tester.solved, tester.fresh = True, False, False
+
+    monkeypatch.setattr(tester, "_load", load)
+    monkeypatch.setattr(tester, "_guesses", lambda state: None)
+    monkeypatch.setattr(tester, "power_up", lambda: tester.spice.command("tran 20n 12u 0 20n uic") or "power_up.ic")
+    monkeypatch.setattr(tester, "check_operating_point", lambda: None)
+    monkeypatch.setattr("simtester.tester.read_state", lambda path: {"codes": tester.codes})
+    return tester, loads
+
+
+def test_the_first_codes_are_powered_up_and_solved_with_an_op(monkeypatch, tmp_path):
+    tester, loads = code_tester(monkeypatch, tmp_path)
+    tester.set_codes(16, 16)
+    assert [name for name, _ in tester.spice.commands] == ["tran", "op", "wrnodev"]
+    assert tester.fresh and tester.state_codes == (16, 16) and loads == [(16, 16)]
+
+
+def test_new_codes_are_only_loaded_and_the_ac_solves_their_op_once(monkeypatch, tmp_path):
+    tester, loads = code_tester(monkeypatch, tmp_path)
+    tester.set_codes(16, 16)
+    tester.spice.commands.clear()
+    tester.set_codes(26, 16)
+    tester.ac("ac lin 121 2meg 8meg", 121)
+    tester.ac("ac lin 201 3meg 5meg", 201)
+    assert tester.spice.commands == [("ac", (26, 16)), ("ac", (26, 16))]
+    assert loads == [(16, 16), (26, 16)] and tester.counts["failed Newton ops"] == 0
+
+
+def test_a_value_is_read_only_from_an_op_at_the_present_codes(monkeypatch, tmp_path):
+    tester, _ = code_tester(monkeypatch, tmp_path)
+    tester.state = {"codes": (16, 16), "agnd": 1.65}
+    tester.state_codes, tester.codes, tester.loaded = (16, 16), (16, 16), True
+    tester.set_codes(26, 16)
+    tester.ac("ac lin 121 2meg 8meg", 121)
+    with pytest.raises(SimulationError, match="no op at the present codes"):
+        tester.value("agnd")
+    tester.settle()
+    tester.settle()  # once is enough
+    assert [name for name, _ in tester.spice.commands].count("op") == 1
+    assert tester.state_codes == (26, 16) and tester.value("codes") == (26, 16)
+
+
+def test_an_ac_whose_newton_fails_walks_through_the_midpoint_and_runs_again(monkeypatch, tmp_path):
+    tester, loads = code_tester(monkeypatch, tmp_path)
+    tester.set_codes(16, 16)
+    tester.set_codes(0, 16)
+    calls = []
+    original = tester.spice.command
+
+    def first_ac_fails(text):
+        if text.startswith("ac") and not calls:
+            calls.append(text)
+            raise SimulationError("'ac': op simulation(s) aborted")
+        return original(text)
+
+    tester.spice.command = first_ac_fails
+    tester.ac("ac lin 121 1meg 4meg", 121)
+    assert tester.counts["failed Newton ops"] == 1 and "from the state at codes (16, 16)" in tester.spice.notes[0]
+    assert tester.spice.commands[-1] == ("ac", (0, 16)) and tester.solved and tester.fresh
+    assert ("op", (0, 16)) in tester.spice.commands and loads[-1] == (0, 16)
+
+
+def test_an_ac_that_fails_at_every_step_of_the_walk_powers_up_at_the_codes(monkeypatch, tmp_path):
+    tester, loads = code_tester(monkeypatch, tmp_path)
+    tester.set_codes(16, 16)
+    tester.set_codes(0, 16)
+    tester.spice.fails = {(0, 16), (8, 16), (4, 16), (2, 16), (1, 16), (12, 16), (14, 16), (15, 16)}
+    original = tester.spice.command
+
+    def newton_fails_until_power_up(text):
+        if text.startswith("tran"):
+            tester.spice.fails.clear()
+        return original(text)
+
+    tester.spice.command = newton_fails_until_power_up
+    tester.ac("ac lin 121 1meg 4meg", 121)
+    names = [name for name, _ in tester.spice.commands]
+    assert names.count("tran") == 2 and tester.state_codes == (0, 16) and names[-1] == "ac"
+    assert tester.counts["failed Newton ops"] >= 2

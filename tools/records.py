@@ -12,7 +12,6 @@ import sys
 from pathlib import Path
 
 CORNERS = ("typical", "slow", "fast", "slow_hot", "fast_cold")
-_LINE = re.compile(r"^(\w+) ([\w.]+(?: \w+=[-\d.e+]+)*): (.*)$")
 _CODES = re.compile(r"^f(\d+)_q(\d+)_(f0_mhz|q)$")
 HELD = (15, 15)
 
@@ -40,23 +39,6 @@ def folder_figures(folder):
         return {}
     return {run.name: run_figures((run / "command.log").read_text())
             for run in sorted(folder.iterdir()) if (run / "command.log").exists()}
-
-
-def figures(log_text, bench):
-    """{where: {name: value}} of one bench's lines 'BENCH WHERE: name=value, ...' (short lists only)."""
-    found = {}
-    for line in log_text.splitlines():
-        match = _LINE.match(line.strip())
-        if not match or match[1] != bench:
-            continue
-        values = {}
-        for pair in match[3].split(", "):
-            name, sep, value = pair.partition("=")
-            if not sep:
-                raise ValueError(f"unreadable figure '{pair}' in: {line}")
-            values[name.strip()] = float(value)
-        found.setdefault(match[2], {}).update(values)
-    return found
 
 
 def by_codes(values):

@@ -105,8 +105,11 @@ cannot converge reports pass = 0 with its best codes. trim/interface.py is what 
 a tester. simtester/ is the simulated tester, the only part a real tester replaces: one ngspice
 shared library for a whole bench, one power-up transient from 0 V for each corner or sample,
 and for each code pair a reload with the last operating point as its guesses (the dacs' bit
-lines, code pins and switch-tree nodes set from the new codes) and a Newton op. Each bench's log
-counts its power-ups, ops and ac points.
+lines, code pins and switch-tree nodes set from the new codes). The op at the new codes is the
+Newton solve that the next ac makes for itself; an op of its own, checked (agnd, bias, x), is
+solved only where a bench reads node voltages (the trimmed codes of every trim, the start of a
+transient that has no second try) or where that Newton fails, and then walks the codes or powers
+up. Each bench's log counts its power-ups, ops (with the ac's) and ac points.
 
 ## Building and checking
 

@@ -303,6 +303,33 @@ asymmetry, 23 to 40 mV. Fix: the check now tests what marks a wrong state: agnd 
 mid-rail, the bias lines within their range and x within 80 mV of agnd (a third of the class-A
 bias in R).
 
+**The whole signoff run went over its time.** On fa1fc88 (the model bench and the faults'
+reruns in) a clean-clone CI took 25 min 1 s on 8 cores and 177.0 core-minutes, against 25 minutes
+and 170. Measured with ngspice's rusage at typical: a Newton op from the tester's guesses takes
+12 iterations and 2.4 s (2.1 s of it loading the devices' matrix), a load of the deck 2.7 s
+(subcircuit and parameter expansion 1.6 s; 8159 equations, of which the wrnodev files hold 892
+nodes), a power-up about 60 s (35% of the run's CPU: 59 power-ups). Cause: each code pair was
+solved twice, an op for the state and then the ac's own op; THD ran 16 periods at T/200, the
+span's four ring-downs 30 periods each, the control buffers' deck a 30 us transient. Fix: the
+tester's op at new codes is the Newton solve of the next ac, and an op of its own is solved only
+where node voltages are read (the trimmed codes, before a ring-down) or where that Newton fails
+(then the walk or a power-up, as before; a test caught a walk that stopped halfway and powered up
+at its last step's codes instead of the asked ones); THD at T/100 (-47.318 against -47.331 dBc at
+typical, -39.426 against -39.429 at slow, core extracted); ring-downs of 12 periods (the check
+needs the late envelope under half the early one; 0.069 at worst at slow, where 30 periods gave
+3e-4); the buffers' deck 12 us (their outputs are within 5 mV of the taps by 4.5 us at slow).
+Every other row's figure moved by 0.015 dB at most (notches) and model_f0 by 0.0007 points (values.csv of both runs). The same run took 142.1 core-minutes with
+three other jobs on the machine (29 min 19 s of wall time). Tried and dropped: a 2 us supply ramp
+with a 6 us power-up (110 s against 71 s at typical, and 1 us with 4 us failed); a power-up
+ended at 7 us (the op then failed at slow samples 11 and 20: the filter's two integrators ring,
+slew-limited, after the start-up, until 8.7 us at sample 11) or 9 us (2 s saved a power-up); the
+macro bench's carrier transient continued from the power-up's last node voltages (.ic with uic):
+the device-internal nodes are not in a wrnodev file and start at 0 V, a kick of 1.5 mA on ibp;
+its 20 ns step through the power-up with 4 ns held by a pwl's breakpoints where the carrier runs
+(ngspice takes a tenth of the spacing after each breakpoint, slower than before); and a 20 ns
+step through the carrier (-7.28 against -6.20 deg and ibr -23.5 against -26.3 dB at typical), so
+the macro bench keeps its 4 ns.
+
 ## Layout
 
 **Every rppd failed the kit's rule Rppd.c (SalBlock to Cont exactly 0.20 um).** Magic writes
