@@ -132,10 +132,6 @@ N 2700 170 2700 270 {lab=tp}
 N 2700 270 2700 370 {lab=tp}
 N 2700 270 2850 270 {lab=tp}
 N 2850 270 3000 270 {lab=tp}
-C {sg13g2_pr/cap_cpara.sym} 2850 330 0 0 {name=WP C=10f model=cparasitic spiceprefix=X}
-N 2850 270 2850 300 {lab=tp}
-C {lab_pin.sym} 2850 360 0 0 {name=l56 sig_type=std_logic lab=vss}
-T {tree output wiring, estimated} 2870 370 0 0 0.2 0.2 {}
 T {lower tree: nmos switches (they pass the low levels near vdd/2 - vt - vov), 1/0.45 um; the same tree with the gates swapped, E on when the bit is 0} 1200 680 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1400 860 0 0 {name=SN0E[15:0] w=1u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 830 0 1 {name=l60 sig_type=std_logic lab=d30,d28,d26,d24,d22,d20,d18,d16,d14,d12,d10,d8,d6,d4,d2,vln}
@@ -207,10 +203,6 @@ N 2700 890 2700 930 {lab=tn}
 N 2700 930 2700 1090 {lab=tn}
 N 2700 930 2850 930 {lab=tn}
 N 2850 930 3000 930 {lab=tn}
-C {sg13g2_pr/cap_cpara.sym} 2850 990 0 0 {name=WN C=10f model=cparasitic spiceprefix=X}
-N 2850 930 2850 960 {lab=tn}
-C {lab_pin.sym} 2850 1020 0 0 {name=l106 sig_type=std_logic lab=vss}
-T {tree output wiring, estimated} 2870 1030 0 0 0.2 0.2 {}
 T {begin of the strings typed in by tools/dacgen.py} 0 -120 0 0 0.25 0.25 {}
 T {upper string, vlp to vhp: 128 kohm of 1 um rppd} -20 -160 0 0 0.25 0.25 {}
 C {sg13g2_pr/rppd.sym} 0 0 0 0 {name=RU1 body=vss w=1u l=34.57u b=0 m=1 model=rppd spiceprefix=X}

@@ -25,12 +25,13 @@ xbn3 vdd vss tnq vcn3 fbn3 nb pb nc pc vcbufn
 xsplit vdd vss iin i2 ibr nb pb nc pc gsp gsp isplit
 xcore vdd vss agnd x1 xfb1 x2 xfb2 vcp1 vcn1 vcp2 vcn2 vcp3 vcn3 nb pb nc pc i2 ibp ibr ihp core_open
 
-* wiring, estimated
+* wiring, estimated; on each tap line 20 fF from the dac to its two buffers and 10 fF of the dac's
+* own tree output (the estimate its schematic carried; the drawn dac extracts 5.6 fF on tp, 5.0 on tn)
 xwa agnd vss cparasitic C=200f
-xwf tpf vss cparasitic C=20f
-xwg tnf vss cparasitic C=20f
-xwq tpq vss cparasitic C=20f
-xwr tnq vss cparasitic C=20f
+xwf tpf vss cparasitic C=30f
+xwg tnf vss cparasitic C=30f
+xwq tpq vss cparasitic C=30f
+xwr tnq vss cparasitic C=30f
 .ends winquad_open
 
 .subckt winquad vdd vss iin ibp ibr ihp agnd f0 f1 f2 f3 f4 q0 q1 q2 q3 q4

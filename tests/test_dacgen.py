@@ -36,3 +36,10 @@ def test_sheet_without_markers_fails(tmp_path):
     copy.write_text("v {xschem version=3.4.8RC file_version=1.3}\nT {no markers} 0 0 0 0 0.2 0.2 {}\n")
     with pytest.raises(SystemExit):
         dacgen.main(str(copy))
+
+
+def test_layout_draws_the_segments_of_the_sheet():
+    """layout/dac.tcl types the same 31 lengths in (LVS holds the drawing to the sheet)."""
+    text = (ROOT / "layout" / "dac.tcl").read_text()
+    drawn = [float(word) for word in re.search(r"set SEG \{([^}]*)\}", text)[1].split()]
+    assert drawn == [round(length, 2) for length in dacgen.segment_lengths()]

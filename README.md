@@ -73,21 +73,24 @@ compares its bandpass f0 with the transistor macro's at f codes 0, 16 and 31 (ro
 
 ## Layout
 
-The core's leaf cells are drawn, each by a short Magic Tcl script in layout/ that places the
-kit's device generators and paints its wires and vias (`make layout`, into build/layout;
-layout/extblock.py adds the EXTBlock layer that Magic leaves off rppd):
+The core's leaf cells and the dac are drawn, each by a short Magic Tcl script in layout/ that
+places the kit's device generators and paints its wires and vias (`make layout`, into
+build/layout; layout/extblock.py adds the EXTBlock layer that Magic leaves off rppd):
 
 | Cell | Size (um) | Area (um2) | Matching |
 |---|---|---|---|
 | modvcc | 65.3 x 102.0 | 6,659 | input pairs interleaved common-centroid with dummies; sense diode and copies in one row with their rppd degeneration and cascodes, interleaved, dummies at both ends; guard rings |
 | eres | 32.1 x 9.0 | 288 | each device split in two halves, dummy m1a m2a m2b m1b dummy, every half in its own n-well and ntap ring |
 | cpair | 142.6 x 99.0 | 14,116 | eight units a b b a / b a a b, each with its own rppd and the same wire to its bus; a ring of dummy strips; a vss shield between the n1 and n2 buses |
+| dac | 84.9 x 79.4 | 6,740 | each string's segments as 1 um rppd strips in order, a dummy strip at each end, every strip with the same return wire beside it; segment k of the lower string straight under segment k of the upper; the long segments as equal strips in series; each tree's level-0 switches right over the taps they select, the upper tree in one n-well ring, the lower in a p-tap ring |
 
-Each drawn cell has a configuration of its own (signoff/modvcc.toml, eres.toml, cpair.toml):
-the kit's KLayout DRC, LVS by Magic and netgen, capacitance extraction, and one row on the cell
-alone at the five corners (modvcc's x-loop phase margin, eres's HD2, cpair's C1/C2 ratio).
-signoff/winquad.toml simulates the three cells extracted wherever they appear. layout/core.py
-places the cells as the core's floorplan (build/layout/core.gds, 264.1 x 215.9 um, 57,007 um2
+Each drawn cell has a configuration of its own (signoff/modvcc.toml, eres.toml, cpair.toml,
+dac.toml): the kit's KLayout DRC, LVS by Magic and netgen, capacitance extraction, and one row
+on the cell alone at the five corners (modvcc's x-loop phase margin, eres's HD2, cpair's C1/C2
+ratio, the dac's fine step from f code 16 to 17 under the 4% width of the f0 window).
+signoff/winquad.toml simulates the three core cells extracted wherever they appear; the dac is
+not listed there with its layout yet, so the macro's benches still simulate its schematic.
+layout/core.py places the cells as the core's floorplan (build/layout/core.gds, 264.1 x 215.9 um, 57,007 um2
 of bounding box; the cells themselves take 27,083 um2: two modvcc, four eres, one cpair) and
 reports the lengths of the nets between them (build/layout/core_nets.txt), from which
 netlist/core.spice takes its wire loads. `make pngs` renders doc/layout_*.png from the GDS.
@@ -200,6 +203,15 @@ band are the bias cell's beta-multiplier devices (nt 6.7%, rb 2.9%) and agnd_buf
 The drawn cells' own configurations, extracted, in the same run: modvcc's x-loop phase margin,
 eres's HD2 and cpair's C1/C2 - 1 (-0.19% at worst against 0.5%, the capacitance read through
 each plate's lead) at the five corners; each is clean in the kit's DRC and matches in LVS.
+The dac's own configuration (`signoff run signoff/dac.toml` on 2026-12-25, on the tree after
+fa1fc88 with the dac's layout, symbol and bench; 1 min 24 s on 2 cores; SIGNOFF PASS),
+transistors with the dac extracted and fed as in place (benches/dac.sp: the bias cell, agnd_buf, both dacs,
+the control buffers' gates on the taps): clean in DRC, matching in LVS (206 devices, 13 ports),
+687 fF of wiring (tp 5.6 fF, tn 5.0 fF); the fine step from f code 16 to 17 is 2.11 to 2.18% at
+the five corners against 4%. At typical the taps lie +-858, +-1014 and +-1229 mV about agnd at f
+codes 0, 16 and 31, overdrives of 231, 387 and 602 mV against the step law's 230, 385 and 600, and
+within 0.35 mV of the schematic's (`signoff sim signoff/dac.toml dac --corner typical` with and
+without --schematic).
 signoff/headroom.toml (schematic): modvcc's worst margin vds - vdsat is -128.5 mV at fast (pek
 at the +80 mV peak with its x load at the bias cell's top of the span), open in signoff/pending.
 

@@ -136,10 +136,11 @@ The macro takes 3.86 mW at 3.3 V at the typical corner, from a transient after p
 codes 16 and 16 (power bench, core extracted, sign-off run of 2026-12-25 on dd92608). The unit
 current of the signal path is 10.7 uA at typical and 7.5 to 16.5 uA over the corners.
 
-Only the core is drawn. Its floorplan (build/layout/core.gds) is 264.1 by 215.9 um, 57,007 um2
+Only the core and the dac are drawn. The core's floorplan (build/layout/core.gds) is 264.1 by 215.9 um, 57,007 um2
 of bounding box, of which the drawn cells take 27,083 um2: two modvcc (65.3 by 102.0 um), four
-eres (32.1 by 9.0 um) and one cpair (142.6 by 99.0 um). The bias, the two DACs, the six control
-buffers, isplit, agnd_buf and zload are not drawn yet, so the macro's area is not known.
+eres (32.1 by 9.0 um) and one cpair (142.6 by 99.0 um). The dac is 84.9 by 79.4 um (6,740 um2,
+two in the macro) and is not placed yet; the bias, the six control buffers, isplit, agnd_buf and
+zload are not drawn yet, so the macro's area is not known.
 
 ![core floorplan](layout_core.png)
 
@@ -224,11 +225,11 @@ doc/crossings.md), against an f code step of about 2.17%.
 | View | Where | Made by |
 |---|---|---|
 | SPICE netlist | netlist/winquad.spice (subcircuit winquad: vdd vss iin ibp ibr ihp agnd f0 f1 f2 f3 f4 q0 q1 q2 q3 q4), netlist/core.spice, and the leaf cells in build/cells | `make cells` (xschem) |
-| xschem symbols | cells/*.sym, one for each leaf cell but the DAC | drawn |
-| Layout | build/layout/*.gds: modvcc, eres, cpair and the core floorplan | `make layout` (Magic) |
+| xschem symbols | cells/*.sym, one for each leaf cell | drawn |
+| Layout | build/layout/*.gds: modvcc, eres, cpair, dac and the core floorplan | `make layout` (Magic) |
 | Behavioural model | build/winquad.osdi, compiled from model/winquad.va | `make model` (OpenVAF) |
 
-The layout covers the core only. There is no symbol or layout view of the whole macro yet
+The layout covers the core and the dac only. There is no symbol or layout view of the whole macro yet
 (signoff/pending, macro_views).
 The model is continuous-time only. Its parameters are fitted from the block benches at each
 corner, and its bench compares its bandpass f0 with the transistor macro's at f codes 0, 16

@@ -406,6 +406,36 @@ then at 1e-5 with 10 ns; a power-up that stops on every try raises an error nami
 the time and the node that ngspice blamed (simtester/spice.py), with tests of each case. The
 tester's log notes each retry and counts them.
 
+**The dac's LVS refused its own schematic.** cells/dac.sch carried an estimated 10 fF wire load
+(cparasitic) on tp and on tn, and signoff's LVS takes such a load as an ideal element, which no
+layout can match. Fix: the two loads are gone from the sheet; the drawn dac's extraction has
+its own wiring (tp 5.6 fF, tn 5.0 fF; `signoff run signoff/dac.toml`, 2026-12-25). Until
+signoff/winquad.toml lists the dac's layout, the macro's benches simulate its schematic with
+only the 20 fF a tap line of netlist/winquad.spice, 10 fF less than before.
+
+**The dac's first drawing shorted vlp to vhp, and vln to vhn.** The metal1 bar that brings each
+strip's return into the next strip's near head also covered the strip's own near head, which
+joined every tap. LVS named the shorted ports. Fix: the bar starts in the gap; only the dummies'
+bars reach their own heads.
+
+**The dac's first drawing failed DRC on minimum area (318 markers).** The device generator's
+via stubs on the gate pads, never used, and the via stacks' metal2 and metal3 landings were
+under 0.144 um2 (M2.d, M3.d), and without those stubs the bare gate pads under 0.09 um2 (M1.d).
+Fix: the devices are drawn with viagate 0, their pads and the stacks' landings grown to
+minimum area.
+
+**Closer rows in the dac's trees broke the thick-oxide marker.** With row 2 of a level 1.6 um
+past row 1 (2.0 before), the markers of devices 1.7 um to the side met in necks under 0.86 um
+(TGO.f, 13 markers). Fix: the rows stay 2.0 um apart; only the channels and the ring
+clearances were shortened (82.4 to 79.4 um of height).
+
+**The dac bench took 50 s for each op on the extracted dac.** The extracted strings left the
+matrix singular at the first Newton step, and gmin stepping ran the whole control path; the
+same op on the schematic took 9.5 s. Fix: `.option rshunt=1e12` in benches/dac.sp (2 pA on
+nodes that carry 13 uA), 4 s an op; the taps moved 8 uV. The bench also read the threshold
+from a 181-point sweep of the whole circuit; three replicas at 1.095, 1.1 and 1.105 V in the
+same op give it.
+
 ## Model
 
 **The compiled model crashed ngspice on loading (exit 139).** ngspice 45's shared library
