@@ -409,9 +409,10 @@ tester's log notes each retry and counts them.
 **The dac's LVS refused its own schematic.** cells/dac.sch carried an estimated 10 fF wire load
 (cparasitic) on tp and on tn, and signoff's LVS takes such a load as an ideal element, which no
 layout can match. Fix: the two loads are gone from the sheet; the drawn dac's extraction has
-its own wiring (tp 5.6 fF, tn 5.0 fF; `signoff run signoff/dac.toml`, 2026-12-25). Until
-signoff/winquad.toml lists the dac's layout, the macro's benches simulate its schematic with
-only the 20 fF a tap line of netlist/winquad.spice, 10 fF less than before.
+its own wiring (tp 5.6 fF, tn 5.0 fF; `signoff run signoff/dac.toml`, 2026-12-25). The
+macro's benches simulate the dac's schematic (signoff/winquad.toml does not list its layout), so
+the 10 fF went to the level above: netlist/winquad.spice gives each tap line 30 fF, 20 fF of route
+to the buffers and the dac's own 10 fF, as before.
 
 **The dac's first drawing shorted vlp to vhp, and vln to vhn.** The metal1 bar that brings each
 strip's return into the next strip's near head also covered the strip's own near head, which
