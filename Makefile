@@ -9,7 +9,8 @@ NETLISTS := $(CELLS:%=build/cells/%.spice)
 
 PYTHON_EXE ?= /opt/eda/bin/python3
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-LAYOUTS := $(basename $(notdir $(wildcard layout/*.tcl)))
+# layout/vcbuf_common.tcl is sourced by the two control buffers' scripts, and draws no cell of its own
+LAYOUTS := $(filter-out vcbuf_common,$(basename $(notdir $(wildcard layout/*.tcl))))
 DRAWN := $(LAYOUTS) core
 
 .PHONY: all cells layout model pngs plots test signoff crossings records clean
@@ -33,6 +34,8 @@ build/layout/%.gds: layout/%.tcl layout/extblock.py
 	cd build/layout/$* && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/$*.tcl > ../$*.log 2>&1 < /dev/null
 	@test -s build/layout/$*/$*.gds || { echo "layout/$*.tcl wrote no $*.gds (build/layout/$*.log)"; exit 1; }
 	$(PYTHON_EXE) layout/extblock.py build/layout/$*/$*.gds $@
+
+build/layout/vcbufp.gds build/layout/vcbufn.gds: layout/vcbuf_common.tcl
 
 # the core's floorplan places the drawn cells and reports its net lengths (netlist/core.spice's wire loads)
 build/layout/core.gds build/layout/core_nets.txt: layout/core.py $(LAYOUTS:%=build/layout/%.gds)

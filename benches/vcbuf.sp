@@ -7,6 +7,10 @@
 vsup vdd 0 dc {vdd} pwl(0 0 5u {vdd})
 vagnd agnd 0 dc {vdd/2} pwl(0 0 5u {vdd/2})
 
+* the bias cell's schematic, for a configuration that does not list it (signoff/vcbuf.toml, where
+* bias has no layout); where bias is a listed cell, signoff drops this copy
+.include $ROOT/build/cells/bias.spice
+
 * bias from the bias cell, with its real load: the dac strings, 128 kohm each, two per side
 vagb agb 0 dc {vdd/2} pwl(0 0 5u {vdd/2})
 ragb agb agndb 50

@@ -9,7 +9,7 @@ T {PMOS-input folded-cascode error amplifier, dominant pole on g (C1), flipped-v
 T {bias lines, joined by name
 to the gates they feed} -1240 200 0 0 0.15 0.15 {}
 N -1250 -440 1700 -440 {lab=vdd}
-N -1250 400 2160 400 {lab=vss}
+N -1250 400 1700 400 {lab=vss}
 N -1250 -100 -1020 -100 {lab=in}
 N -1250 -380 -600 -380 {lab=fb}
 N -600 -380 -600 -100 {lab=fb}
@@ -56,10 +56,8 @@ N 220 -330 220 -440 {lab=vdd}
 N 220 -300 220 -330 {lab=vdd}
 N 220 90 220 60 {lab=g}
 N 220 60 220 -270 {lab=g}
-N 220 60 440 60 {lab=g}
-N 440 60 840 60 {lab=g}
+N 220 60 840 60 {lab=g}
 N 840 60 1060 60 {lab=g}
-N 440 120 440 400 {lab=vss}
 N 840 120 840 400 {lab=vss}
 N 1100 -170 1100 -440 {lab=vdd}
 N 1100 -140 1100 -170 {lab=vdd}
@@ -67,31 +65,24 @@ N 1060 -140 1040 -140 {lab=pb}
 N 1100 -110 1100 -20 {lab=d}
 N 1100 -20 1100 30 {lab=d}
 N 1100 -20 1420 -20 {lab=d}
-N 1420 -20 1580 -20 {lab=d}
-N 1580 -20 1660 -20 {lab=d}
+N 1420 -20 1660 -20 {lab=d}
 N 1420 40 1420 60 {lab=vss}
-N 1580 40 1580 80 {lab=vss}
 N 1100 60 1108 60 {lab=vss}
 N 1108 60 1108 105 {lab=vss}
 N 1100 90 1100 170 {lab=out}
 N 1100 170 1100 230 {lab=out}
-N 1100 170 2160 170 {lab=out}
-N 2160 170 2350 170 {lab=out}
+N 1100 170 2350 170 {lab=out}
 N 1100 290 1100 400 {lab=vss}
 N 1100 260 1100 290 {lab=vss}
 N 1140 260 1700 260 {lab=a}
 N 1700 -50 1700 -440 {lab=vdd}
 N 1700 -20 1708 -20 {lab=vss}
 N 1708 -20 1708 -65 {lab=vss}
-N 1700 10 1700 220 {lab=a}
-N 1700 220 1700 260 {lab=a}
+N 1700 10 1700 260 {lab=a}
 N 1700 260 1700 290 {lab=a}
-N 1700 220 1980 220 {lab=a}
 N 1700 350 1700 400 {lab=vss}
 N 1700 320 1700 350 {lab=vss}
 N 1660 320 1640 320 {lab=nb}
-N 1980 280 1980 400 {lab=vss}
-N 2160 230 2160 400 {lab=vss}
 C {iopin.sym} -1250 -440 0 1 {name=p0 lab=vdd}
 C {iopin.sym} -1250 400 0 1 {name=p1 lab=vss}
 C {ipin.sym} -1250 -100 0 0 {name=p2 lab=in}
@@ -166,12 +157,3 @@ T {dominant pole of the shunt loop,
 set against the out-node pole;
 more costs inductive zout} 1435 42 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1420 60 0 0 {name=l19 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2160 200 0 0 {name=C3 C=10f model=cparasitic spiceprefix=X}
-T {estimated wire load} 2175 234 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 1980 250 0 0 {name=C4 C=5f model=cparasitic spiceprefix=X}
-T {estimated wire load} 1995 284 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 1580 10 0 0 {name=C6 C=5f model=cparasitic spiceprefix=X}
-T {estimated wire load} 1595 44 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1580 80 0 1 {name=l20 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 440 90 0 0 {name=C5 C=5f model=cparasitic spiceprefix=X}
-T {estimated wire load} 455 124 0 0 0.15 0.15 {}

@@ -9,7 +9,7 @@ T {NMOS-input folded-cascode error amplifier, dominant pole and lead zero on g (
 T {bias lines, joined by name
 to the gates they feed} -1240 -360 0 0 0.15 0.15 {}
 N -1250 -440 1700 -440 {lab=vdd}
-N -1250 400 2160 400 {lab=vss}
+N -1250 400 1700 400 {lab=vss}
 N -1250 60 -1020 60 {lab=in}
 N -1250 340 -600 340 {lab=fb}
 N -600 340 -600 60 {lab=fb}
@@ -56,18 +56,15 @@ N 220 290 220 400 {lab=vss}
 N 220 260 220 290 {lab=vss}
 N 220 -130 220 -100 {lab=g}
 N 220 -100 220 230 {lab=g}
-N 220 -100 440 -100 {lab=g}
-N 440 -100 760 -100 {lab=g}
+N 220 -100 760 -100 {lab=g}
 N 760 -100 1060 -100 {lab=g}
-N 440 -40 440 400 {lab=vss}
 N 760 -40 760 40 {lab=gz}
 N 760 100 760 400 {lab=vss}
 N 1100 -330 1100 -440 {lab=vdd}
 N 1100 -300 1100 -330 {lab=vdd}
 N 1100 -270 1100 -210 {lab=out}
 N 1100 -210 1100 -130 {lab=out}
-N 1100 -210 2160 -210 {lab=out}
-N 2160 -210 2350 -210 {lab=out}
+N 1100 -210 2350 -210 {lab=out}
 N 1100 -100 1108 -100 {lab=vdd}
 N 1108 -100 1108 -55 {lab=vdd}
 N 1100 -70 1100 -20 {lab=d}
@@ -76,23 +73,17 @@ N 1060 100 1040 100 {lab=nb}
 N 1100 130 1100 400 {lab=vss}
 N 1100 100 1100 130 {lab=vss}
 N 1100 -20 1420 -20 {lab=d}
-N 1420 -20 1580 -20 {lab=d}
-N 1580 -20 1660 -20 {lab=d}
+N 1420 -20 1660 -20 {lab=d}
 N 1420 40 1420 400 {lab=vss}
-N 1580 40 1580 400 {lab=vss}
 N 1140 -300 1700 -300 {lab=a}
 N 1700 -390 1700 -440 {lab=vdd}
 N 1700 -360 1700 -390 {lab=vdd}
 N 1660 -360 1640 -360 {lab=pb}
 N 1700 -330 1700 -300 {lab=a}
-N 1700 -300 1700 -150 {lab=a}
-N 1700 -150 1700 -50 {lab=a}
-N 1700 -150 1980 -150 {lab=a}
+N 1700 -300 1700 -50 {lab=a}
 N 1700 -20 1708 -20 {lab=vdd}
 N 1708 -20 1708 25 {lab=vdd}
 N 1700 10 1700 400 {lab=vss}
-N 1980 -90 1980 400 {lab=vss}
-N 2160 -150 2160 400 {lab=vss}
 C {iopin.sym} -1250 -440 0 1 {name=p0 lab=vdd}
 C {iopin.sym} -1250 400 0 1 {name=p1 lab=vss}
 C {ipin.sym} -1250 60 0 0 {name=p2 lab=in}
@@ -178,11 +169,3 @@ C {sg13g2_pr/cap_cmim.sym} 1420 10 0 0 {name=C2 w=6u l=6u m=1 model=cap_cmim spi
 T {dominant pole of the shunt loop,
 set against the out-node pole;
 more costs inductive zout} 1435 42 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 2160 -180 0 0 {name=C3 C=10f model=cparasitic spiceprefix=X}
-T {estimated wire load} 2175 -146 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 1980 -120 0 0 {name=C4 C=5f model=cparasitic spiceprefix=X}
-T {estimated wire load} 1995 -86 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 1580 10 0 0 {name=C6 C=5f model=cparasitic spiceprefix=X}
-T {estimated wire load} 1595 44 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 440 -70 0 0 {name=C5 C=5f model=cparasitic spiceprefix=X}
-T {estimated wire load} 455 -36 0 0 0.15 0.15 {}

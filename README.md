@@ -73,9 +73,12 @@ compares its bandpass f0 with the transistor macro's at f codes 0, 16 and 31 (ro
 
 ## Layout
 
-The core's leaf cells and the dac are drawn, each by a short Magic Tcl script in layout/ that
-places the kit's device generators and paints its wires and vias (`make layout`, into
-build/layout; layout/extblock.py adds the EXTBlock layer that Magic leaves off rppd):
+The core's leaf cells, the dac and the two control buffers are drawn, each by a short Magic Tcl
+script in layout/ that places the kit's device generators and paints its wires and vias (the
+buffers share layout/vcbuf_common.tcl: rows of devices with their gates contacted below, metal3
+tracks, metal4 risers, and a check that no two nets' wires come too close before the layout is
+written) (`make layout`, into build/layout; layout/extblock.py adds the EXTBlock layer that Magic
+leaves off rppd):
 
 | Cell | Size (um) | Area (um2) | Matching |
 |---|---|---|---|
@@ -83,14 +86,18 @@ build/layout; layout/extblock.py adds the EXTBlock layer that Magic leaves off r
 | eres | 32.1 x 9.0 | 288 | each device split in two halves, dummy m1a m2a m2b m1b dummy, every half in its own n-well and ntap ring |
 | cpair | 142.6 x 99.0 | 14,116 | eight units a b b a / b a a b, each with its own rppd and the same wire to its bus; a ring of dummy strips; a vss shield between the n1 and n2 buses |
 | dac | 84.9 x 79.4 | 6,740 | each string's segments as 1 um rppd strips in order, a dummy strip at each end, every strip with the same return wire beside it; segment k of the lower string straight under segment k of the upper; the long segments as equal strips in series; each tree's level-0 switches right over the taps they select, the upper tree in one n-well ring, the lower in a p-tap ring |
+| vcbufp | 32.4 x 36.5 | 1,183 | error pair as 5/2.5 halves a b b a, fold sources (8.5/4) and mirror (0.5/4, diode inside) likewise, each group between two one-finger dummies on its rail; C1 and C2 over the pair, symmetric about its centre line, r1 as four segments between C1 and the mirror's output; the fold cascodes on the centre line, so that the fold nodes' and m's risers run straight up; one p-tap ring, one n-well |
+| vcbufn | 21.0 x 44.5 | 935 | error pair (8/2 halves) and mirror (1.5/1.3) as in vcbufp; fold sinks (3.75/8 halves) as a quad in two rows, b a over a b, without dummies; C1 and C2 over the pair; the fold cascodes under the pair's centre line, as in vcbufp |
 
 Each drawn cell has a configuration of its own (signoff/modvcc.toml, eres.toml, cpair.toml,
-dac.toml): the kit's KLayout DRC, LVS by Magic and netgen, capacitance extraction, and one row
-on the cell alone at the five corners (modvcc's x-loop phase margin, eres's HD2, cpair's C1/C2
-ratio, the dac's fine step from f code 16 to 17 under the 4% width of the f0 window).
-signoff/winquad.toml simulates the three core cells extracted wherever they appear; the dac is
-not listed there with its layout yet, so the macro's benches still simulate its schematic.
-layout/core.py places the cells as the core's floorplan (build/layout/core.gds, 264.1 x 215.9 um, 57,007 um2
+dac.toml, and vcbuf.toml for both buffers): the kit's KLayout DRC, LVS by Magic and netgen,
+capacitance extraction, and one row on the cell alone at the five corners (modvcc's x-loop phase
+margin, eres's HD2, cpair's C1/C2 ratio, the dac's fine step from f code 16 to 17 under the 4%
+width of the f0 window, the buffers' loop phase margin, row vcbuf_pm, on the vcbuf bench with the
+bias cell's schematic and the drawn eres loads). signoff/winquad.toml simulates the three core
+cells and the two buffers extracted wherever they appear; the dac is not listed there with its
+layout yet, so the macro's benches still simulate its schematic. layout/core.py
+places the cells as the core's floorplan (build/layout/core.gds, 264.1 x 215.9 um, 57,007 um2
 of bounding box; the cells themselves take 27,083 um2: two modvcc, four eres, one cpair) and
 reports the lengths of the nets between them (build/layout/core_nets.txt), from which
 netlist/core.spice takes its wire loads. `make pngs` renders doc/layout_*.png from the GDS.

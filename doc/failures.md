@@ -437,6 +437,64 @@ nodes that carry 13 uA), 4 s an op; the taps moved 8 uV. The bench also read the
 from a 181-point sweep of the whole circuit; three replicas at 1.095, 1.1 and 1.105 V in the
 same op give it.
 
+**The control buffers' dummies were counted as devices.** The first vcbufp layout drew each
+matched group as one strip with a dummy finger at each end on the group's outer drain (source and
+drain both d1, gate on vss); LVS counted them, since a dummy is dropped only with every terminal
+on one net. Fix: each dummy is a finger of its own, 0.9 um from the group's outer strip, with its
+strips and gate on the rail (layout/vcbuf_common.tcl, dummy).
+
+**A notch under every gate pad of the control buffers (M2.b).** A gate track 0.48 um under the
+pads left 0.19 um between the via's metal2 landing and the pad beside the 0.2 um stub. Fix: the
+stub is as wide as the landing.
+
+**A hole in vcbufn's p+ implant (pSD.l).** The pair's and the pb row's implants, 1.1 um apart,
+closed a hole smaller than 0.25 um2 at the gaps beside the pair's dummies. Fix: the pb row 0.6 um
+higher.
+
+**The control buffers' schematics held ideal capacitors.** Their four estimated wire loads
+(cparasitic) cannot be drawn, and signoff's LVS refuses them. Fix: the estimates go now that the
+cells are drawn; every configuration that simulates the macro lists both buffers as drawn
+cells, so their wires come from the extraction.
+
+**vcbufp lost 1.5 deg of loop margin when drawn.** Extracted, the vcbuf bench gave 44.2 deg at
+fast_cold against 45 (signoff/vcbuf.toml). Cause: the mirror node m carried 15.8 fF of wire (the
+diode's halves at the ends of the mirror row, its tracks along the whole row and a riser to the
+cascode at the cell's edge), which lowers the mirror's pole, and the fold nodes 15 to 19 fF.
+Partial fix: the mirror drawn  d b a a b d  with the diode's halves inside and m's riser at the
+row's centre (g, which carries C1, takes the outer strips): 44.7 deg. Moving out's port beside fb
+changed nothing. Fix: the fold cascodes moved from the cell's left edge to its centre line,
+between the output pair and the level shift, so that the d1, d2 and m risers run straight up from
+the pair's and the mirror's tracks (m's track to its cascode 14 um shorter, the fold sources' and
+the pair's d2 tracks 11 and 8 um shorter, the d1 and d2 risers 1.35 um apart instead of 0.9), and
+the mirror's two dummies' gates to their own sides of the ring, so that no vss track runs beside
+m's gate track: m 9.6 fF, d1 16.6, d2 9.6, d1 to d2 2.6 (from 5.1). The row (worst of the six
+buffers, extracted; signoff run signoff/vcbuf.toml, 2026-12-25) went to 48.9 / 50.5 / 46.9 / 50.9
+/ 46.0 deg (typical, slow, fast, slow_hot, fast_cold), now set by vcbufn; vcbufp's own worst 51.4
+/ 52.6 / 49.2 / 54.0 / 46.9, over its schematic's 45.6 at fast_cold. A vdd track between the fold
+sources' d1 and d2 tracks and the risers 2 um apart: vcbufp 47.0 at fast_cold, no change, since
+vdd's track added to d1 what it took from d1 to d2 (the vdd track taken back). 3 fF more in vcbufn
+at fast_cold costs 0.61 deg on m, 0.45 on d2 and 0.36 on d1.
+
+**vcbufn lost 1.3 deg of loop margin when drawn.** Extracted, 46.0 deg at fast_cold against its
+schematic's 47.3 (48.9 / 50.5 / 46.9 / 50.9 / 46.0 at the five corners). Cause: the floorplan
+of vcbufp's first cut: the cascodes at the cell's left edge, and m's riser there with its two
+tracks along the mirror row on either side of a vdd track (m 10.3 fF, 7.9 of it to vdd). Fix:
+the output pair to the left edge beside out's port (which moves from the right edge), the
+cascodes under the pair's centre line, m's strip track next to its gate track and vdd's above
+it, the mirror's dummies' gates to their own sides of the ring, m13's drain to the n ring's
+bottom side: m 6.7 fF (4.6 to vdd). The row is 49.6 / 51.2 / 47.6 / 51.6 / 46.7 deg, vcbufn the
+worst at every corner (vcbufp 51.2 / 52.4 / 49.0 / 53.7 / 46.8).
+
+**d beside g raised the control buffers' |Zout| by 40%.** vcbufp's first centred floorplan ran d
+(m13's gate) 0.6 um under g's gate track and over pc's: d to g 1.6 fF, d to pc 1.6 fF; |Zout| at
+4 MHz rose from 17.3 to 22.9 ohm (plo1, typical), and taking the d-to-g capacitance out of the
+netlist alone brought it to 16.2 ohm. d to g bypasses the shunt loop. Fix: d's track rides over
+the cascodes at the output pair's strip level to a riser at m13's gate (d to g 0.7 fF, d to pc
+0.1); in vcbufn g's cascode track 2.1 um from d's, nc 1.2 um under g's gate track. The worst
+|Zout| of the six is 20.0 / 23.3 / 20.6 / 28.4 / 14.7 ohm at the five corners (first cut 20.3 /
+22.6 / 20.9 / 28.8 / 15.0), 0.6 to 1.4 deg less inductive on vcbufp; vcbufp's own is about 6%
+over its first cut's.
+
 ## Model
 
 **The compiled model crashed ngspice on loading (exit 139).** ngspice 45's shared library
