@@ -24,8 +24,6 @@ N -2160 160 -2160 310 {lab=su}
 N -2160 370 -2160 440 {lab=vss}
 N -2160 340 -2160 370 {lab=vss}
 N -2200 340 -2220 340 {lab=nt}
-N -2160 0 -2260 0 {lab=su}
-N -2260 60 -2260 440 {lab=vss}
 N -2160 160 -1800 160 {lab=su}
 N -1760 190 -1760 440 {lab=vss}
 N -1760 160 -1760 190 {lab=vss}
@@ -40,8 +38,6 @@ N -1640 -310 -1640 -280 {lab=pg}
 N -1640 -280 -1640 -200 {lab=pg}
 N -1640 -200 -1640 0 {lab=pg}
 N -1640 0 -1640 310 {lab=pg}
-N -1640 0 -1540 0 {lab=pg}
-N -1540 60 -1540 80 {lab=vss}
 N -1640 370 -1640 440 {lab=vss}
 N -1640 340 -1640 370 {lab=vss}
 N -1600 340 -1400 340 {lab=nt}
@@ -54,7 +50,6 @@ N -1340 -220 -1340 -190 {lab=r}
 N -1340 -220 -1180 -220 {lab=r}
 N -1180 -220 -1020 -220 {lab=r}
 N -1020 -220 -860 -220 {lab=r}
-N -860 -220 -760 -220 {lab=r}
 N -1180 -220 -1180 -190 {lab=r}
 N -1020 -220 -1020 -190 {lab=r}
 N -860 -220 -860 -190 {lab=r}
@@ -76,11 +71,8 @@ N -1020 -100 -860 -100 {lab=nt}
 N -1340 -100 -1340 100 {lab=nt}
 N -1340 100 -1340 280 {lab=nt}
 N -1340 280 -1340 310 {lab=nt}
-N -1340 100 -1460 100 {lab=nt}
-N -1460 160 -1460 180 {lab=vss}
 N -1340 370 -1340 440 {lab=vss}
 N -1340 340 -1340 370 {lab=vss}
-N -760 -160 -760 440 {lab=vss}
 N 420 -370 420 -440 {lab=vdd}
 N 420 -340 420 -370 {lab=vdd}
 N 380 -340 360 -340 {lab=pb}
@@ -105,16 +97,12 @@ N 840 120 848 120 {lab=vss}
 N 848 120 848 75 {lab=vss}
 N 840 150 840 230 {lab=xn}
 N 840 230 840 310 {lab=xn}
-N 840 230 940 230 {lab=xn}
-N 940 290 940 305 {lab=vss}
 N 840 370 840 440 {lab=vss}
 N 840 340 840 370 {lab=vss}
 N 1260 -370 1260 -440 {lab=vdd}
 N 1260 -340 1260 -370 {lab=vdd}
 N 1260 -310 1260 -250 {lab=xp}
 N 1260 -250 1260 -150 {lab=xp}
-N 1260 -250 1360 -250 {lab=xp}
-N 1360 -190 1360 -170 {lab=vss}
 N 1260 -120 1268 -120 {lab=vdd}
 N 1268 -120 1268 -75 {lab=vdd}
 N 1260 -90 1260 -40 {lab=pc}
@@ -135,8 +123,6 @@ N 1620 -280 1680 -280 {lab=pw}
 N 1680 -310 1680 -280 {lab=pw}
 N 1680 -280 1680 -100 {lab=pw}
 N 1680 -100 1680 310 {lab=pw}
-N 1680 -100 1580 -100 {lab=pw}
-N 1580 -40 1580 440 {lab=vss}
 N 1640 340 1620 340 {lab=nt}
 N 1680 370 1680 440 {lab=vss}
 N 1680 340 1680 370 {lab=vss}
@@ -150,8 +136,6 @@ N 2108 -180 2108 -135 {lab=vdd}
 N 2100 -150 2100 0 {lab=nw}
 N 2100 0 2100 280 {lab=nw}
 N 2100 280 2100 310 {lab=nw}
-N 2100 0 2000 0 {lab=nw}
-N 2000 60 2000 440 {lab=vss}
 N 2060 340 2040 340 {lab=nw}
 N 2040 340 2040 280 {lab=nw}
 N 2040 280 2100 280 {lab=nw}
@@ -373,23 +357,3 @@ C {lab_wire.sym} -2160 -150 1 0 {name=l36 sig_type=std_logic lab=su}
 C {sg13g2_pr/sg13_hv_nmos.sym} -1780 160 0 0 {name=S3 w=1u l=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {start-up, pulls pg down from
 the zero state} -1815 100 0 1 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} -1540 30 0 0 {name=W1 C=10f model=cparasitic spiceprefix=X}
-T {estimated} -1525 96 0 0 0.15 0.15 {}
-C {lab_pin.sym} -1540 80 0 1 {name=l40 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} -760 -190 0 0 {name=W2 C=10f model=cparasitic spiceprefix=X}
-T {estimated} -745 -156 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} -2260 30 0 0 {name=W3 C=5f model=cparasitic spiceprefix=X}
-T {estimated} -2245 64 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 940 260 0 0 {name=W4 C=5f model=cparasitic spiceprefix=X}
-T {estimated} 985 268 0 0 0.15 0.15 {}
-C {lab_pin.sym} 940 305 0 1 {name=l41 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1360 -220 0 0 {name=W5 C=5f model=cparasitic spiceprefix=X}
-T {estimated} 1405 -208 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1360 -170 0 1 {name=l42 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1580 -70 0 0 {name=W6 C=10f model=cparasitic spiceprefix=X}
-T {estimated} 1595 -36 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 2000 30 0 0 {name=W7 C=10f model=cparasitic spiceprefix=X}
-T {estimated} 2015 64 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} -1460 130 0 0 {name=W12 C=10f model=cparasitic spiceprefix=X}
-T {estimated} -1445 196 0 0 0.15 0.15 {}
-C {lab_pin.sym} -1460 180 0 1 {name=l45 sig_type=std_logic lab=vss}

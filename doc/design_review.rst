@@ -61,8 +61,11 @@ aba6523; those of the R4 rows from the runs of 2026-12-25 named in the README.
    * - DR-7
      - The start-up bench measured against its own final value.
      - medium
-     - Reference from the op at the designed state, three supply ramps, start-up device off.
-     - startup bench.
+     - Reference from the op at the designed state, three supply ramps, start-up device off
+       (its gate under 0.3 V); the currents read at a unit sink and a unit source the cell
+       feeds, so that the deck reads the extracted cell too.
+     - startup bench: signoff/winquad.toml on the schematic, signoff/bias.toml on the drawn
+       cell, extracted.
    * - DR-8
      - A narrow trim window could not find far notches and a failed trim vanished from the
        mismatch mean.

@@ -73,7 +73,7 @@ compares its bandpass f0 with the transistor macro's at f codes 0, 16 and 31 (ro
 
 ## Layout
 
-The core's leaf cells, the dac and the two control buffers are drawn, each by a short Magic Tcl
+The core's leaf cells, the dac, the two control buffers and the bias cell are drawn, each by a short Magic Tcl
 script in layout/ that places the kit's device generators and paints its wires and vias (the
 buffers share layout/vcbuf_common.tcl: rows of devices with their gates contacted below, metal3
 tracks, metal4 risers, and a check that no two nets' wires come too close before the layout is
@@ -88,15 +88,18 @@ leaves off rppd):
 | dac | 84.9 x 79.4 | 6,740 | each string's segments as 1 um rppd strips in order, a dummy strip at each end, every strip with the same return wire beside it; segment k of the lower string straight under segment k of the upper; the long segments as equal strips in series; each tree's level-0 switches right over the taps they select, the upper tree in one n-well ring, the lower in a p-tap ring |
 | vcbufp | 32.4 x 36.5 | 1,183 | error pair as 5/2.5 halves a b b a, fold sources (8.5/4) and mirror (0.5/4, diode inside) likewise, each group between two one-finger dummies on its rail; C1 and C2 over the pair, symmetric about its centre line, r1 as four segments between C1 and the mirror's output; the fold cascodes on the centre line, so that the fold nodes' and m's risers run straight up; one p-tap ring, one n-well |
 | vcbufn | 21.0 x 44.5 | 935 | error pair (8/2 halves) and mirror (1.5/1.3) as in vcbufp; fold sinks (3.75/8 halves) as a quad in two rows, b a over a b, without dummies; C1 and C2 over the pair; the fold cascodes under the pair's centre line, as in vcbufp |
+| bias | 166.8 x 176.4 | 29,420 | span sinks (N10, N9, N11) and span sources (P11, P8, P13, P10) as two-finger units interleaved, the diodes' units spread and the lo mirrors in the middle, a dummy at each row's ends; the beta multiplier's pair P2A P2B / P1 / P2C P2D about one centroid, 4x wells on r and 1x on vdd, dummies at the ends, RB as four rppd strips in series between dummy strips; the nt and pb mirrors, each diode among its copies, between dummies; the span replicas R2A / R1 / R2B and R3A R4 R3B between dummies, each well on its source; the start-up (S1, S2, S3) in rings of its own, apart |
 
 Each drawn cell has a configuration of its own (signoff/modvcc.toml, eres.toml, cpair.toml,
-dac.toml, and vcbuf.toml for both buffers): the kit's KLayout DRC, LVS by Magic and netgen,
-capacitance extraction, and one row on the cell alone at the five corners (modvcc's x-loop phase
-margin, eres's HD2, cpair's C1/C2 ratio, the dac's fine step from f code 16 to 17 under the 4%
-width of the f0 window, the buffers' loop phase margin, row vcbuf_pm, on the vcbuf bench with the
-bias cell's schematic and the drawn eres loads). signoff/winquad.toml simulates the three core
-cells and the two buffers extracted wherever they appear; the dac is not listed there with its
-layout yet, so the macro's benches still simulate its schematic. layout/core.py
+dac.toml, vcbuf.toml for both buffers, bias.toml): the kit's KLayout DRC, LVS by Magic and
+netgen, capacitance extraction, and one row on the cell alone at the five corners (modvcc's
+x-loop phase margin, eres's HD2, cpair's C1/C2 ratio, the dac's fine step from f code 16 to 17
+under the 4% width of the f0 window, the buffers' loop phase margin, row vcbuf_pm, on the vcbuf
+bench with the bias cell's schematic and the drawn eres loads, and the bias cell's start-up from
+a 10 us supply ramp, the specification's bias_startup). signoff/winquad.toml simulates the three
+core cells, the two buffers and the bias cell extracted wherever they appear; the dac is not
+listed there with its layout yet, so the macro's benches simulate its schematic, with its tap
+wiring estimated at the level above. layout/core.py
 places the cells as the core's floorplan (build/layout/core.gds, 264.1 x 215.9 um, 57,007 um2
 of bounding box; the cells themselves take 27,083 um2: two modvcc, four eres, one cpair) and
 reports the lengths of the nets between them (build/layout/core_nets.txt), from which
@@ -219,6 +222,15 @@ the five corners against 4%. At typical the taps lie +-858, +-1014 and +-1229 mV
 codes 0, 16 and 31, overdrives of 231, 387 and 602 mV against the step law's 230, 385 and 600, and
 within 0.35 mV of the schematic's (`signoff sim signoff/dac.toml dac --corner typical` with and
 without --schematic).
+The bias cell's own configuration (`signoff run signoff/bias.toml -j 2` on 2026-12-25, on the
+tree after cb29b8c with the bias cell's layout; about 7 min on 2 cores; SIGNOFF PASS), transistors
+with the bias cell extracted and fed as in place (benches/startup.sp: both dac strings on each side
+of the span, the lines' gate loads, a unit sink cascoded by nc and a unit source cascoded by pc):
+clean in DRC, matching in LVS (118 drawn devices with the dummies, 11 ports), 2,059 fF of wiring. From a 10 us supply ramp
+the currents reach 90% of their settled values in 4.51 to 5.06 us at the five corners against 20
+us; the same deck on the schematic gives 4.57 to 5.10 us (`signoff sim signoff/bias.toml startup
+--schematic`), and the extracted unit current is 10.53 uA at typical against 10.57 uA (7.22 to
+16.47 uA over the corners against 7.24 to 16.53).
 signoff/headroom.toml (schematic): modvcc's worst margin vds - vdsat is -128.5 mV at fast (pek
 at the +80 mV peak with its x load at the bias cell's top of the span), open in signoff/pending.
 

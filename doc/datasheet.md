@@ -94,6 +94,7 @@ A blank cell is a corner at which the row is not judged.
 | Control buffers, worst phase margin (deg) | >= 45 | 51.1 | 52.2 | 48.6 | 53.4 | 45.7 | schematic (vcbuf) | met |
 | isplit regulation loop, 10 pF at iin (deg) | >= 45 | 65.5 | 68.3 | 63.1 | 69.4 | 61.8 | schematic (isplit) | met |
 | Bias start-up, 10 us ramp (us) | <= 20 | 4.7 | 5.4 | 4.4 | 4.9 | 5.1 | schematic (startup) | met |
+| Bias start-up, 10 us ramp, drawn cell (us) | <= 20 | 4.66 | 4.97 | 4.51 | 5.06 | 4.87 | bias cell extracted (startup, `signoff run signoff/bias.toml` of 2026-12-25 after cb29b8c) | met |
 | eres HD2 at +-80 mV, 20 mV control asymmetry (dBc) | < -50 | -110 | -70 | -87 | -109 | -84 | cell extracted (eres) | met |
 | Power at 3.3 V (mW) | <= 4.0 | 3.86 | | | | | core extracted (power) | met |
 | Model f0 against transistors, f codes 0, 16, 31 (%) | <= 3 | 0.32 | 0.21 | 0.45 | 0.20 | 0.55 | model against core extracted (model), run of 2026-12-25 on a2ed86e | met |
@@ -111,6 +112,11 @@ beta-multiplier devices and agnd_buf's input pair (core extracted, same run).
 In the same run the drawn cells' own configurations, cell extracted, met their rows at the five
 corners: modvcc's x-loop phase margin, eres's HD2 and cpair's C1/C2 - 1 (-0.19% at worst
 against 0.5%). Each drawn cell is clean in the kit's DRC and matches in LVS.
+The bias cell's own configuration (signoff/bias.toml, run of 2026-12-25 after cb29b8c) runs the
+start-up bench on the extracted cell: 4.51 to 5.06 us at the five corners, against 4.57 to 5.10 us
+for the same deck on the schematic (`signoff sim signoff/bias.toml startup --schematic`); the
+start-up row above is from the whole run, before the deck read its currents at the cell's loads
+and before the schematic's estimated wire loads were removed.
 
 ## Mismatch
 
@@ -136,16 +142,24 @@ The macro takes 3.86 mW at 3.3 V at the typical corner, from a transient after p
 codes 16 and 16 (power bench, core extracted, sign-off run of 2026-12-25 on dd92608). The unit
 current of the signal path is 10.7 uA at typical and 7.5 to 16.5 uA over the corners.
 
-Only the core and the dac are drawn. The core's floorplan (build/layout/core.gds) is 264.1 by 215.9 um, 57,007 um2
+Only the core, the dac and the bias cell are drawn. The core's floorplan (build/layout/core.gds) is 264.1 by 215.9 um, 57,007 um2
 of bounding box, of which the drawn cells take 27,083 um2: two modvcc (65.3 by 102.0 um), four
 eres (32.1 by 9.0 um) and one cpair (142.6 by 99.0 um). The dac is 84.9 by 79.4 um (6,740 um2,
-two in the macro) and is not placed yet; the bias, the six control buffers, isplit, agnd_buf and
-zload are not drawn yet, so the macro's area is not known.
+two in the macro) and the bias cell 166.8 by 176.4 um (29,420 um2, layout/bias.tcl); neither is
+placed yet, and the six control buffers, isplit, agnd_buf and zload are not drawn yet, so the
+macro's area is not known.
 
 ![core floorplan](layout_core.png)
 
 *The core's floorplan: two modvcc, four eres and cpair, from build/layout/core.gds (`make
 layout`, `make pngs`).*
+
+![bias cell](layout_bias.png)
+
+*The bias cell: the span sinks in three rows at the bottom, the unit mirrors and the start-up,
+RB with the beta multiplier's pair, the span replicas and the pb mirror, and the span sources at
+the top; the trunks in the channel at the left. From build/layout/bias.gds (layout/bias.tcl,
+`make layout`, `make pngs`).*
 
 ## Typical curves
 
@@ -226,10 +240,10 @@ doc/crossings.md), against an f code step of about 2.17%.
 |---|---|---|
 | SPICE netlist | netlist/winquad.spice (subcircuit winquad: vdd vss iin ibp ibr ihp agnd f0 f1 f2 f3 f4 q0 q1 q2 q3 q4), netlist/core.spice, and the leaf cells in build/cells | `make cells` (xschem) |
 | xschem symbols | cells/*.sym, one for each leaf cell | drawn |
-| Layout | build/layout/*.gds: modvcc, eres, cpair, dac and the core floorplan | `make layout` (Magic) |
+| Layout | build/layout/*.gds: modvcc, eres, cpair, dac, bias and the core floorplan | `make layout` (Magic) |
 | Behavioural model | build/winquad.osdi, compiled from model/winquad.va | `make model` (OpenVAF) |
 
-The layout covers the core and the dac only. There is no symbol or layout view of the whole macro yet
+The layout covers the core, the dac and the bias cell only. There is no symbol or layout view of the whole macro yet
 (signoff/pending, macro_views).
 The model is continuous-time only. Its parameters are fitted from the block benches at each
 corner, and its bench compares its bandpass f0 with the transistor macro's at f codes 0, 16

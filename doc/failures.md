@@ -495,6 +495,25 @@ the cascodes at the output pair's strip level to a riser at m13's gate (d to g 0
 22.6 / 20.9 / 28.8 / 15.0), 0.6 to 1.4 deg less inductive on vcbufp; vcbufp's own is about 6%
 over its first cut's.
 
+**The bias cell's LVS refused its own schematic.** cells/bias.sch carried eight estimated wire
+loads (cparasitic, 65 fF in all) on pg, r, su, xn, xp, pw, nw and nt, which signoff's LVS takes
+as ideal elements. Fix: all eight are gone from the sheet. None sat on a port, so none moved to
+netlist/winquad.spice; the drawn cell's extraction carries its real wiring. Every configuration
+that simulates the macro lists the drawn bias cell, so the macro's benches simulate it extracted.
+
+**The start-up bench could not read the extracted bias cell.** benches/startup.sp probed the
+nb diode, the beta multiplier's sink and the start-up device by name (xn1, xnt, xs3), and the
+extracted netlist names its devices X0, X1, ...; ngspice stopped on the first probe. Fix: the
+deck reads the two currents at loads the cell feeds in place, a unit sink on nb cascoded by nc
+and a unit source on pb cascoded by pc, each through an ammeter, and takes S3 as off when its
+gate su is under 0.3 V; it reads the same on the schematic and on the extracted cell.
+
+**The bias cell's first drawing had no devices.** layout/bias.tcl defined a procedure named
+units, which replaced Magic's own units command, and the device generator, which calls it,
+wrote empty cells; DRC passed on the wires and rings alone, and LVS found no device. Fix: the
+procedure is unitrow. The second drawing placed every multi-finger device at twice its height:
+the generator's w is one finger's width, not the device's. Fix: the script passes w / nf.
+
 ## Model
 
 **The compiled model crashed ngspice on loading (exit 139).** ngspice 45's shared library
