@@ -9,7 +9,8 @@
 * The top of the span sets the smallest R, so the largest x current at +-80 mV: the headroom is worst there.
 *
 * Devices: every MOS of modvcc that works saturated, one of each set of parallel sources. Left out,
-* with reason: nkl and nkd (diodes, vds = vgs), nkf (the kl level's triode foot, by design), tn (a gate
+* with reason: nkl and nkd (diodes, vds = vgs), nkf (the kl level's triode foot, by design), nkc (a clamp
+* across rkd, off when cold, conducting when hot), tn (a gate
 * load on nb, drain and source on vss), pta2 ptb2 ps2 ps3 p1b p1c p2b p2c p3b p3c prb prc (parallel
 * copies of pta1 ptb1 ps1 p1a p2a p3a pra: same terminals, same margin).
 

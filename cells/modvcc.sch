@@ -185,9 +185,13 @@ C {lab_wire.sym} 2700 420 0 0 {name=l46 lab=x}
 N 2260 400 2260 520 {lab=g}
 N 2260 520 2440 520 {lab=g}
 N 2260 520 2260 570 {lab=g}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2460 520 0 0 {name=MF w=40u l=0.5u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2460 520 0 0 {name=MF w=64u l=0.4u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 N 2480 490 2480 520 {lab=x}
-T {x follower, body on its source in its own n-well} 2610 505 0 0 0.15 0.15 {}
+T {x follower, body on its source in its own n-well;
+64/0.4 for a small vdsat and vsg at little more gate:
+at the -80 mV peak (slow_hot) x - dz leaves it 11 mV
+and g stays high enough for nl2k (at 40/0.5 mf was
+16 mV out, nl2k 27; 72/0.5 lagged x 0.27 deg more)} 2610 485 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 2260 600 0 0 {name=CC w=3u l=3u m=1 model=cap_cmim spiceprefix=X}
 T {small on purpose (its current leaves the
 sensed current); 3 um sets 45+ deg at code 0,
@@ -246,12 +250,29 @@ N 3400 700 3480 700 {lab=vss}
 C {lab_pin.sym} 3480 700 0 1 {name=l62 lab=vss}
 T {replica of the sense and copy cascodes
 at their density} 3530 685 0 0 0.15 0.15 {}
-N 3400 730 3400 1030 {lab=kdf}
+N 3400 730 3400 800 {lab=kdf}
+N 3400 800 3400 1030 {lab=kdf}
 C {lab_wire.sym} 3400 800 0 0 {name=l63 lab=kdf}
+N 3400 800 3520 800 {lab=kdf}
+N 3520 800 3580 800 {lab=kdf}
+N 3580 800 3580 850 {lab=kdf}
+N 3520 800 3520 880 {lab=kdf}
+N 3520 880 3540 880 {lab=kdf}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3560 880 0 0 {name=NKC w=2.6u l=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 3580 880 3660 880 {lab=vss}
+C {lab_pin.sym} 3660 880 0 1 {name=l65 lab=vss}
+N 3580 910 3580 930 {lab=vss}
+N 3580 930 3660 930 {lab=vss}
+C {lab_pin.sym} 3660 930 0 1 {name=l66 lab=vss}
+T {clamp on kdf, off when cold; hot, where vt falls and the
+unit current rises, it takes what rkd cannot, so kd stops
+following i rkd: nd and ndk keep 21 and 23 mV at the
++-80 mV peaks (fast; ndk was 122 mV out), the cold
+corners do not move; 2.6/2 sets the level, 5 um2 its spread} 3690 835 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 3400 1060 0 0 {name=RKD body=vss w=0.5u l=200u b=0 m=1 value=102.9k model=rppd spiceprefix=X}
 T {103 kohm lift: degeneration drop + vdsat of nd
-+ margin, set so that nd and ndk each keep 27 mV
-at the +-80 mV peaks (fast devices, wcs passives);
++ margin; it sets kd when cold (nd keeps 12 mV at
+the -80 mV peak, slow), nkc holds it when hot;
 rppd, so it does not grow with vdsat when hot
 (a triode foot left ndk 40 mV short at fast)} 3510 975 0 0 0.15 0.15 {}
 N 3400 1090 3400 1200 {lab=vss}
@@ -400,15 +421,18 @@ N 5260 960 5680 960 {lab=dz}
 T {zn1: copy, inverter PE/PN, replica of the x source and sink} 5650 -60 0 0 0.25 0.25 {}
 N 5720 0 5720 110 {lab=vdd}
 N 5720 110 5720 140 {lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 5740 140 0 1 {name=PE w=12u l=0.5u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {inverter diode, unit density at short l} 5830 115 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 5740 140 0 1 {name=PE w=7.5u l=0.6u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {inverter diode; 7.5/0.6 for a higher vt and vsg: the
+pc cascode pek keeps 11 mV at the +80 mV peak (fast),
+pe 8 mV at slow (at 12/0.5 pek was 129 mV out, fast);
+small, so zn1 lags 0.2 deg more (10/0.75: 0.35)} 5830 75 0 0 0.15 0.15 {}
 N 5760 140 5820 140 {lab=e}
 N 5820 140 6040 140 {lab=e}
 N 5820 140 5820 520 {lab=e}
 N 6080 0 6080 110 {lab=vdd}
 N 6080 110 6080 140 {lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 6060 140 0 0 {name=PN w=12u l=0.5u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {zn1 copy} 6210 125 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 6060 140 0 0 {name=PN w=7.5u l=0.6u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {zn1 copy, as pe} 6210 125 0 0 0.15 0.15 {}
 N 5720 170 5720 290 {lab=es}
 C {lab_wire.sym} 5720 230 0 0 {name=l200 lab=es}
 C {sg13g2_pr/sg13_hv_pmos.sym} 5740 320 0 1 {name=PEK w=48u l=1u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}

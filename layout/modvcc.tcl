@@ -6,7 +6,7 @@
 #            the nmos mirror load, its cascodes, the kl replica and the nb load, in one p-tap ring
 #   psb/psa  pb sources: 16/2 units as two 8/2 fingers about one drain, interleaved, a dummy at each end;
 #            pkk (kl, kd half units) at the end of psb
-#   pk       pc cascodes (48/1 as nf 4, drains inside) and the zn1 inverter pair PE PN PN PE;
+#   pk       pc cascodes (48/1 as nf 4, drains inside) and the zn1 inverter pair PE PN PN PE (3.75/0.6 fingers);
 #            the follower mf to the right in its own well, body on its source
 #   nk       copy cascodes 48/1 as four 12/1 fingers, A..G G..A twice, a dummy at each end
 #   nc       sense diode and copies 12/0.5 as two 6/0.5 fingers, A..G G..A, a dummy at each end
@@ -190,12 +190,13 @@ for {set i 0} {$i < 7} {incr i} {
     set pkx($i) [expr {9.4 + 6.6 * $i}]
     put $pkd [lindex $pkn $i] $pkx($i) $pky
 }
-set penx 3.8; set peny 60.7
-put [mk PEN sg13_hv_pmos w 6 l 0.5 nf 4 guard 0 botc 0] XPEN $penx $peny
-proc cpe {k} {expr {$::penx + ($k - 2) * 0.88}}
+# pe pn: 3.75/0.6 fingers at 0.98, high enough for the es and s4 buses
+set penx 3.75; set peny 60.65
+put [mk PEN sg13_hv_pmos w 3.75 l 0.6 nf 4 guard 0 botc 0] XPEN $penx $peny
+proc cpe {k} {expr {$::penx + ($k - 2) * 0.98}}
 set pkb [expr {$pky - 6.895}]; set pkt [expr {$pky + 6.775}]
 ring n 0.55 $pkb 52.71 $pkt
-foreach k {1 3} {tie [cpe $k] [expr {$pkb - 0.05}] [expr {$peny - 2.9}]}
+foreach k {1 3} {tie [cpe $k] [expr {$pkb - 0.05}] [expr {$peny - 1.775}]}
 # drains (ypd) down to the nk drain buses; sources (yps) up to the pb sources
 set ypd 59.1; set yps 68.7
 set nkdrain {2 0 1 5 3 4}
@@ -220,9 +221,9 @@ foreach x [list [cpe 0] [cpe 4] [expr {$pkx(0) - 2.76}] $pkx(0) [expr {$pkx(0) +
 hbus metal3 62.1 [expr {[cpe 2] - 0.15}] [expr {$pkx(1) + 2.91}]
 foreach x [list [cpe 2] [expr {$pkx(1) - 2.76}] $pkx(1) [expr {$pkx(1) + 2.76}]] {via 2 $x 62.1}
 # e: the pe/pn gates to the pe cascode drain
-set yeg [expr {$peny + 3.125}]
-hbus metal3 $yeg [expr {$penx - 1.52}] [expr {$pkx(0) - 1.23}]
-for {set k 0} {$k < 4} {incr k} {gpad [expr {$penx + ($k - 1.5) * 0.88}] $yeg}
+set yeg [expr {$peny + 2.0}]
+hbus metal3 $yeg [expr {$penx - 1.7}] [expr {$pkx(0) - 1.23}]
+for {set k 0} {$k < 4} {incr k} {gpad [expr {$penx + ($k - 1.5) * 0.98}] $yeg}
 via 2 [expr {$pkx(0) - 1.38}] $yeg
 # pc on every cascode gate, out to the left edge
 set ypc [expr {$pky + 6.125}]
@@ -236,19 +237,20 @@ foreach i {1 3 4 5} yz {55.4 55.95 56.5 57.05} {
 }
 
 # ---------------------------------------------------------------- mf: the x follower in its own well, ring on x
-set mfx 59.0; set mfy 62.7
-put [mk MF sg13_hv_pmos w 10 l 0.5 nf 4 guard 0 botc 0] XMF $mfx $mfy
-proc cmf {k} {expr {$::mfx + ($k - 2) * 0.88}}
-ring n [expr {$mfx - 2.71}] [expr {$mfy - 5.895}] [expr {$mfx + 2.71}] [expr {$mfy + 5.775}]
-foreach k {1 3} {tie [cmf $k] [expr {$mfy - 5.95}] [expr {$mfy - 4.9}]}
+# 16/0.4 fingers at 0.78, their bottom on the pk devices' bottom; the well grows up under cc
+set mfx 59.0; set mfy 65.7
+put [mk MF sg13_hv_pmos w 16 l 0.4 nf 4 guard 0 botc 0] XMF $mfx $mfy
+proc cmf {k} {expr {$::mfx + ($k - 2) * 0.78}}
+ring n [expr {$mfx - 2.71}] [expr {$mfy - 8.895}] [expr {$mfx + 2.71}] [expr {$mfy + 8.775}]
+foreach k {1 3} {tie [cmf $k] [expr {$mfy - 8.95}] [expr {$mfy - 7.9}]}
 # x: the x cascode drain bus runs on to the follower source, and out to the right edge
 hbus metal3 $ypd [expr {$pkx(6) + 1.5}] 65.0
 foreach k {1 3} {via 2 [cmf $k] $ypd}
 hbus metal3 60.1 [expr {[cmf 0] - 0.15}] 61.05
 foreach k {0 2 4} {via 2 [cmf $k] 60.1}
-set ymg [expr {$mfy + 5.125}]
+set ymg [expr {$mfy + 8.125}]
 hbus metal3 $ymg [expr {[cmf 0] + 0.24}] 61.95
-for {set k 0} {$k < 4} {incr k} {gpad [expr {$mfx + ($k - 1.5) * 0.88}] $ymg}
+for {set k 0} {$k < 4} {incr k} {gpad [expr {$mfx + ($k - 1.5) * 0.78}] $ymg}
 
 # ---------------------------------------------------------------- psa, psb: pb sources
 # psa: dummy, ta sx s1 s2 s3 sr sx s1 ta, dummy; psb: dummy, tb s2 s3 sr sx s1 s2 s3 sr tb, dummy; pkk: kl vdd kd
@@ -381,9 +383,13 @@ hbus metal3 [expr {$nly - 0.3}] 41.06 42.66; via 2 41.21 [expr {$nly - 0.3}]; vi
 # nb to the top edge
 via 2 48.38 [expr {$nly + 2.125}]; vbus metal3 48.38 [expr {$nly + 2.0}] $ytop 0.3
 
-# ---------------------------------------------------------------- kd replica, its rppd lift, the compensation capacitor
+# ---------------------------------------------------------------- kd replica, its rppd lift and clamp, the compensation capacitor
 put [mk NKD sg13_hv_nmos w 8 l 1 nf 1 guard 0 botc 0] XNKD 47.0 35.0
-ring p 45.36 30.105 48.64 39.775
+# nkc, the clamp on kdf, beside it in the same ring: drain and gate on kdf, source to the ring
+put [mk NKC sg13_hv_nmos w 2.6 l 2 nf 1 guard 0 botc 0] XNKC 50.6 32.8
+ring p 45.36 30.105 52.8 39.775
+via 2 49.41 32.0; gpad 50.6 34.225; vbus metal3 50.6 32.0 34.225 0.3
+tie 51.79 30.05 31.7
 # rkd 0.5/200 as ten 0.5/20 segments in series at 1.2 um, joined at alternate ends; both ends at the top
 set rkd [mk RKD rppd w 0.5 l 20 guard 0 bar 0]
 for {set k 0} {$k < 10} {incr k} {put $rkd XRKD$k [expr {45.8 + 1.2 * $k}] 17.0}

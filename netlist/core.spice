@@ -31,18 +31,18 @@ xwx2 x2 vss cparasitic C=1.6f ; 24 um: modvcc 2 x, r2
 * extraction leaves n-well to substrate out, so neither the schematic nor the extracted cell
 * carries them; they stand here, on the net, so that both runs do (an ideal element inside a
 * leaf schematic would fail LVS). Areas and perimeters are drawn (build/layout/*.gds, layer
-* NWell 31/0): modvcc's x follower MF 94.0 um2 and 40.7 um; each eres half 22.5 um2 and 19.3 um,
+* NWell 31/0): modvcc's x follower MF 136.3 um2 and 52.7 um; each eres half 22.5 um2 and 19.3 um,
 * two halves with source and well on a (x or n3), two halves and two dummies on vcp.
 * Junction figures: the kit's only n-well to substrate junction, the isolation box's outer one
 * (diodes.lib, doutcaparea_mod): 70.13 aF/um2 (mj 0.3874, vj 0.3357) and 471.3 aF/um
 * (mjsw 0.2843, php 0.6372) at 0 V, an upper estimate for a plain n-well (its buried layer
 * is more doped). Each is taken at its net's mid-supply level at 3.3 V: x and n3 at agnd,
 * 1.65 V (35.2 aF/um2, 327.7 aF/um); vcp about agnd + 1.2 V, 2.85 V (29.3 aF/um2, 290.7 aF/um).
-*   MF well on x:         94.0 * 35.2 + 40.7 * 327.7 = 3.3 + 13.3 = 16.6 fF
+*   MF well on x:         136.3 * 35.2 + 52.7 * 327.7 = 4.8 + 17.3 = 22.1 fF
 *   eres, two wells on a:  2 * (22.5 * 35.2 + 19.3 * 327.7) = 2 * 7.1 = 14.2 fF
 *   eres, four on vcp:     4 * (22.5 * 29.3 + 19.3 * 290.7) = 4 * 6.3 = 25.1 fF
-xnw1 x1 vss cparasitic C=30.8f ; MF of modvcc 1 and r1's two a wells
-xnw2 x2 vss cparasitic C=30.8f ; MF of modvcc 2 and r2's two a wells
+xnw1 x1 vss cparasitic C=36.3f ; MF of modvcc 1 and r1's two a wells
+xnw2 x2 vss cparasitic C=36.3f ; MF of modvcc 2 and r2's two a wells
 xnw3 n3 vss cparasitic C=28.4f ; the a wells of both r3 halves
 xnwp1 vcp1 vss cparasitic C=25.1f ; r1's vcp wells
 xnwp2 vcp2 vss cparasitic C=25.1f ; r2's vcp wells

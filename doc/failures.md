@@ -330,6 +330,25 @@ its 20 ns step through the power-up with 4 ns held by a pwl's breakpoints where 
 step through the carrier (-7.28 against -6.20 deg and ibr -23.5 against -26.3 dB at typical), so
 the macro bench keeps its 4 ns.
 
+**modvcc's headroom at the top of the span failed at fast and slow_hot.** signoff/headroom.toml
+(schematic) gave -128.5 mV at fast: pek, the pc cascode over the inverter diode pe, leaves
+saturation at the +80 mV peak with the x load at the bias cell's top of the span (1.32 V); ndk,
+the sense diode's cascode, was 122 mV out there too, and at slow_hot the -80 mV peak left nl2k 27
+mV and mf 16 mV short. Cause: with the constant-gm bias, vdd - pc (1.39 V slow, 1.66 V fast) and
+the kd lift I rkd (0.42 to 0.78 V) rise when hot while thresholds fall. pek's margin is vsg(pe) +
+vsg(pek) - (vdd - pc) - vdsat(pek), and at the peak x takes 17.4 uA from pe (50 to 32 uA), so
+vsg(pe) falls 86 mV; resizing pek cannot help (its vsg - vdsat stays near vt). kd may rise only 44
+to 226 mV from -40 to 125 C and rose 322 mV; four other sizings of nkd and rkd each failed a cold
+corner (-28.8 to -218.8 mV). Attempts (hr_mv typical / slow / fast / slow_hot / fast_cold, mV):
+1, pe and pn 10/0.75 (a higher vt and vsg): 64.6 / 12.8 / -121.7 (ndk; pek +15.7) / -27.1 / 26.3;
+2, with mf 72/0.5: slow_hot 11.8, but x lagged 0.27 deg more; 3 (kept), pe and pn 7.5/0.6, mf
+64/0.4 (a smaller vdsat and vsg) and a clamp nkc 2.6/2 across rkd, off when cold and conducting
+when hot: 54.4 / 8.1 / 11.2 / 11.3 / 23.7 mV. The x loops keep 60.1 to 62.9 deg (xloop, extracted
+modvcc), modvcc's own configuration passes (57.2 deg at worst). pe and pn at 10/0.75 had taken
+the notch to 30.7 dB at slow_hot through 0.35 deg more lag on zn1; at 7.5/0.6 the lag is 0.2 deg,
+and mf's larger n-well (136.3 um2, 52.7 um) puts 36.3 fF on x1 and x2 in netlist/core.spice
+(30.8 before). The margins are 8 to 11 mV at three corners, not yet run under mismatch.
+
 ## Layout
 
 **Every rppd failed the kit's rule Rppd.c (SalBlock to Cont exactly 0.20 um).** Magic writes
