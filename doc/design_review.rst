@@ -232,8 +232,8 @@ aba6523; those of the R4 rows from the runs of 2026-12-25 named in the README.
      - noise at the trimmed codes, with the in-band (2 to 8 MHz) figure and the largest
        sources; copy figures printed only where the copies differ; signoff/headroom.toml runs
        the headroom deck at the five corners at 1.0 V, 1.22 V and the bias cell's top.
-     - noise bench (row dynamic_range, stretch); headroom row open at fast and slow_hot
-       (signoff/pending).
+     - noise bench (row dynamic_range, stretch); headroom row modvcc_hr_min, met at the five
+       corners since pe, pn, mf and a clamp on rkd changed (8.1 mV at worst, slow).
 
    * - R4-6
      - With the model bench and the faults' reruns in, the whole signoff run took 25 min 1 s on
@@ -241,6 +241,7 @@ aba6523; those of the R4 rows from the runs of 2026-12-25 named in the README.
      - high
      - Each code pair solved once (the ac's own op; an op of its own only where node voltages
        are read or Newton needs the long way); THD at T/100 (0.013 dB from T/200); ring-downs of
-       12 periods; the control buffers' deck 12 us. No row or sample dropped (doc/failures.md).
+       12 periods; the control buffers' deck 12 us, and their offset at the 20 samples from an
+       op-only deck (benches/vcbuf_offset.sp). No row or sample dropped (doc/failures.md).
      - .ci/run prints both times; tests/test_tester.py tests the op logic with a stand-in
        ngspice (a walk that stops halfway, a power-up at the asked codes).

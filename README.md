@@ -97,9 +97,10 @@ x-loop phase margin, eres's HD2, cpair's C1/C2 ratio, the dac's fine step from f
 under the 4% width of the f0 window, the buffers' loop phase margin, row vcbuf_pm, on the vcbuf
 bench with the bias cell's schematic and the drawn eres loads, and the bias cell's start-up from
 a 10 us supply ramp, the specification's bias_startup). signoff/winquad.toml simulates the three
-core cells, the two buffers and the bias cell extracted wherever they appear; the dac is not
-listed there with its layout yet, so the macro's benches simulate its schematic, with its tap
-wiring estimated at the level above. layout/core.py
+core cells and the two buffers extracted wherever they appear; the dac and the bias cell are
+not listed there with their layouts, so the macro's benches simulate their schematics (the dac's
+tap wiring estimated at the level above; the extracted bias cell made the macro's benches two to
+seven times slower, doc/failures.md). layout/core.py
 places the cells as the core's floorplan (build/layout/core.gds, 264.1 x 215.9 um, 57,007 um2
 of bounding box; the cells themselves take 27,083 um2: two modvcc, four eres, one cpair) and
 reports the lengths of the nets between them (build/layout/core_nets.txt), from which
@@ -231,8 +232,9 @@ the currents reach 90% of their settled values in 4.51 to 5.06 us at the five co
 us; the same deck on the schematic gives 4.57 to 5.10 us (`signoff sim signoff/bias.toml startup
 --schematic`), and the extracted unit current is 10.53 uA at typical against 10.57 uA (7.22 to
 16.47 uA over the corners against 7.24 to 16.53).
-signoff/headroom.toml (schematic): modvcc's worst margin vds - vdsat is -128.5 mV at fast (pek
-at the +80 mV peak with its x load at the bias cell's top of the span), open in signoff/pending.
+signoff/headroom.toml (schematic): modvcc's worst margin vds - vdsat is 54.4 / 8.1 / 11.2 / 11.3 /
+23.7 mV at the five corners (pe, pe, pek, mf, pe), met since pe and pn went to 7.5/0.6, mf to
+64/0.4 and a clamp nkc joined rkd (doc/failures.md; -128.5 mV at fast before).
 
 Mismatch, slow corner, 20 samples with the trim rerun on each (same run): all 20 meet the f0
 and Q rows, f0 3.965 to 4.051 MHz (sigma 0.027), Q 1.981 to 2.020 (sigma 0.012); the notch is

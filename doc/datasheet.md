@@ -101,7 +101,7 @@ A blank cell is a corner at which the row is not judged.
 | isplit o4 against o2 copy gain - 1 (%) | -1 to +1 | 0.068 | 0.070 | 0.080 | 0.084 | 0.063 | schematic (isplit), run of 2026-12-25 on a2ed86e | met |
 | Dynamic range, 10 kHz to 100 MHz, stretch (dB) | >= 60 | 37.8 | 38.2 | 37.1 | 36.4 | 39.5 | core extracted (noise) | not met, stretch |
 | f0 drift, -40 to 125 C, codes held, stretch (%) | <= 10 | 4.06 | | | | | core extracted (tempco) | met, stretch |
-| modvcc headroom, worst vds - vdsat (mV) | >= 0 | | | -128.5 | | | schematic (headroom) | not met at fast |
+| modvcc headroom, worst vds - vdsat (mV) | >= 0 | 54.4 | 8.1 | 11.2 | 11.3 | 23.7 | schematic (headroom) | met |
 
 The carrier gain is judged at typical alone by one row and at every corner by another; both
 hold the same figure. The noise bench runs at the trimmed codes: at typical the output noise is
@@ -261,7 +261,6 @@ stand in signoff/pending with their attempts (doc/failures.md):
 | Bandpass THD at slow | -39.4 dBc against -40 | core extracted (thd) |
 | Notch margin, project row | 32.1 dB at slow_hot, 34.6 dB at slow and 34.8 dB at fast_cold against 35 | core extracted (trim) |
 | Notch under mismatch, project row | 25.3 dB at worst, under 30 dB at 3 of 20 slow samples | core extracted (trim) |
-| modvcc headroom | -128.5 mV at fast (the zn1 copy's inverter cascode at the +80 mV peak) | schematic (headroom) |
 | Control buffers' output impedance | 15.2 to 28.2 ohm at 4 MHz over the five corners but inductive (102 to 112 deg), 33.5 ohm at 109 deg at a crossing | schematic (vcbuf; make crossings) |
 | Span levels' asymmetry under mismatch | sigma 3.09 mV (hi), 1.47 mV (lo) against about 2 mV | schematic (bias) |
 | Port phase arg(I(z)/V(y)) in place | -0.58 to -3.96 deg over f codes 0, 16 and 31 at typical and slow_hot, against +-0.35 deg | core extracted (xloop) |

@@ -328,7 +328,13 @@ the device-internal nodes are not in a wrnodev file and start at 0 V, a kick of 
 its 20 ns step through the power-up with 4 ns held by a pwl's breakpoints where the carrier runs
 (ngspice takes a tenth of the spacing after each breakpoint, slower than before); and a 20 ns
 step through the carrier (-7.28 against -6.20 deg and ibr -23.5 against -26.3 dB at typical), so
-the macro bench keeps its 4 ns.
+the macro bench keeps its 4 ns. With the control buffers drawn and simulated extracted, the
+dac's and the buffers' own configurations in (a clean clone of f5be804: 28 min 14 s, 160.2
+core-minutes, three other jobs on the machine for most of it), the buffers' offset row at the 20
+slow samples moved to an op-only deck (benches/vcbuf_offset.sp on the shared
+benches/vcbuf_fixture.inc): the op after the deck's transient is solved from nothing anyway, so
+its offsets are the same to the last digit (5.1767 and 4.9753 mV at samples 1 and 2), in 13 s for
+the nominal corner and two samples against about 30 s a sample.
 
 **modvcc's headroom at the top of the span failed at fast and slow_hot.** signoff/headroom.toml
 (schematic) gave -128.5 mV at fast: pek, the pc cascode over the inverter diode pe, leaves
@@ -517,8 +523,11 @@ over its first cut's.
 **The bias cell's LVS refused its own schematic.** cells/bias.sch carried eight estimated wire
 loads (cparasitic, 65 fF in all) on pg, r, su, xn, xp, pw, nw and nt, which signoff's LVS takes
 as ideal elements. Fix: all eight are gone from the sheet. None sat on a port, so none moved to
-netlist/winquad.spice; the drawn cell's extraction carries its real wiring. Every configuration
-that simulates the macro lists the drawn bias cell, so the macro's benches simulate it extracted.
+netlist/winquad.spice; the drawn cell's extraction carries its real wiring. The macro's benches
+simulate the bias schematic, now without those estimates: with the drawn cell listed, the
+extracted bias made the benches that hold it two to seven times slower (the whole run 38 min 50 s
+and 248 core-minutes on a clean clone of 406808b, against 28 min 14 s and 160.2 before it), and
+the faults check could no longer plant the start-up fault, which patches the schematic.
 
 **The start-up bench could not read the extracted bias cell.** benches/startup.sp probed the
 nb diode, the beta multiplier's sink and the start-up device by name (xn1, xnt, xs3), and the
