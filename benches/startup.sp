@@ -50,7 +50,8 @@ let iref = i(v.xref.vin)
 let tref = i(v.xref.vip)
 let refsu = v(xref.xdut.su)
 
-tran 10n 100u 0 20n uic
+* 40 us: the 10 us ramp's start-up is over by about 5 us at every corner, and the row's bound is 20 us
+tran 10n 40u 0 20n uic
 let ref = op1.iref
 let tr = op1.tref
 let ifast = i(v.xfast.vin)
@@ -71,7 +72,8 @@ let okmid = (abs(emid) lt 2) and (abs(etmid) lt 2) and (smid[last] lt 0.3)
 let late = time + 1*(imid lt 0.9*ref) + 1*(tmid lt 0.9*tr)
 let t90 = vecmin(late)
 
-tran 1u 11m 0 uic
+* the 10 ms ramp on a 5 us largest step (2 ns at the start-up, held by the step control)
+tran 5u 11m 0 5u uic
 let islow = i(v.xslow.vin)
 let tslow = i(v.xslow.vip)
 let sslow = v(xslow.xdut.su)
@@ -104,7 +106,7 @@ if okref
     print err_slow_pct
     print errt_slow_pct
   end
-  if tran1.okfast and tran1.okmid and okslow and (tran1.t90 lt 90u)
+  if tran1.okfast and tran1.okmid and okslow and (tran1.t90 lt 40u)
     let t_us = tran1.t90*1e6
     print t_us
   end

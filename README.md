@@ -170,46 +170,46 @@ reads devices by name, on the schematics at the five corners.
 ## Results
 
 All figures below come from transistor-level simulation in the whole sign-off run of
-2026-12-25 on commit dd92608, as `.ci/run` runs it from a clean clone (`make signoff`: every
-configuration in signoff/; 17 min 53 s on 8 cores, 135.4 core-minutes; verdict SIGNOFF OPEN
-for winquad and headroom, every failing row on signoff/pending, SIGNOFF PASS for modvcc, eres
-and cpair). Commits after it change documents only. modvcc, eres and cpair are simulated as
-drawn and extracted (capacitance only, Magic), with the core's wiring from the floorplan and the
-n-wells' junctions on their nets; bias, isplit, the dacs, the control buffers, agnd_buf and
-zload are schematics with estimated wire loads. signoff's table calls such a run "schematic",
-because not every cell of the macro is drawn. Its table is build/signoff/winquad/spec/table.md;
-the per-code notes are in each bench's command.log. The last two rows of the table below come
-from the whole sign-off run of 2026-12-25 on a2ed86e (the Verilog-A model, model/, and the copy
-match row came in with it; 25 min 12 s on 8 cores, 3 of them busy with the datasheet's plots for
-most of it, 157.1 core-minutes, signoff's faults check passing with its two circuit faults), the
-model row's figure from the model against the transistors; every other figure is from
-transistors.
+2026-12-25 on commit a9795d9, as `.ci/run` runs it from a clean clone (`make signoff`: every
+configuration in signoff/; 23 min 3 s on 8 cores, 159.9 core-minutes; verdict SIGNOFF OPEN for
+winquad, every failing row on signoff/pending, SIGNOFF PASS for every other configuration).
+modvcc, eres, cpair and the two control buffers are simulated as drawn and extracted
+(capacitance only, Magic), with the core's wiring from the floorplan and the n-wells' junctions
+on their nets; bias, isplit, the dacs, agnd_buf and zload are schematics with estimated wire
+loads (the bias cell's and the dac's sheets lost theirs when they were drawn; the dac's went to
+the level above). signoff's table calls such a run "schematic", because not every cell of the
+macro is simulated drawn. Its table is build/signoff/winquad/spec/table.md; the per-code notes
+are in each bench's command.log. The model row's figure is the model against the transistors;
+the headroom row is signoff/headroom.toml's, on the schematics; every other figure is from
+transistors. Later commits shortened the start-up deck's transients (the 10 us ramp's start-up
+time is the same to 0.25% at slow) and changed documents.
 
 | Row | Limit | Typical | Slow | Fast | Slow, hot | Fast, cold |
 |---|---|---|---|---|---|---|
-| f0 after trim (MHz) | 3.92 to 4.08 | 3.984 | 4.016 | 4.050 | 3.974 | 4.048 |
-| Q after trim | 1.8 to 2.2 | 1.996 | 1.982 | 2.019 | 2.001 | 2.014 |
-| notch after trim (dB) | >= 30 | 56.5 | 34.6 | 44.1 | 32.1 | 34.8 |
-| notch one f code below / above the trimmed one (dB) | printed | 45.6 / 53.0 | 36.7 / 32.9 | 52.0 / 40.1 | 33.6 / 30.8 | 33.2 / 36.7 |
-| notch margin, project row (dB) | >= 35 | 56.5 | 34.6 | 44.1 | 32.1 | 34.8 |
-| bandpass THD, 20 uA p-p (dBc) | <= -40 | -47.3 | -39.4 | -43.4 | -50.7 | -49.2 |
-| untrimmed span, codes 0 to 31 (MHz) | <= 3.2 and >= 5.0 | | 1.95 to 5.60 | 2.81 to 7.85 | | |
-| carrier gain at 4.0 MHz from power-up (dB) | -1 to +1 | +0.08 | +0.36 | +0.16 | +0.34 | -0.08 |
+| f0 after trim (MHz) | 3.92 to 4.08 | 3.980 | 4.010 | 3.958 | 3.974 | 4.042 |
+| Q after trim | 1.8 to 2.2 | 1.992 | 1.976 | 2.024 | 1.985 | 2.013 |
+| notch after trim (dB) | >= 30 | 47.7 | 36.7 | 36.7 | 35.1 | 34.1 |
+| notch one f code below / above the trimmed one (dB) | printed | 42.2 / 67.3 | 39.5 / 34.6 | 34.8 / 39.2 | 37.2 / 33.4 | 32.6 / 35.9 |
+| notch margin, project row (dB) | >= 35 | 47.7 | 36.7 | 36.7 | 35.1 | 34.1 |
+| bandpass THD, 20 uA p-p (dBc) | <= -40 | -47.6 | -39.7 | -54.3 | -49.7 | -49.5 |
+| untrimmed span, codes 0 to 31 (MHz) | <= 3.2 and >= 5.0 | | 1.95 to 5.58 | 2.81 to 7.83 | | |
+| carrier gain at 4.0 MHz from power-up (dB) | -1 to +1 | +0.05 | +0.32 | -0.07 | +0.26 | -0.09 |
 | agnd loop phase margin (deg) | >= 45 | 72.0 | 72.0 | 71.1 | 76.5 | 70.4 |
-| x loop phase margin, dvcc 1 / 2, worst of f codes 0, 16, 31 (deg) | >= 45 | 61.8 / 62.7 | 63.8 / 64.2 | 59.6 / 60.6 | 62.4 / 62.7 | 61.8 / 63.6 |
-| control buffers: worst phase margin (deg) | >= 45 | 51.1 | 52.2 | 48.6 | 53.4 | 45.7 |
-| isplit regulation loop, 10 pF at iin (deg) | >= 45 | 65.5 | 68.3 | 63.1 | 69.4 | 61.8 |
-| bias start-up, 10 us ramp (us) | <= 20 | 4.7 | 5.4 | 4.4 | 4.9 | 5.1 |
+| x loop phase margin, dvcc 1 / 2, worst of f codes 0, 16, 31 (deg) | >= 45 | 57.8 / 57.9 | 58.9 / 59.0 | 56.3 / 56.5 | 58.9 / 58.9 | 56.8 / 57.3 |
+| control buffers: worst phase margin, buffers extracted (deg) | >= 45 | 49.6 | 51.2 | 47.6 | 51.6 | 46.7 |
+| isplit regulation loop, 10 pF at iin (deg) | >= 45 | 65.5 | 68.2 | 63.1 | 69.4 | 61.8 |
+| bias start-up, 10 us ramp (us) | <= 20 | 4.76 | 5.04 | 4.57 | 5.10 | 5.03 |
 | eres HD2 at +-80 mV, 20 mV control asymmetry (dBc), eres extracted | budget < -50 | -110 | -70 | -87 | -109 | -84 |
 | power at 3.3 V (mW) | <= 4.0 | 3.86 | | | | |
-| dynamic range, 10 kHz to 100 MHz, stretch (dB) | >= 60 | 37.8 | 38.2 | 37.1 | 36.4 | 39.5 |
-| f0 drift, -40 to 125 C, codes held, stretch (%) | <= 10 | 4.06 | | | | |
+| dynamic range, 10 kHz to 100 MHz, stretch (dB) | >= 60 | 37.9 | 38.2 | 37.3 | 36.4 | 39.6 |
+| f0 drift, -40 to 125 C, codes held, stretch (%) | <= 10 | 3.97 | | | | |
 | isplit o4 against o2 copy gain - 1 (%) | -1 to +1 | 0.068 | 0.070 | 0.080 | 0.084 | 0.063 |
-| model f0 against the transistors, worst of f codes 0, 16, 31 (%), model | <= 3 | 0.32 | 0.21 | 0.45 | 0.20 | 0.55 |
+| model f0 against the transistors, worst of f codes 0, 16, 31 (%), model | <= 3 | 0.32 | 0.25 | 0.37 | 0.19 | 0.58 |
+| modvcc headroom, worst vds - vdsat (mV), schematic | >= 0 | 54.4 | 8.1 | 11.2 | 11.3 | 23.7 |
 
-The noise bench runs at the trimmed codes: at typical 90.6 nA rms from 10 kHz to 100 MHz and
-53.3 nA in the bandpass's own 2 to 8 MHz (dynamic range 42.5 dB there); the largest sources in
-band are the bias cell's beta-multiplier devices (nt 6.7%, rb 2.9%) and agnd_buf's input pair.
+The noise bench runs at the trimmed codes: at typical 90.3 nA rms from 10 kHz to 100 MHz and
+53.1 nA in the bandpass's own 2 to 8 MHz (dynamic range 42.5 dB there); the largest sources in
+band are the bias cell's beta-multiplier devices (nt 6.8%, rb 3.0%) and agnd_buf's input pair.
 
 The drawn cells' own configurations, extracted, in the same run: modvcc's x-loop phase margin,
 eres's HD2 and cpair's C1/C2 - 1 (-0.19% at worst against 0.5%, the capacitance read through
@@ -237,37 +237,45 @@ signoff/headroom.toml (schematic): modvcc's worst margin vds - vdsat is 54.4 / 8
 64/0.4 and a clamp nkc joined rkd (doc/failures.md; -128.5 mV at fast before).
 
 Mismatch, slow corner, 20 samples with the trim rerun on each (same run): all 20 meet the f0
-and Q rows, f0 3.965 to 4.051 MHz (sigma 0.027), Q 1.981 to 2.020 (sigma 0.012); the notch is
-25.3 to 68.6 dB (mean 37.9, sigma 10.2), under 30 dB at 3 samples (row notch_mismatch, open).
-The worst offset of the six control buffers is 6.82 mV (row vcbuf_offset_mismatch, at most 10
-mV).
+and Q rows, f0 3.967 to 4.042 MHz (sigma 0.023), Q 1.976 to 2.021 (sigma 0.015); the notch is
+26.5 to 53.6 dB (mean 36.3, sigma 6.8), under 30 dB at 4 samples (26.5 at sample 20; row
+notch_mismatch, open). The worst offset of the six control buffers, drawn and extracted, is 9.73
+mV (row vcbuf_offset_mismatch, at most 10 mV; benches/vcbuf_offset.sp, the op at each sample).
 
-Between the corners, the trim bench on the same commit with `signoff sim signoff/winquad.toml
+The crossings and the points between the corners below were run on dd92608, before modvcc's
+headroom repair and the drawn control buffers; they have not been run again since. Between the
+corners, the trim bench on that commit with `signoff sim signoff/winquad.toml
 trim --corner slow_hot --at temp=27,80` and the same at fast_cold (ss with high-value passives at
 3.0 V, ff with low-value ones at 3.6 V): notch 34.5 and 33.1 dB for ss at 27 and 80 C, 35.2 and
 38.6 dB for ff, so the notch moves between its corner values. The eight crossings of ss and ff
 with 3.0 and 3.6 V and -40 and 125 C and the two opposite pairings of the passives are trimmed by
-`make crossings` (doc/crossings.md, same commit): f0 3.974 to 4.050 MHz, Q 1.981 to 2.026, notch
+`make crossings` (doc/crossings.md, dd92608): f0 3.974 to 4.050 MHz, Q 1.981 to 2.026, notch
 32.1 to 44.1 dB at the trimmed code and 30.8 dB at worst one code off.
 
 ## Status
 
-The core (modvcc, eres, cpair) is drawn and simulated extracted; the other cells are
-schematics with estimated wire loads. At the five corners every row of the specification is met
-but THD at slow (-39.4 dBc against -40), which stands open with three attempts. The project's
-own rows notch_margin (35 dB) and notch_mismatch (30 dB at every sample) are open too. The
-Verilog-A model meets the transistors within 0.55% (row 3%); signoff's faults check catches the
+The core (modvcc, eres, cpair) and the two control buffers are drawn and simulated extracted; the
+dac and the bias cell are drawn and checked in their own configurations, and simulated in the
+macro as schematics, as are isplit, agnd_buf and zload; the whole macro has no layout yet
+(macro_views in signoff/pending). At the five corners every row of the specification is met but
+THD at slow (-39.7 dBc against -40), which stands open with three attempts. The project's own
+rows notch_margin (35 dB; 34.1 dB at fast_cold) and notch_mismatch (30 dB at every sample; 26.5
+dB at worst) are open too, with three attempts. modvcc's headroom row, open before, is met. The
+Verilog-A model meets the transistors within 0.58% (row 3%); signoff's faults check catches the
 three planted faults; doc/datasheet.md gives the macro's datasheet with its plots (`make plots`),
-and doc/model_records.md the records too long for CI (`make records`). signoff/pending lists
-every figure that is not met, with its best value. Design failures and their fixes are kept in
-doc/failures.md, and the design review in doc/design_review.rst.
+and doc/model_records.md the records too long for CI (`make records`, run on a2ed86e, before the
+changes of modvcc and the buffers). signoff/pending lists every figure that is not met, with its
+best value. Design failures and their fixes are kept in doc/failures.md, and the design review in
+doc/design_review.rst.
 
 `signoff run --release` (the release bars, where nothing may be open) was tried on 2026-12-25:
-signoff/cpair.toml, eres.toml and modvcc.toml pass it; signoff/headroom.toml is refused for its
-open row modvcc_hr_min (-128.5 mV at fast). signoff/winquad.toml's release run (on a2ed86e with
-the datasheet's files alongside, 17 min of spec on 8 cores) fails for its three open rows, thd
-(-39.4 dBc at slow), notch_margin (32.1 dB at slow_hot) and notch_mismatch (25.3 dB at slow
-sample 11); its lock and faults checks pass, and its other 19 rows are met.
+signoff/cpair.toml, eres.toml, modvcc.toml and dac.toml pass it; signoff/headroom.toml was
+refused for its then open row modvcc_hr_min (-128.5 mV at fast; met since, not tried again).
+signoff/winquad.toml's release run (on a2ed86e with the datasheet's files alongside, 17 min of
+spec on 8 cores) failed for its three open rows, thd, notch_margin and notch_mismatch; its lock
+and faults checks passed. Those three rows are still open (figures above), so a release run of
+winquad would still be refused; it was not run again. The release runs of bias.toml and
+vcbuf.toml were not tried.
 
 Python 3.11 with NumPy; pytest is installed by .ci/run from PyPI, matplotlib only for `make plots`. ngspice 45, xschem and the
 IHP SG13G2 kit are taken from the machine.

@@ -23,15 +23,15 @@ says which netlist it was taken on:
 
 | Source | Meaning |
 |---|---|
-| core extracted | the whole macro on transistors; modvcc, eres and cpair as drawn and extracted (capacitance only, Magic), with the core's wiring from the floorplan; bias, isplit, the DACs, the control buffers, agnd_buf and zload as schematics with estimated wire loads |
+| core extracted | the whole macro on transistors; modvcc, eres, cpair and the two control buffers as drawn and extracted (capacitance only, Magic), with the core's wiring from the floorplan; bias, isplit, the DACs, agnd_buf and zload as schematics (estimated wire loads where the sheet carries them) |
 | schematic | a block bench or configuration on the xschem schematics, with estimated wire loads |
 | cell extracted | a drawn cell alone, extracted (capacitance only) |
 | model | the Verilog-A model (model/winquad.va, compiled by `make model`), its parameters fitted from the block benches at each corner |
 
 signoff's own table calls a core-extracted run "schematic", because not every cell of the
 macro is drawn. The figures of the tables are those of the whole sign-off run of 2026-12-25
-on commit dd92608 (`make signoff`, every configuration in signoff/), as the README's Results
-section gives them. The plots come from the tools/plots.py run named under each of them.
+on commit a9795d9 (`make signoff` from a clean clone, every configuration in signoff/), as the
+README's Results section gives them, where no other run is named. The plots come from the tools/plots.py run named under each of them.
 
 ## Pins
 
@@ -71,67 +71,68 @@ with 10 pF at iin.
 
 The trim and each block's shortest bench were also run at the eight crossings of ss and ff
 with 3.0 and 3.6 V and -40 and 125 C and at the two opposite pairings of the passives
-(`make crossings`, doc/crossings.md, 2026-12-25 on dd92608, core extracted): f0 3.974 to
-4.050 MHz, Q 1.981 to 2.026, notch 32.1 to 44.1 dB after trim.
+(`make crossings`, doc/crossings.md, 2026-12-25 on dd92608, core extracted, before modvcc's
+headroom repair and the drawn buffers; not run since): f0 3.974 to 4.050 MHz, Q 1.981 to 2.026,
+notch 32.1 to 44.1 dB after trim.
 
 ## Electrical characteristics
 
-After trim at each corner unless noted. Run: the whole sign-off run of 2026-12-25 on dd92608.
+After trim at each corner unless noted. Run: the whole sign-off run of 2026-12-25 on a9795d9 (clean clone).
 A blank cell is a corner at which the row is not judged.
 
 | Row | Limit | Typical | Slow | Fast | Slow, hot | Fast, cold | Source (bench) | Status |
 |---|---|---|---|---|---|---|---|---|
-| f0 after trim (MHz) | 3.92 to 4.08 | 3.984 | 4.016 | 4.050 | 3.974 | 4.048 | core extracted (trim) | met |
-| Q after trim | 1.8 to 2.2 | 1.996 | 1.982 | 2.019 | 2.001 | 2.014 | core extracted (trim) | met |
-| Notch depth after trim (dB) | >= 30 | 56.5 | 34.6 | 44.1 | 32.1 | 34.8 | core extracted (trim) | met |
-| Notch one f code below / above the trimmed one (dB) | printed | 45.6 / 53.0 | 36.7 / 32.9 | 52.0 / 40.1 | 33.6 / 30.8 | 33.2 / 36.7 | core extracted (trim) | |
-| Notch margin, project row (dB) | >= 35 | 56.5 | 34.6 | 44.1 | 32.1 | 34.8 | core extracted (trim) | not met at slow, slow_hot and fast_cold |
-| Bandpass THD, 20 uA p-p at f0 (dBc) | <= -40 | -47.3 | -39.4 | -43.4 | -50.7 | -49.2 | core extracted (thd) | not met at slow |
-| Untrimmed span, f codes 0 to 31 (MHz) | at most 3.2 to at least 5.0 | | 1.95 to 5.60 | 2.81 to 7.85 | | | core extracted (span) | met |
-| Carrier gain at 4.0 MHz from power-up (dB) | -1 to +1 | +0.08 | +0.36 | +0.16 | +0.34 | -0.08 | core extracted (macro) | met |
+| f0 after trim (MHz) | 3.92 to 4.08 | 3.980 | 4.010 | 3.958 | 3.974 | 4.042 | core extracted (trim) | met |
+| Q after trim | 1.8 to 2.2 | 1.992 | 1.976 | 2.024 | 1.985 | 2.013 | core extracted (trim) | met |
+| Notch depth after trim (dB) | >= 30 | 47.7 | 36.7 | 36.7 | 35.1 | 34.1 | core extracted (trim) | met |
+| Notch one f code below / above the trimmed one (dB) | printed | 42.2 / 67.3 | 39.5 / 34.6 | 34.8 / 39.2 | 37.2 / 33.4 | 32.6 / 35.9 | core extracted (trim) | |
+| Notch margin, project row (dB) | >= 35 | 47.7 | 36.7 | 36.7 | 35.1 | 34.1 | core extracted (trim) | not met at fast_cold |
+| Bandpass THD, 20 uA p-p at f0 (dBc) | <= -40 | -47.6 | -39.7 | -54.3 | -49.7 | -49.5 | core extracted (thd) | not met at slow |
+| Untrimmed span, f codes 0 to 31 (MHz) | at most 3.2 to at least 5.0 | | 1.95 to 5.58 | 2.81 to 7.83 | | | core extracted (span) | met |
+| Carrier gain at 4.0 MHz from power-up (dB) | -1 to +1 | +0.05 | +0.32 | -0.07 | +0.26 | -0.09 | core extracted (macro) | met |
 | agnd loop phase margin (deg) | >= 45 | 72.0 | 72.0 | 71.1 | 76.5 | 70.4 | core extracted (agnd) | met |
-| x loop phase margin, DVCC 1 / 2, worst of f codes 0, 16, 31 (deg) | >= 45 | 61.8 / 62.7 | 63.8 / 64.2 | 59.6 / 60.6 | 62.4 / 62.7 | 61.8 / 63.6 | core extracted (xloop) | met |
-| Control buffers, worst phase margin (deg) | >= 45 | 51.1 | 52.2 | 48.6 | 53.4 | 45.7 | schematic (vcbuf) | met |
-| isplit regulation loop, 10 pF at iin (deg) | >= 45 | 65.5 | 68.3 | 63.1 | 69.4 | 61.8 | schematic (isplit) | met |
-| Bias start-up, 10 us ramp (us) | <= 20 | 4.7 | 5.4 | 4.4 | 4.9 | 5.1 | schematic (startup) | met |
+| x loop phase margin, DVCC 1 / 2, worst of f codes 0, 16, 31 (deg) | >= 45 | 57.8 / 57.9 | 58.9 / 59.0 | 56.3 / 56.5 | 58.9 / 58.9 | 56.8 / 57.3 | core extracted (xloop) | met |
+| Control buffers, worst phase margin (deg) | >= 45 | 49.6 | 51.2 | 47.6 | 51.6 | 46.7 | buffers extracted (vcbuf) | met |
+| isplit regulation loop, 10 pF at iin (deg) | >= 45 | 65.5 | 68.2 | 63.1 | 69.4 | 61.8 | schematic (isplit) | met |
+| Bias start-up, 10 us ramp (us) | <= 20 | 4.76 | 5.04 | 4.57 | 5.10 | 5.03 | schematic (startup) | met |
 | Bias start-up, 10 us ramp, drawn cell (us) | <= 20 | 4.66 | 4.97 | 4.51 | 5.06 | 4.87 | bias cell extracted (startup, `signoff run signoff/bias.toml` of 2026-12-25 after cb29b8c) | met |
 | eres HD2 at +-80 mV, 20 mV control asymmetry (dBc) | < -50 | -110 | -70 | -87 | -109 | -84 | cell extracted (eres) | met |
 | Power at 3.3 V (mW) | <= 4.0 | 3.86 | | | | | core extracted (power) | met |
-| Model f0 against transistors, f codes 0, 16, 31 (%) | <= 3 | 0.32 | 0.21 | 0.45 | 0.20 | 0.55 | model against core extracted (model), run of 2026-12-25 on a2ed86e | met |
-| isplit o4 against o2 copy gain - 1 (%) | -1 to +1 | 0.068 | 0.070 | 0.080 | 0.084 | 0.063 | schematic (isplit), run of 2026-12-25 on a2ed86e | met |
-| Dynamic range, 10 kHz to 100 MHz, stretch (dB) | >= 60 | 37.8 | 38.2 | 37.1 | 36.4 | 39.5 | core extracted (noise) | not met, stretch |
-| f0 drift, -40 to 125 C, codes held, stretch (%) | <= 10 | 4.06 | | | | | core extracted (tempco) | met, stretch |
+| Model f0 against transistors, f codes 0, 16, 31 (%) | <= 3 | 0.32 | 0.25 | 0.37 | 0.19 | 0.58 | model against core extracted (model) | met |
+| isplit o4 against o2 copy gain - 1 (%) | -1 to +1 | 0.068 | 0.070 | 0.080 | 0.084 | 0.063 | schematic (isplit) | met |
+| Dynamic range, 10 kHz to 100 MHz, stretch (dB) | >= 60 | 37.9 | 38.2 | 37.3 | 36.4 | 39.6 | core extracted (noise) | not met, stretch |
+| f0 drift, -40 to 125 C, codes held, stretch (%) | <= 10 | 3.97 | | | | | core extracted (tempco) | met, stretch |
 | modvcc headroom, worst vds - vdsat (mV) | >= 0 | 54.4 | 8.1 | 11.2 | 11.3 | 23.7 | schematic (headroom) | met |
 
 The carrier gain is judged at typical alone by one row and at every corner by another; both
 hold the same figure. The noise bench runs at the trimmed codes: at typical the output noise is
-90.6 nA rms from 10 kHz to 100 MHz and 53.3 nA rms in the bandpass's own 2 to 8 MHz (dynamic
+90.3 nA rms from 10 kHz to 100 MHz and 53.1 nA rms in the bandpass's own 2 to 8 MHz (dynamic
 range 42.5 dB there, for 20 uA p-p). The largest sources in band are the bias cell's
 beta-multiplier devices and agnd_buf's input pair (core extracted, same run).
 
 In the same run the drawn cells' own configurations, cell extracted, met their rows at the five
-corners: modvcc's x-loop phase margin, eres's HD2 and cpair's C1/C2 - 1 (-0.19% at worst
-against 0.5%). Each drawn cell is clean in the kit's DRC and matches in LVS.
+corners: modvcc's x-loop phase margin, eres's HD2, cpair's C1/C2 - 1, the dac's fine step, the
+buffers' loop margin and the bias cell's start-up. Each drawn cell is clean in the kit's DRC and
+matches in LVS.
 The bias cell's own configuration (signoff/bias.toml, run of 2026-12-25 after cb29b8c) runs the
 start-up bench on the extracted cell: 4.51 to 5.06 us at the five corners, against 4.57 to 5.10 us
 for the same deck on the schematic (`signoff sim signoff/bias.toml startup --schematic`); the
-start-up row above is from the whole run, before the deck read its currents at the cell's loads
-and before the schematic's estimated wire loads were removed.
+start-up row above is the macro's, whose benches simulate the bias schematic.
 
 ## Mismatch
 
 Slow corner, 20 samples with fixed seeds, the production trim rerun on each sample (core
-extracted, whole sign-off run of 2026-12-25 on dd92608):
+extracted, with the control buffers; whole sign-off run of 2026-12-25 on a9795d9):
 
 | Figure | Limit | Result | Status |
 |---|---|---|---|
 | Samples meeting the f0 and Q rows | at least 19 of 20 | 20 of 20 | met |
-| f0 after trim (MHz) | 3.92 to 4.08 | 3.965 to 4.051, sigma 0.027 | met |
-| Q after trim | 1.8 to 2.2 | 1.981 to 2.020, sigma 0.012 | met |
-| Notch after trim (dB), project row | >= 30 at every sample | 25.3 to 68.6, mean 37.9, sigma 10.2; under 30 at 3 samples (25.3 at sample 11) | not met |
-| Worst offset of the six control buffers (mV), project row | <= 10 | 6.82 | met |
+| f0 after trim (MHz) | 3.92 to 4.08 | 3.967 to 4.042, sigma 0.023 | met |
+| Q after trim | 1.8 to 2.2 | 1.976 to 2.021, sigma 0.015 | met |
+| Notch after trim (dB), project row | >= 30 at every sample | 26.5 to 53.6, mean 36.3, sigma 6.8; under 30 at 4 samples (26.5 at sample 20) | not met |
+| Worst offset of the six control buffers, drawn and extracted (mV), project row | <= 10 | 9.73 | met |
 
-The nominal slow notch is 34.6 dB, only 4.6 dB over 30 dB, so the spread of the samples takes
+The nominal slow notch is 36.7 dB, only 6.7 dB over 30 dB, so the spread of the samples takes
 some of them under it. The span levels' asymmetry (vhp - agnd) - (agnd - vhn) has a sigma of
 3.09 mV on the hi levels and 1.47 mV on the lo levels over 20 slow samples (bias bench,
 schematic), against about 2 mV aimed at.
@@ -139,14 +140,15 @@ schematic), against about 2 mV aimed at.
 ## Power and area
 
 The macro takes 3.86 mW at 3.3 V at the typical corner, from a transient after power-up at
-codes 16 and 16 (power bench, core extracted, sign-off run of 2026-12-25 on dd92608). The unit
+codes 16 and 16 (power bench, core extracted, sign-off run of 2026-12-25 on a9795d9). The unit
 current of the signal path is 10.7 uA at typical and 7.5 to 16.5 uA over the corners.
 
-Only the core, the dac and the bias cell are drawn. The core's floorplan (build/layout/core.gds) is 264.1 by 215.9 um, 57,007 um2
+Only the core, the dac, the control buffers and the bias cell are drawn. The core's floorplan (build/layout/core.gds) is 264.1 by 215.9 um, 57,007 um2
 of bounding box, of which the drawn cells take 27,083 um2: two modvcc (65.3 by 102.0 um), four
 eres (32.1 by 9.0 um) and one cpair (142.6 by 99.0 um). The dac is 84.9 by 79.4 um (6,740 um2,
-two in the macro) and the bias cell 166.8 by 176.4 um (29,420 um2, layout/bias.tcl); neither is
-placed yet, and the six control buffers, isplit, agnd_buf and zload are not drawn yet, so the
+two in the macro), vcbufp 32.4 by 36.5 um (1,183 um2) and vcbufn 21.0 by 44.5 um (935 um2), three
+of each in the macro, and the bias cell 166.8 by 176.4 um (29,420 um2, layout/bias.tcl, a first
+cut); none of these is placed yet, and isplit, agnd_buf and zload are not drawn yet, so the
 macro's area is not known.
 
 ![core floorplan](layout_core.png)
@@ -253,17 +255,17 @@ every code and corner (`make records`).
 
 ## Open items
 
-These rows are not met, with their figures from the sign-off run of 2026-12-25 on dd92608, and
+These rows are not met, with their figures from the sign-off run of 2026-12-25 on a9795d9, and
 stand in signoff/pending with their attempts (doc/failures.md):
 
 | Item | Figure | Source |
 |---|---|---|
-| Bandpass THD at slow | -39.4 dBc against -40 | core extracted (thd) |
-| Notch margin, project row | 32.1 dB at slow_hot, 34.6 dB at slow and 34.8 dB at fast_cold against 35 | core extracted (trim) |
-| Notch under mismatch, project row | 25.3 dB at worst, under 30 dB at 3 of 20 slow samples | core extracted (trim) |
-| Control buffers' output impedance | 15.2 to 28.2 ohm at 4 MHz over the five corners but inductive (102 to 112 deg), 33.5 ohm at 109 deg at a crossing | schematic (vcbuf; make crossings) |
+| Bandpass THD at slow | -39.7 dBc against -40 | core extracted (thd) |
+| Notch margin, project row | 34.1 dB at fast_cold against 35 | core extracted (trim) |
+| Notch under mismatch, project row | 26.5 dB at worst, under 30 dB at 4 of 20 slow samples | core extracted (trim) |
+| Control buffers' output impedance | 14.7 to 28.4 ohm at 4 MHz over the five corners but inductive (100 to 109 deg) | buffers extracted (vcbuf) |
 | Span levels' asymmetry under mismatch | sigma 3.09 mV (hi), 1.47 mV (lo) against about 2 mV | schematic (bias) |
-| Port phase arg(I(z)/V(y)) in place | -0.58 to -3.96 deg over f codes 0, 16 and 31 at typical and slow_hot, against +-0.35 deg | core extracted (xloop) |
+| Port phase arg(I(z)/V(y)) in place | -0.43 to -3.69 deg over f codes 0, 16 and 31 at typical and slow_hot, against +-0.35 deg | core extracted (xloop) |
 
 The stretch row of dynamic range (36.4 to 39.5 dB against 60 dB, core extracted) is printed and
 gates nothing, so it does not stand in signoff/pending.

@@ -334,7 +334,12 @@ core-minutes, three other jobs on the machine for most of it), the buffers' offs
 slow samples moved to an op-only deck (benches/vcbuf_offset.sp on the shared
 benches/vcbuf_fixture.inc): the op after the deck's transient is solved from nothing anyway, so
 its offsets are the same to the last digit (5.1767 and 4.9753 mV at samples 1 and 2), in 13 s for
-the nominal corner and two samples against about 30 s a sample.
+the nominal corner and two samples against about 30 s a sample. A clean clone of a9795d9 (the
+bias cell and modvcc's repair in, the machine otherwise idle) took 23 min 3 s and 159.9
+core-minutes. The start-up deck then ran 40 us for its fast and 10 us ramps (100 us before; the
+start-up is over by about 5 us and the row's bound is 20 us) and its 10 ms ramp on a 5 us largest
+step (1 us before): on the drawn bias cell about 8 s a corner against 113 s, the same t_us at
+typical and 0.25% off at slow.
 
 **modvcc's headroom at the top of the span failed at fast and slow_hot.** signoff/headroom.toml
 (schematic) gave -128.5 mV at fast: pek, the pc cascode over the inverter diode pe, leaves
