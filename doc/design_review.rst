@@ -243,5 +243,6 @@ aba6523; those of the R4 rows from the runs of 2026-12-25 named in the README.
        are read or Newton needs the long way); THD at T/100 (0.013 dB from T/200); ring-downs of
        12 periods; the control buffers' deck 12 us, and their offset at the 20 samples from an
        op-only deck (benches/vcbuf_offset.sp). No row or sample dropped (doc/failures.md).
-     - .ci/run prints both times; tests/test_tester.py tests the op logic with a stand-in
+     - .ci/run prints both times (clean clone of d721cf5: 18 min 24 s, 134.1 core-minutes);
+       tests/test_tester.py tests the op logic with a stand-in
        ngspice (a walk that stops halfway, a power-up at the asked codes).

@@ -34,7 +34,11 @@ def main(out, gds, width=800):
         iterator.next()
     view.max_hier()
     box = layout.cell(view.cellview(0).cell_index).dbbox().enlarged(2.0, 2.0)
-    height = max(int(width * box.height() / box.width()), 60)
+    # width is the longer side: a tall cell is drawn as wide as it fits, not taller than width
+    if box.height() > box.width():
+        width, height = max(int(width * box.width() / box.height()), 60), width
+    else:
+        height = max(int(width * box.height() / box.width()), 60)
     view.resize(width, height)
     view.zoom_box(box)
     view.save_image(out, width, height)

@@ -181,8 +181,9 @@ the level above). signoff's table calls such a run "schematic", because not ever
 macro is simulated drawn. Its table is build/signoff/winquad/spec/table.md; the per-code notes
 are in each bench's command.log. The model row's figure is the model against the transistors;
 the headroom row is signoff/headroom.toml's, on the schematics; every other figure is from
-transistors. Later commits shortened the start-up deck's transients (the 10 us ramp's start-up
-time is the same to 0.25% at slow) and changed documents.
+transistors. d721cf5 shortened the start-up deck's transients; its clean-clone run (18 min 24 s
+on 8 cores, 134.1 core-minutes, the machine otherwise idle; same verdicts) gave the same figures
+to the precision shown here. Later commits changed documents and the layout pictures only.
 
 | Row | Limit | Typical | Slow | Fast | Slow, hot | Fast, cold |
 |---|---|---|---|---|---|---|

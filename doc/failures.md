@@ -338,8 +338,9 @@ the nominal corner and two samples against about 30 s a sample. A clean clone of
 bias cell and modvcc's repair in, the machine otherwise idle) took 23 min 3 s and 159.9
 core-minutes. The start-up deck then ran 40 us for its fast and 10 us ramps (100 us before; the
 start-up is over by about 5 us and the row's bound is 20 us) and its 10 ms ramp on a 5 us largest
-step (1 us before): on the drawn bias cell about 8 s a corner against 113 s, the same t_us at
-typical and 0.25% off at slow.
+step (1 us before): on the drawn bias cell about 8 s a corner against 113 s, with the same t_us
+to 0.01 us at the five corners. A clean clone of d721cf5 then took 18 min 24 s and 134.1
+core-minutes.
 
 **modvcc's headroom at the top of the span failed at fast and slow_hot.** signoff/headroom.toml
 (schematic) gave -128.5 mV at fast: pek, the pc cascode over the inverter diode pe, leaves
