@@ -243,9 +243,14 @@ and Q rows, f0 3.967 to 4.042 MHz (sigma 0.023), Q 1.976 to 2.021 (sigma 0.015);
 notch_mismatch, open). The worst offset of the six control buffers, drawn and extracted, is 9.73
 mV (row vcbuf_offset_mismatch, at most 10 mV; benches/vcbuf_offset.sp, the op at each sample).
 
-The crossings and the points between the corners below were run on dd92608, before modvcc's
-headroom repair and the drawn control buffers; they have not been run again since. Between the
-corners, the trim bench on that commit with `signoff sim signoff/winquad.toml
+Between the corners on the present circuits (70ee4cf, `signoff sim signoff/winquad.toml trim
+--corner slow_hot --at temp=27,80` and the same at fast_cold, core and buffers extracted): notch
+36.9 and 35.6 dB for ss with high-value passives at 3.0 V and 27 and 80 C, 34.4 and 35.9 dB for
+ff with low-value ones at 3.6 V, f0 3.997 to 4.031 MHz and Q 1.977 to 2.020 after trim; the
+notch stays between its corner values (30 dB met, the project's 35 dB missed at ff, 27 C, as at
+fast_cold). The crossings and the points below were run on dd92608, before modvcc's headroom
+repair and the drawn control buffers; they have not been run again since. Between the corners,
+the trim bench on that commit with `signoff sim signoff/winquad.toml
 trim --corner slow_hot --at temp=27,80` and the same at fast_cold (ss with high-value passives at
 3.0 V, ff with low-value ones at 3.6 V): notch 34.5 and 33.1 dB for ss at 27 and 80 C, 35.2 and
 38.6 dB for ff, so the notch moves between its corner values. The eight crossings of ss and ff
