@@ -246,3 +246,10 @@ aba6523; those of the R4 rows from the runs of 2026-12-25 named in the README.
      - .ci/run prints both times (clean clone of d721cf5: 18 min 24 s, 134.1 core-minutes);
        tests/test_tester.py tests the op logic with a stand-in
        ngspice (a walk that stops halfway, a power-up at the asked codes).
+   * - R4-7
+     - The documents said one trim holds f0 and Q over the whole range, with the notch on the
+       carrier.
+     - low
+     - Narrowed: trimmed at its operating point; held codes drift; the notch lies near the
+       carrier.
+     - Documents only.

@@ -2,10 +2,12 @@
 
 Winquad is a trimmable current-mode biquad hard macro for IHP SG13G2 on the 3.3 V devices
 (sg13_hv_nmos, sg13_hv_pmos), rppd resistors and cap_cmim capacitors. It selects the 4.0 MHz
-carrier of an inductive position sensor. After production trim its bandpass centre is
-4.0 MHz within 2% and its Q is 2.0 within 10%, from 3.0 to 3.6 V and -40 to 125 C. The
-bandpass (ibp), bandreject (ibr) and highpass (ihp) outputs are currents and are available
-at the same time.
+carrier of an inductive position sensor. Trimmed at its operating supply and temperature,
+its bandpass centre is 4.0 MHz within 2% and its Q is 2.0 within 10%, anywhere from 3.0 to
+3.6 V and -40 to 125 C; with the codes of one trim held, f0 moves with temperature and supply
+(see the held-code drift row, "f0 drift, -40 to 125 C, codes held", under Results). The
+bandpass (ibp), bandreject (ibr) and highpass (ihp) outputs are currents and are available at
+the same time.
 
 ## Circuit
 

@@ -3,10 +3,12 @@
 Winquad is a trimmable current-mode biquad hard macro for IHP SG13G2, built on the 3.3 V
 devices (sg13_hv_nmos, sg13_hv_pmos) with rppd resistors and cap_cmim capacitors. It selects
 the 4.0 MHz carrier of an inductive position sensor from the current of the receive coil's
-front end. After production trim its bandpass centre f0 is 4.0 MHz within 2% and its Q is 2.0
-within 10%, from 3.0 to 3.6 V and -40 to 125 C. The bandpass (ibp), bandreject (ibr) and
-highpass (ihp) outputs are currents and are available at the same time. The trim codes are
-static pins, and the macro contains no logic.
+front end. Trimmed at its operating supply and temperature, its bandpass centre f0 is 4.0 MHz
+within 2% and its Q is 2.0 within 10%, anywhere from 3.0 to 3.6 V and -40 to 125 C; with the
+codes of one trim held, f0 moves with temperature and supply (see the held-code drift row,
+"f0 drift, -40 to 125 C, codes held", under Electrical characteristics). The bandpass (ibp),
+bandreject (ibr) and highpass (ihp) outputs are currents and are available at the same time.
+The trim codes are static pins, and the macro contains no logic.
 
 The filter is the two-MO-DVCC current-mode universal biquad with grounded capacitors
 (C1 = C2 = 5 pF). Its three resistors are electronic resistors, each a diode-connected pair of
@@ -41,7 +43,7 @@ README's Results section gives them, where no other run is named. The plots come
 | vss | supply | ground | 0 V |
 | iin | input, current | signal input, a regulated common-gate input that holds its own DC level | signal only, no DC current; 20 uA p-p at f0 specified (THD row), plotted to 40 uA p-p; source capacitance 0.5 to 10 pF; input level 0.86 to 0.99 V and 390 to 650 ohm at 4 MHz (430 to 740 ohm with 10 pF) at the crossings (schematic, isplit bench, `make crossings` of 2026-12-25 on dd92608) |
 | ibp | output, current | bandpass | into a current-mirror input such as the macro's own input stage (below) |
-| ibr | output, current | bandreject (notch at the carrier after trim) | as ibp; read by the production trim |
+| ibr | output, current | bandreject; after trim its notch lies near the carrier, not on it, so the rejection at the carrier is less than the notch depth | as ibp; read by the production trim |
 | ihp | output, current | highpass | as ibp; no row of the specification judges it |
 | agnd | output | analog ground, vdd / 2 | for observation; no bench loads it |
 | f0 to f4 | input, static | f code, f0 the least significant bit | vss or vdd; the benches drive each through 1 kohm |
