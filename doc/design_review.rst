@@ -252,4 +252,5 @@ aba6523; those of the R4 rows from the runs of 2026-12-25 named in the README.
      - low
      - Narrowed: trimmed at its operating point; held codes drift; the notch lies near the
        carrier.
-     - Documents only.
+     - No bench or test: wording of the README's and the datasheet's opening paragraphs and the
+       ibr pin row.
